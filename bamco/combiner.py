@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 # Cell output capacitance, estimated until pa_cell is simulated
-CELL_DRAIN_CAP = 0.45e-12       # per side, single-ended to ground
-SWITCH_OFF_CAP = 0.25e-12       # off shorting switch, across out_p/out_n
+CELL_DRAIN_CAP = 0.33e-12       # per side, single-ended to ground: cascode drain and strap (pa_cell, tt)
+SWITCH_OFF_CAP = 0.25e-12       # off shorting switch, across out_p/out_n (pa_cell, tt)
 SWITCH_ON_RES = 8.0             # on shorting switch, across out_p/out_n
 
 # combiner

@@ -84,11 +84,14 @@ def load(device, length):
 def at_gm_id(device, length, gm_id):
     """Interpolate every column at a gm/ID on the strong-inversion side of the curve."""
     table = load(device, length)
-    order = np.argsort(table["gm_id_per_v"])
-    curve = table["gm_id_per_v"][order]
+    # gm/ID falls monotonically only above its weak-inversion peak
+    peak = int(np.argmax(table["gm_id_per_v"]))
+    strong = {name: values[peak:] for name, values in table.items()}
+    order = np.argsort(strong["gm_id_per_v"])
+    curve = strong["gm_id_per_v"][order]
     if not curve[0] <= gm_id <= curve[-1]:
         raise ValueError(f"gm/ID of {gm_id} outside the table of {device} L={length}")
-    return {name: float(np.interp(gm_id, curve, values[order])) for name, values in table.items()}
+    return {name: float(np.interp(gm_id, curve, values[order])) for name, values in strong.items()}
 
 
 def main():

@@ -1,0 +1,381 @@
+"""Figures of the BAMCO testbenches, from the raw files that their decks write."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bamco import measure, stress
+from bamco.rawfile import read_raw
+
+F0 = 2.2e9
+R_LOAD = 50.0
+R_SOURCE = 100.0
+PERIODS = 20
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchError("SIGNOFF_DIR is not set")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise BenchError(f"run folder {folder} does not exist")
+    return folder
+
+
+def load_plots(folder, name, count=None):
+    path = folder / name
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    plots = read_raw(path)
+    if count is not None and len(plots) != count:
+        raise BenchError(f"{path} holds {len(plots)} runs, {count} expected")
+    return plots
+
+
+def netlist(folder):
+    """The deck and the cells it includes, as one text for the stress scan."""
+    deck = (folder / "run.sp").read_text()
+    parts = [deck]
+    for match in re.finditer(r"^\s*\.include\s+(\S+)", deck, re.IGNORECASE | re.MULTILINE):
+        included = match.group(1).strip("'\"")
+        if not os.path.isabs(included):
+            path = folder / included
+            if not path.is_file():
+                raise BenchError(f"included file {path} is missing")
+            parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def top_instances(text):
+    """X lines of the deck outside any subcircuit, with their '+' continuations joined."""
+    logical = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("+") and logical:
+            logical[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            logical.append(stripped)
+    lines, depth = [], 0
+    for line in logical:
+        word = line.lower()
+        if word.startswith(".subckt"):
+            depth += 1
+        elif word.startswith(".ends"):
+            depth -= 1
+        elif depth == 0 and word.startswith("x"):
+            lines.append(line)
+    if not lines:
+        raise BenchError("the deck has no top-level instance")
+    return lines
+
+
+def emit(name, value):
+    value = float(value)
+    if not np.isfinite(value):
+        raise BenchError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def window(time, periods=PERIODS, freq=F0):
+    end = float(time[-1])
+    return end - periods / freq, end
+
+
+def tone(plot, freq=F0):
+    """Available input power, output power (dBm) and output phase against the source (deg)."""
+    time = plot["time"]
+    source = measure.fourier(time, plot["v(src_p)"] - plot["v(src_n)"], freq, PERIODS)
+    output = measure.fourier(time, plot["v(rf_out)"], freq, PERIODS)
+    pin = measure.dbm(abs(source), 4 * R_SOURCE)
+    pout = measure.dbm(abs(output), R_LOAD)
+    phase = float(np.degrees(np.angle(output / source)))
+    return pin, pout, phase
+
+
+def supply_power(plot, source, node):
+    time = plot["time"]
+    start, end = window(time)
+    power = -plot[node] * plot[f"i({source})"]
+    return measure.mean_over(time, power, start, end)
+
+
+def stress_figures(plots, text):
+    top = top_instances(text)
+    worst = {}
+    for label, models in (("lv", stress.LV_MODELS), ("hv", stress.HV_MODELS)):
+        values = [stress.vds_max(text, top, plot.vectors, models) for plot in plots]
+        worst[label] = max(values, key=lambda value: value[0])
+    return worst
+
+
+# compress
+
+def compress():
+    folder = run_folder()
+    plots = load_plots(folder, "compress.raw")
+    levels = [tone(plot) for plot in plots]
+    pin, pout, phase = (np.array(column) for column in zip(*levels))
+    pdc = np.array([supply_power(plot, "vpa", "v(vddpa)") for plot in plots])
+    efficiency = measure.efficiency_pct(10 ** ((pout - 30) / 10), pdc)
+
+    for level, (p_in, p_out, eff) in enumerate(zip(pin, pout, efficiency)):
+        print(f"level {level}: pin {p_in:.2f} dBm, pout {p_out:.2f} dBm, efficiency {eff:.1f} %")
+    result = measure.compression(pin, pout, phase)
+    emit("p1db_dbm", result.pout_db)
+    emit("pin_p1db_dbm", result.pin_db)
+    emit("gain_db", result.gain_db)
+    emit("efficiency_pct", result.at_p1db(efficiency))
+    emit("am_pm_deg", result.am_pm_deg)
+    emit("expansion_db", result.expansion_db)
+
+    worst = stress_figures(plots, netlist(folder))
+    emit("vds_lv_max_v", worst["lv"][0])
+    emit("vds_hv_max_v", worst["hv"][0])
+    print(f"worst sg13_lv: {worst['lv'][1]}, worst sg13_hv: {worst['hv'][1]}")
+
+
+# smallsig
+
+def port_waves(plot):
+    """Incident and reflected waves at the 100 ohm differential input and the 50 ohm output."""
+    v1 = plot["v(rf_inp)"] - plot["v(rf_inn)"]
+    i1 = ((plot["v(src_p)"] - plot["v(rf_inp)"]) - (plot["v(src_n)"] - plot["v(rf_inn)"])) / (2 * 50.0)
+    v2 = plot["v(rf_out)"]
+    i2 = (plot["v(load_src)"] - plot["v(rf_out)"]) / R_LOAD
+    a1 = (v1 + R_SOURCE * i1) / (2 * np.sqrt(R_SOURCE))
+    b1 = (v1 - R_SOURCE * i1) / (2 * np.sqrt(R_SOURCE))
+    a2 = (v2 + R_LOAD * i2) / (2 * np.sqrt(R_LOAD))
+    b2 = (v2 - R_LOAD * i2) / (2 * np.sqrt(R_LOAD))
+    return a1, b1, a2, b2
+
+
+def s_parameters(forward, reverse):
+    freq = np.real(forward["frequency"])
+    a1, b1, a2, b2 = port_waves(forward)
+    if np.max(np.abs(a2)) > 1e-6 * np.max(np.abs(a1)):
+        raise BenchError("the forward run is not terminated at the output")
+    s11, s21 = b1 / a1, b2 / a1
+    a1, b1, a2, b2 = port_waves(reverse)
+    if np.max(np.abs(a1)) > 1e-6 * np.max(np.abs(a2)):
+        raise BenchError("the reverse run is not terminated at the input")
+    s12, s22 = b1 / a2, b2 / a2
+    return freq, s11, s12, s21, s22
+
+
+def smallsig():
+    folder = run_folder()
+    plots = load_plots(folder, "smallsig.raw", count=8)
+    gains, k_worst, delta_worst = [], [], []
+    for state in range(1, 5):
+        freq, s11, s12, s21, s22 = s_parameters(plots[2 * state - 2], plots[2 * state - 1])
+        gain = float(np.interp(F0, freq, 20 * np.log10(np.abs(s21))))
+        k, delta = measure.rollett(s11, s12, s21, s22)
+        k_low, f_k = measure.k_min(freq, k, 0.1e9, 10e9)
+        delta_high, f_delta = measure.delta_max(freq, delta, 0.1e9, 10e9)
+        print(f"state {state}: gain {gain:.2f} dB, K min {k_low:.3f} at {f_k / 1e9:.2f} GHz, "
+              f"|delta| max {delta_high:.3f} at {f_delta / 1e9:.2f} GHz")
+        gains.append(gain)
+        k_worst.append(k_low)
+        delta_worst.append(delta_high)
+        emit(f"gain_s{state}_db", gain)
+    emit("gain_min_db", min(gains))
+    emit("k_min", min(k_worst))
+    emit("delta_max", max(delta_worst))
+
+
+# band
+
+BAND = (2.2e9, 1.8e9, 2.5e9)
+
+
+def band():
+    folder = run_folder()
+    plots = load_plots(folder, "band.raw", count=len(BAND))
+    power = {}
+    for plot, freq in zip(plots, BAND):
+        _, pout, _ = tone(plot, freq)
+        power[freq] = pout
+        emit(f"pout_{freq / 1e9:.1f}ghz_dbm".replace(".", "p"), pout)
+    deviation, _ = measure.max_magnitude([power[1.8e9] - power[2.2e9], power[2.5e9] - power[2.2e9]])
+    emit("deviation_db", deviation)
+
+
+# states
+
+STATE_SEQUENCE = (1, 2, 3, 4, 3, 2, 1)
+DWELL = 40e-9
+STATE_PERIODS = 22
+
+
+def states():
+    folder = run_folder()
+    plot = load_plots(folder, "states.raw", count=1)[0]
+    time = plot["time"]
+    on_level = 0.5 * float(np.max(plot["v(vdd)"]))
+    levels = []
+    for index, state in enumerate(STATE_SEQUENCE):
+        end = (index + 1) * DWELL
+        if time[-1] < end - 1e-12:
+            raise BenchError(f"the run ends at {time[-1] * 1e9:.1f} ns, before state {index + 1} does")
+        middle = end - STATE_PERIODS / F0 / 2
+        enabled = 1 + sum(float(np.interp(middle, time, plot[f"v(en{cell})"])) > on_level for cell in (2, 3, 4))
+        if enabled != state:
+            raise BenchError(f"dwell {index + 1} has {enabled} enables up, {state} expected")
+        inside = time <= end + 1e-13
+        output = measure.fourier(time[inside], plot["v(rf_out)"][inside], F0, STATE_PERIODS)
+        levels.append(measure.dbm(abs(output), R_LOAD))
+        print(f"dwell {index + 1}, state {state}: {levels[-1]:.2f} dBm")
+    steps, smallest = measure.step_min_db(levels)
+    emit("step_min_db", smallest)
+    for state in (1, 2, 3, 4):
+        emit(f"pout_s{state}_dbm", levels[STATE_SEQUENCE.index(state)])
+
+    worst = stress_figures([plot], netlist(folder))
+    emit("vds_lv_max_v", worst["lv"][0])
+    emit("vds_hv_max_v", worst["hv"][0])
+    print(f"worst sg13_lv: {worst['lv'][1]}, worst sg13_hv: {worst['hv'][1]}")
+
+
+# backoff
+
+BACKOFF_ONE_LEVELS = 6
+
+
+def level_efficiency(plot):
+    pin, pout, _ = tone(plot)
+    pdc = supply_power(plot, "vpa", "v(vddpa)")
+    return pout, measure.efficiency_pct(10 ** ((pout - 30) / 10), pdc)
+
+
+def backoff():
+    folder = run_folder()
+    plots = load_plots(folder, "backoff.raw", count=BACKOFF_ONE_LEVELS + 2)
+    one, four = plots[:BACKOFF_ONE_LEVELS], plots[BACKOFF_ONE_LEVELS:]
+    pin, pout, _ = (np.array(column) for column in zip(*(tone(plot) for plot in one)))
+    efficiency_one = np.array([level_efficiency(plot)[1] for plot in one])
+    result = measure.compression(pin, pout)
+    target = result.pout_db
+    efficiency_at_target = result.at_p1db(efficiency_one)
+
+    pout_four, efficiency_four = (np.array(column) for column in zip(*(level_efficiency(plot) for plot in four)))
+    if not pout_four[0] <= target <= pout_four[1]:
+        raise BenchError(f"four segments give {pout_four[0]:.2f} to {pout_four[1]:.2f} dBm, "
+                         f"which does not bracket {target:.2f} dBm")
+    efficiency_four_at_target = float(np.interp(target, pout_four, efficiency_four))
+    emit("p1db_one_dbm", target)
+    emit("efficiency_one_pct", efficiency_at_target)
+    emit("efficiency_four_pct", efficiency_four_at_target)
+    emit("efficiency_ratio", efficiency_at_target / efficiency_four_at_target)
+
+
+# mismatch
+
+def mismatch():
+    folder = run_folder()
+    plot = load_plots(folder, "mismatch.raw", count=1)[0]
+    time = plot["time"]
+    start, end = window(time)
+    resistance = winding_half_resistance(folder)
+    pairs = []
+    for cell in (1, 2, 3, 4):
+        halves = []
+        for side, node in (("a", "p"), ("b", "n")):
+            # current from the centre tap down each half, read across its winding resistance
+            drop = plot[f"v(xdut.xcombiner.p{cell}{side})"] - plot[f"v(xdut.out{cell}_{node})"]
+            halves.append(measure.mean_over(time, drop, start, end) / resistance)
+        pairs.append(tuple(halves))
+    split, cell = measure.worst_split(pairs)
+    emit("split_pct", split)
+    print(f"worst split in cell {cell + 1}")
+    emit("hd2_dbc", measure.harmonic_dbc(time, plot["v(rf_out)"], F0, PERIODS, 2))
+
+
+def winding_half_resistance(folder):
+    match = re.search(r"^\s*\.param\s+comb_rp_half\s*=\s*(\S+)", netlist(folder),
+                      re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise BenchError("comb_rp_half is not in the deck")
+    return float(match.group(1))
+
+
+# driver
+
+def driver():
+    folder = run_folder()
+    plots = load_plots(folder, "driver.raw", count=6)
+    pin, swing = [], []
+    for plot in plots:
+        time = plot["time"]
+        source = measure.fourier(time, plot["v(src_p)"] - plot["v(src_n)"], F0, PERIODS)
+        output = measure.fourier(time, plot["v(xdut.drv_p)"] - plot["v(xdut.drv_n)"], F0, PERIODS)
+        pin.append(measure.dbm(abs(source), 4 * R_SOURCE))
+        swing.append(abs(output) / 2)
+    # the differential swing in dB stands in for an output power
+    result = measure.compression(pin, 20 * np.log10(swing))
+    emit("swing_v", 10 ** (result.pout_db / 20))
+    emit("pin_p1db_dbm", result.pin_db)
+
+
+# startup
+
+REFERENCE = "v(xdut.xbias.degen)"
+START_NODE = "v(xdut.xbias.start)"
+# The reference resistor holds under 0.1 mV in the state near zero current and 55 to 100 mV in
+# the wanted one.
+GOOD_STATE_MIN_V = 0.01
+SETTLE_TOLERANCE = 0.05
+
+
+def good_reference(operating_point):
+    """Reference voltage of the forced operating point, refused if it is the zero-current state."""
+    reference = float(operating_point[REFERENCE][0])
+    supply = float(operating_point["v(vdd)"][0])
+    start = float(operating_point[START_NODE][0])
+    if not reference > GOOD_STATE_MIN_V:
+        raise BenchError(f"the operating point is not the wanted state: {reference:.3g} V on the resistor")
+    if not start < 0.1 * supply:
+        raise BenchError(f"the start-up circuit is still on at the operating point ({start:.3g} V)")
+    return reference, supply
+
+
+def settle_after_ramp(time, supply, final_supply, reference, good):
+    """ns from the end of the supply ramp until the reference stays within 5% of its good value."""
+    reached = np.flatnonzero(supply >= final_supply * (1 - 1e-6))
+    if reached.size == 0:
+        raise BenchError(f"the supply never reaches {final_supply:.4g} V")
+    ramp_end = float(time[reached[0]])
+    entry = measure.settle_time(time, reference, good, SETTLE_TOLERANCE, float(time[0]))
+    return max(0.0, entry - ramp_end) * 1e9
+
+
+def startup():
+    folder = run_folder()
+    plots = load_plots(folder, "startup.raw", count=2)
+    operating_point, ramp = plots
+    good, supply = good_reference(operating_point)
+    emit("settle_ns", settle_after_ramp(ramp["time"], ramp["v(vdd)"], supply, ramp[REFERENCE], good))
+    emit("reference_mv", 1000 * good)
+
+
+BENCHES = {
+    "backoff": backoff, "band": band, "compress": compress, "driver": driver,
+    "mismatch": mismatch, "smallsig": smallsig, "startup": startup, "states": states,
+}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m bamco.post {{{'|'.join(BENCHES)}}}")
+    BENCHES[sys.argv[1]]()
+
+
+if __name__ == "__main__":
+    main()

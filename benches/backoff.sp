@@ -1,0 +1,53 @@
+* BAMCO back-off: one segment to its P1dB, then four segments at the same output, 2.2 GHz
+.include $ROOT/benches/fixture.sp
+.param upper=0
+
+* en1 always on, en2 to en4 follow the parameter upper
+Ven1 en1s 0 {vdd}
+Venu enus 0 {vdd * upper}
+Ren1 en1s en1 200
+Ren2 enus en2 200
+Ren3 enus en3 200
+Ren4 enus en4 200
+
+.control
+set num_threads=1
+set appendwrite
+option interp
+
+* one segment: levels -12 to +3 dB around the input that would give 6 dBm at 1 dB compression
+ac lin 1 2.2g 2.2g
+let gain_ss = 20 * log10(abs(v(rf_out))) + 9.0309
+echo "gain_one_db = $&gain_ss"
+let pin_predicted = 6 + 1 - gain_ss
+set pin_predicted = $&pin_predicted
+foreach offset -12 -6 -3 -1 1 3
+  let pin = $pin_predicted + $offset
+  let amplitude = sqrt(800 * 10^((pin - 30) / 10))
+  alterparam amp = $&amplitude
+  reset
+  tran 10p 40n 0 10p
+  write backoff.raw v(src_p) v(src_n) v(rf_out) v(vddpa) i(vpa)
+  destroy all
+end
+
+* four segments: two levels that bracket 6 dBm of output
+alterparam upper = 1
+alterparam amp = 0
+reset
+ac lin 1 2.2g 2.2g
+let gain_ss = 20 * log10(abs(v(rf_out))) + 9.0309
+echo "gain_four_db = $&gain_ss"
+let pin_predicted = 6 - gain_ss
+set pin_predicted = $&pin_predicted
+foreach offset -2 2
+  let pin = $pin_predicted + $offset
+  let amplitude = sqrt(800 * 10^((pin - 30) / 10))
+  alterparam amp = $&amplitude
+  reset
+  tran 10p 40n 0 10p
+  write backoff.raw v(src_p) v(src_n) v(rf_out) v(vddpa) i(vpa)
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,32 @@
+* BAMCO saturated output at 1.8, 2.2 and 2.5 GHz at one fixed drive, all segments on
+.include $ROOT/benches/fixture.sp
+
+Ven en 0 {vdd}
+Ren1 en en1 200
+Ren2 en en2 200
+Ren3 en en3 200
+Ren4 en en4 200
+
+.control
+set num_threads=1
+set appendwrite
+option interp
+
+* fixed drive, 4 dB past the input that would give 14.5 dBm at 1 dB compression
+ac lin 1 2.2g 2.2g
+let gain_ss = 20 * log10(abs(v(rf_out))) + 9.0309
+let pin = 14.5 + 1 - gain_ss + 4
+let amplitude = sqrt(800 * 10^((pin - 30) / 10))
+set amplitude = $&amplitude
+
+* the post script reads the runs in this order
+foreach freq 2.2g 1.8g 2.5g
+  alterparam amp = $amplitude
+  alterparam fin = $freq
+  reset
+  tran 10p 40n 0 10p
+  write band.raw all
+  destroy all
+end
+.endc
+.end

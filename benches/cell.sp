@@ -1,0 +1,38 @@
+* BAMCO unit cell alone: shorting-switch resistance when off, output capacitance when on
+Vdd vdd 0 {vdd}
+Vh vddh 0 {vddh}
+Ven en 0 {vdd}
+Ren en en_cell 200
+
+* differential test source across the drains, centred on vdd as the centre tap holds them
+Vop outp 0 dc {vdd} ac 0.5
+Von outn 0 dc {vdd} ac 0.5 180
+Rip inp 0 50
+Rin inn 0 50
+
+Xbias vdd 0 iref_drv iref1 iref2 iref3 iref4 pa_bias
+Xdrvload iref_drv iref_drv 0 0 sg13_hv_nmos w=15u l=0.45u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.36u
+Xcell inp inn outp outn en_cell iref1 vdd vddh 0 pa_cell
+.nodeset v(xbias.ngate)=0.75 v(xbias.pgate)=0.75
+
+.control
+set num_threads=1
+* on: capacitance and resistance across the drains at 2.2 GHz
+op
+let on = v(vdd)
+set on = $&on
+ac lin 1 2.2g 2.2g
+let y = -i(vop)
+let cout_ff = 1e15 * imag(y) / (2 * pi * 2.2e9)
+let rout_ohm = 1 / real(y)
+echo "cout_on_ff = $&cout_ff"
+echo "rout_on_ohm = $&rout_ohm"
+
+* off: the switch shorts the primary
+alter ven dc = 0
+ac lin 1 2.2g 2.2g
+let y = -i(vop)
+let switch_ohm = real(1 / y)
+echo "switch_ron_ohm = $&switch_ohm"
+.endc
+.end

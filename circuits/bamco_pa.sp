@@ -1,0 +1,39 @@
+* bamco_pa: bias, driver, four cells and the series combiner, with estimated wire loads
+.include $ROOT/circuits/pa_combiner.sp
+
+.subckt bamco_pa rf_inp rf_inn rf_out en1 en2 en3 en4 vdd vddpa vddh vss
+Xbias vdd vss iref_drv iref1 iref2 iref3 iref4 pa_bias
+Xdriver rf_inp rf_inn drv_p drv_n iref_drv vdd vss pa_driver
+
+* driver to cells, about 300 um of M5 per branch
+Xwire1 drv_p drv_n in1_p in1_n vss bamco_wire_in
+Xwire2 drv_p drv_n in2_p in2_n vss bamco_wire_in
+Xwire3 drv_p drv_n in3_p in3_n vss bamco_wire_in
+Xwire4 drv_p drv_n in4_p in4_n vss bamco_wire_in
+
+Xcell1 in1_p in1_n out1_p out1_n en1 iref1 vdd vddh vss pa_cell
+Xcell2 in2_p in2_n out2_p out2_n en2 iref2 vdd vddh vss pa_cell
+Xcell3 in3_p in3_n out3_p out3_n en3 iref3 vdd vddh vss pa_cell
+Xcell4 in4_p in4_n out4_p out4_n en4 iref4 vdd vddh vss pa_cell
+
+* cell drains to the primaries, short wide straps
+Cout1p out1_p vss 30f
+Cout1n out1_n vss 30f
+Cout2p out2_p vss 30f
+Cout2n out2_n vss 30f
+Cout3p out3_p vss 30f
+Cout3n out3_n vss 30f
+Cout4p out4_p vss 30f
+Cout4n out4_n vss 30f
+
+Xcombiner out1_p out1_n out2_p out2_n out3_p out3_n out4_p out4_n vddpa rf_out vss pa_combiner
+.ends bamco_pa
+
+* Wire estimates are plain R and C: they stand for metal, not for drawn devices.
+.subckt bamco_wire_in a_p a_n b_p b_n vss
+Rp a_p b_p 0.6
+Rn a_n b_n 0.6
+Cp b_p vss 60f
+Cn b_n vss 60f
+Cpn b_p b_n 15f
+.ends bamco_wire_in

@@ -1,0 +1,427 @@
+import numpy as np
+import pytest
+
+from bamco import post
+from bamco.measure import MeasureError
+from bamco.post import BenchError
+from bamco.rawfile import Plot
+
+F0 = post.F0
+VDD = 1.5
+
+DECK = """\
+* bench stand-in with one stacked pair
+.param comb_rp_half = 2.5
+.include cells.spice
+Xdut rf_out vdd 0 stack
+.end
+"""
+CELLS = """\
+.SUBCKT stack out vdd vss
+XMlow mid vdd vss vss sg13_lv_nmos w=1u l=0.13u
+XMhigh out vdd mid vss sg13_hv_nmos w=1u l=0.45u
+.ENDS stack
+"""
+
+
+def plot(vectors, name="Transient Analysis"):
+    return Plot("bench", name, {key: np.asarray(value) for key, value in vectors.items()})
+
+
+def tone_time(periods=25, freq=F0):
+    return np.linspace(0.0, periods / freq, periods * 100 + 1)
+
+
+def write_raw(path, plots):
+    with open(path, "wb") as handle:
+        for run in plots:
+            names = list(run.vectors)
+            table = np.column_stack([run.vectors[name] for name in names]).astype("<f8")
+            header = ["Title: bench", f"Plotname: {run.name}", "Flags: real",
+                      f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+            header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+            handle.write(("\n".join(header) + "\nBinary:\n").encode())
+            handle.write(table.tobytes())
+
+
+def figures(output):
+    found = {}
+    for line in output.splitlines():
+        name, separator, value = line.partition(" = ")
+        if separator:
+            found[name] = float(value)
+    return found
+
+
+def amplitude(dbm, resistance):
+    return np.sqrt(2 * resistance * 10 ** ((np.asarray(dbm) - 30) / 10))
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "cells.spice").write_text(CELLS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+# Run folder and deck
+
+def test_run_folder_must_exist(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(BenchError, match="not set"):
+        post.run_folder()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
+    with pytest.raises(BenchError, match="does not exist"):
+        post.run_folder()
+
+
+def test_load_plots_checks_file_and_count(folder):
+    run = plot({"time": [0.0, 1.0], "v(rf_out)": [0.0, 0.5]})
+    write_raw(folder / "two.raw", [run, run])
+    assert len(post.load_plots(folder, "two.raw", count=2)) == 2
+    with pytest.raises(BenchError, match="2 runs, 3 expected"):
+        post.load_plots(folder, "two.raw", count=3)
+    with pytest.raises(BenchError, match="was not written"):
+        post.load_plots(folder, "absent.raw")
+
+
+def test_netlist_joins_included_cells(folder):
+    text = post.netlist(folder)
+    assert "Xdut rf_out vdd 0 stack" in text
+    assert "XMhigh out vdd mid vss sg13_hv_nmos" in text
+
+
+def test_netlist_missing_include_raises(folder):
+    (folder / "cells.spice").unlink()
+    with pytest.raises(BenchError, match="missing"):
+        post.netlist(folder)
+
+
+def test_top_instances_skip_subcircuits():
+    assert post.top_instances(DECK + CELLS) == ["Xdut rf_out vdd 0 stack"]
+    assert post.top_instances(CELLS + "* Xold rf_out vdd 0 stack\n" + DECK) == [
+        "Xdut rf_out vdd 0 stack"]
+    with pytest.raises(BenchError, match="no top-level"):
+        post.top_instances(CELLS)
+
+
+def test_top_instances_keep_continuations():
+    deck = CELLS + "Xdut rf_out vdd\n+ 0 stack\n"
+    top = post.top_instances(deck)
+    devices = {path: nodes for path, _, nodes in post.stress.flatten(deck, top)}
+    assert devices["xdut.xmhigh"] == ["rf_out", "vdd", "xdut.mid", "0"]
+
+
+def test_emit(capsys):
+    post.emit("gain_db", np.float64(12.3456789))
+    assert capsys.readouterr().out == "gain_db = 12.3457\n"
+    for value in (np.nan, np.inf, -np.inf):
+        with pytest.raises(BenchError, match="not finite"):
+            post.emit("gain_db", value)
+
+
+# Tone and supply
+
+@pytest.mark.parametrize("freq", [2.2e9, 1.8e9])
+def test_tone_levels_and_phase(freq):
+    time = tone_time(freq=freq)
+    angle = 2 * np.pi * freq * time + 0.5
+    emf = 0.4
+    run = plot({"time": time, "v(src_p)": emf / 2 * np.cos(angle),
+                "v(src_n)": -emf / 2 * np.cos(angle),
+                "v(rf_out)": 1.2 * np.cos(angle + np.radians(30.0)) + 0.3})
+    pin, pout, phase = post.tone(run, freq)
+    # available power of the EMF behind 100 ohm is E^2 / 800, the load gets V^2 / 100
+    assert pin == pytest.approx(10 * np.log10(emf ** 2 / 800 / 1e-3), abs=0.01)
+    assert pout == pytest.approx(10 * np.log10(1.2 ** 2 / 100 / 1e-3), abs=0.01)
+    assert phase == pytest.approx(30.0, abs=0.1)
+
+
+def test_supply_power_as_delivered():
+    time = tone_time()
+    # an early surge outside the last 20 periods, then 100 mA with ripple at 2 F0
+    current = -0.1 - 0.02 * np.cos(4 * np.pi * F0 * time)
+    current[time < 2 / F0] = -1.0
+    run = plot({"time": time, "v(vddpa)": np.full_like(time, VDD), "i(vpa)": current})
+    assert post.supply_power(run, "vpa", "v(vddpa)") == pytest.approx(0.15, rel=1e-3)
+    run.vectors["i(vpa)"] = -current
+    assert post.supply_power(run, "vpa", "v(vddpa)") == pytest.approx(-0.15, rel=1e-3)
+
+
+# Two-port
+
+FREQ = np.array([0.1e9, 2.2e9, 10e9])
+S_KNOWN = np.array([[0.3 - 0.1j, 0.05j], [-2.5 + 1.0j, 0.2 + 0.4j]])
+
+
+def s_known(freq):
+    return S_KNOWN * np.exp(-1j * freq / 5e9)
+
+
+def ac_run(source_emf, load_emf):
+    """Nodes of a two-port with S_KNOWN between the bench's 100 ohm source and 50 ohm load."""
+    reference = np.array([post.R_SOURCE, post.R_LOAD])
+    conductance = np.diag(1 / reference)
+    nodes = []
+    for freq in FREQ:
+        s = s_known(freq)
+        y = (np.eye(2) - s) @ np.linalg.inv(np.eye(2) + s)
+        admittance = y / np.outer(np.sqrt(reference), np.sqrt(reference))
+        nodes.append(np.linalg.solve(admittance + conductance, conductance @ [source_emf, load_emf]))
+    v1, v2 = np.array(nodes).T
+    emf = np.full(FREQ.size, 1.0 + 0j)
+    return plot({"frequency": FREQ, "v(src_p)": source_emf / 2 * emf,
+                 "v(src_n)": -source_emf / 2 * emf, "v(rf_inp)": v1 / 2, "v(rf_inn)": -v1 / 2,
+                 "v(rf_out)": v2, "v(load_src)": load_emf * emf}, "AC Analysis")
+
+
+def test_s_parameters_of_known_two_port():
+    freq, s11, s12, s21, s22 = post.s_parameters(ac_run(1.0, 0.0), ac_run(0.0, 1.0))
+    expected = np.array([s_known(f) for f in FREQ])
+    assert freq == pytest.approx(FREQ)
+    assert s11 == pytest.approx(expected[:, 0, 0], abs=1e-12)
+    assert s12 == pytest.approx(expected[:, 0, 1], abs=1e-12)
+    assert s21 == pytest.approx(expected[:, 1, 0], abs=1e-12)
+    assert s22 == pytest.approx(expected[:, 1, 1], abs=1e-12)
+
+
+def test_port_waves_of_the_bench_drive():
+    a1, b1, a2, b2 = post.port_waves(ac_run(1.0, 0.0))
+    # 1 V of EMF behind 100 ohm sends a1 = 1 / (2 sqrt(100)) and nothing comes from the load
+    assert a1 == pytest.approx(np.full(FREQ.size, 0.05), abs=1e-12)
+    assert a2 == pytest.approx(np.zeros(FREQ.size), abs=1e-12)
+    a1, b1, a2, b2 = post.port_waves(ac_run(0.0, 1.0))
+    assert a2 == pytest.approx(np.full(FREQ.size, 1 / (2 * np.sqrt(50))), abs=1e-12)
+    assert a1 == pytest.approx(np.zeros(FREQ.size), abs=1e-12)
+
+
+@pytest.mark.parametrize("forward, reverse, message", [
+    ((1.0, 0.2), (0.0, 1.0), "forward"),
+    ((1.0, 0.0), (0.3, 1.0), "reverse"),
+])
+def test_unterminated_run_raises(forward, reverse, message):
+    with pytest.raises(BenchError, match=message):
+        post.s_parameters(ac_run(*forward), ac_run(*reverse))
+
+
+# Stress over runs
+
+def stress_run(mid_peak, top_peak):
+    time = np.linspace(0.0, 1e-9, 6)
+    swing = np.array([0.0, 0.5, 1.0, -0.3, -1.0, 0.0])
+    mid = mid_peak * swing
+    return plot({"time": time, "v(xdut.mid)": mid, "v(rf_out)": mid + top_peak * swing})
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_stress_figures_worst_over_runs(swap):
+    runs = [stress_run(0.9, 2.0), stress_run(0.6, 3.0)]
+    if swap:
+        runs.reverse()
+    worst = post.stress_figures(runs, DECK + CELLS)
+    assert worst["lv"] == (pytest.approx(0.9), "xdut.xmlow")
+    assert worst["hv"] == (pytest.approx(3.0), "xdut.xmhigh")
+
+
+# States
+
+LEVELS_DBM = [10.0, 15.0, 18.0, 20.0, 18.5, 15.0, 10.0]
+
+
+def states_run(down=None, dwells=7):
+    """One run through STATE_SEQUENCE; down maps a cell to dwells (from 0) where it stays off."""
+    time = np.arange(round(dwells * post.DWELL / 10e-12) + 1) * 10e-12
+    # the sample at a dwell's end still belongs to that dwell
+    dwell = np.clip(np.ceil(np.round(time / post.DWELL, 9)) - 1, 0, 6).astype(int)
+    state = np.array(post.STATE_SEQUENCE)[dwell]
+    rf_out = amplitude(LEVELS_DBM, post.R_LOAD)[dwell] * np.cos(2 * np.pi * F0 * time)
+    vectors = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(rf_out)": rf_out,
+               "v(xdut.mid)": 0.4 + 0.1 * rf_out}
+    for cell in (2, 3, 4):
+        enable = VDD * (state >= cell)
+        if down and cell in down:
+            enable[np.isin(dwell, down[cell])] = 0.0
+        vectors[f"v(en{cell})"] = enable
+    return plot(vectors)
+
+
+def test_states_levels_and_smallest_step(folder, capsys):
+    run = states_run()
+    write_raw(folder / "states.raw", [run])
+    post.states()
+    found = figures(capsys.readouterr().out)
+    # up 5, 3, 2 dB and down 1.5, 3.5, 5 dB; each state reads its first dwell
+    assert found["step_min_db"] == pytest.approx(1.5, abs=0.01)
+    # At the bench's 10 ps step, 45 samples a period, linear interpolation reads 0.014 dB low.
+    for state, level in zip((1, 2, 3, 4), LEVELS_DBM):
+        assert found[f"pout_s{state}_dbm"] == pytest.approx(level, abs=0.02)
+    mid = run["v(xdut.mid)"]
+    assert found["vds_lv_max_v"] == pytest.approx(np.max(np.abs(mid)), rel=1e-5)
+    assert found["vds_hv_max_v"] == pytest.approx(np.max(np.abs(run["v(rf_out)"] - mid)), rel=1e-5)
+
+
+@pytest.mark.parametrize("down, message", [
+    ({4: [3]}, "dwell 4 has 3 enables up, 4 expected"),
+    ({2: [5]}, "dwell 6 has 1 enables up, 2 expected"),
+])
+def test_states_enables_must_follow_the_sequence(folder, down, message):
+    write_raw(folder / "states.raw", [states_run(down)])
+    with pytest.raises(BenchError, match=message):
+        post.states()
+
+
+def test_states_short_run_raises(folder):
+    write_raw(folder / "states.raw", [states_run(dwells=6)])
+    with pytest.raises(BenchError, match="before state 7"):
+        post.states()
+
+
+# Back-off
+
+PIN_ONE = np.array([-20.0, -14.0, -11.0, -9.0, -7.0, -5.0])
+GAIN_ONE = np.array([20.0, 20.0, 19.9, 19.6, 18.6, 17.0])
+EFFICIENCY_ONE = np.array([2.0, 8.0, 15.0, 22.0, 35.0, 45.0])
+
+
+def level_run(pin, pout, efficiency):
+    time = tone_time()
+    angle = 2 * np.pi * F0 * time
+    emf = amplitude(pin, 4 * post.R_SOURCE)
+    pdc = 10 ** ((pout - 30) / 10) / (efficiency / 100)
+    return plot({"time": time, "v(src_p)": emf / 2 * np.cos(angle),
+                 "v(src_n)": -emf / 2 * np.cos(angle),
+                 "v(rf_out)": amplitude(pout, post.R_LOAD) * np.cos(angle - 2.0),
+                 "v(vddpa)": np.full_like(time, VDD), "i(vpa)": np.full_like(time, -pdc / VDD)})
+
+
+def backoff_runs(pout_four, efficiency_four=(12.0, 24.0)):
+    one = [level_run(*level) for level in zip(PIN_ONE, PIN_ONE + GAIN_ONE, EFFICIENCY_ONE)]
+    four = [level_run(-10.0, pout, efficiency) for pout, efficiency in zip(pout_four, efficiency_four)]
+    return one + four
+
+
+def test_backoff_known_ratio(folder, capsys):
+    write_raw(folder / "backoff.raw", backoff_runs([10.2, 12.2]))
+    post.backoff()
+    found = figures(capsys.readouterr().out)
+    # P1dB lies 0.6 of the way from -9 to -7 dBm of drive: 11.2 dBm out, 22 + 0.6 * 13 %
+    assert found["p1db_one_dbm"] == pytest.approx(11.2, abs=0.01)
+    assert found["efficiency_one_pct"] == pytest.approx(29.8, abs=0.05)
+    assert found["efficiency_four_pct"] == pytest.approx(18.0, abs=0.05)
+    assert found["efficiency_ratio"] == pytest.approx(29.8 / 18.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("pout_four", [[11.5, 13.0], [9.0, 11.0]])
+def test_backoff_pair_must_bracket(folder, pout_four):
+    write_raw(folder / "backoff.raw", backoff_runs(pout_four))
+    with pytest.raises(BenchError, match="bracket"):
+        post.backoff()
+
+
+# Mismatch
+
+def mismatch_run(currents):
+    time = tone_time()
+    angle = 2 * np.pi * F0 * time
+    vectors = {"time": time, "v(rf_out)": np.cos(angle) + 0.01 * np.cos(2 * angle + 1.0)}
+    for cell, (current_a, current_b) in enumerate(currents, start=1):
+        for side, node, current, swing in (("a", "p", current_a, 1.0), ("b", "n", current_b, -1.0)):
+            tap = VDD + 0.1 * swing * np.cos(angle)
+            # RF current through the winding averages out over the window
+            drop = 2.5 * (current + 0.05 * swing * np.cos(angle))
+            vectors[f"v(xdut.xcombiner.p{cell}{side})"] = tap
+            vectors[f"v(xdut.out{cell}_{node})"] = tap - drop
+    return plot(vectors)
+
+
+@pytest.mark.parametrize("currents, cell", [
+    ([(0.010, 0.010), (0.010, 0.0095), (0.010, 0.009), (0.010, 0.010)], 3),
+    ([(0.010, 0.010), (0.009, 0.010), (0.0095, 0.010), (0.010, 0.010)], 2),
+])
+def test_mismatch_split_and_worst_cell(folder, capsys, currents, cell):
+    write_raw(folder / "mismatch.raw", [mismatch_run(currents)])
+    post.mismatch()
+    output = capsys.readouterr().out
+    assert f"worst split in cell {cell}\n" in output
+    found = figures(output)
+    assert found["split_pct"] == pytest.approx(100 * 0.001 / 0.0095, rel=1e-4)
+    assert found["hd2_dbc"] == pytest.approx(-40.0, abs=0.05)
+
+
+def test_winding_half_resistance(folder):
+    assert post.winding_half_resistance(folder) == 2.5
+    (folder / "run.sp").write_text(DECK.replace(".param comb_rp_half = 2.5\n", ""))
+    with pytest.raises(BenchError, match="comb_rp_half"):
+        post.winding_half_resistance(folder)
+
+
+# Start-up
+
+def operating_point(reference, start):
+    return plot({post.REFERENCE: [reference], "v(vdd)": [VDD], post.START_NODE: [start]},
+                "Operating Point")
+
+
+def test_good_reference():
+    assert post.good_reference(operating_point(0.07, 0.02)) == (pytest.approx(0.07), VDD)
+
+
+def test_stuck_reference_raises():
+    with pytest.raises(BenchError, match="not the wanted state"):
+        post.good_reference(operating_point(5e-5, 0.02))
+
+
+def test_start_up_circuit_still_on_raises():
+    with pytest.raises(BenchError, match="still on"):
+        post.good_reference(operating_point(0.07, 0.6))
+
+
+RAMP_TIME = np.linspace(0.0, 3e-6, 3001)
+RAMP = np.interp(RAMP_TIME, [0.0, 1e-6], [0.0, VDD])
+
+
+def reference(times, values):
+    return np.interp(RAMP_TIME, times, values)
+
+
+def test_settle_after_ramp_known():
+    # the reference climbs from 1.2 to 1.4 us and enters 5% of 70 mV at 1.39 us
+    rise = reference([0.0, 1.2e-6, 1.4e-6], [0.0, 0.0, 0.07])
+    assert post.settle_after_ramp(RAMP_TIME, RAMP, VDD, rise, 0.07) == pytest.approx(390.0, abs=0.5)
+
+
+@pytest.mark.parametrize("excursion", [1.2, 0.8])
+def test_settle_counts_the_last_excursion(excursion):
+    # in band at 1.3 us, out again from 1.35 us, back for good at 1.65 us
+    ringing = reference([0.0, 1.2e-6, 1.3e-6, 1.5e-6, 1.7e-6],
+                        [0.0, 0.0, 0.07, 0.07 * excursion, 0.07])
+    assert post.settle_after_ramp(RAMP_TIME, RAMP, VDD, ringing, 0.07) == pytest.approx(650.0, abs=0.5)
+
+
+def test_settle_before_ramp_end_is_zero():
+    early = reference([0.0, 0.3e-6, 0.5e-6], [0.0, 0.0, 0.07])
+    assert post.settle_after_ramp(RAMP_TIME, RAMP, VDD, early, 0.07) == 0.0
+
+
+def test_reference_that_never_settles_raises():
+    short = reference([0.0, 1.2e-6, 1.4e-6], [0.0, 0.0, 0.06])
+    with pytest.raises(MeasureError, match="never"):
+        post.settle_after_ramp(RAMP_TIME, RAMP, VDD, short, 0.07)
+
+
+def test_supply_that_never_arrives_raises():
+    rise = reference([0.0, 1.2e-6, 1.4e-6], [0.0, 0.0, 0.07])
+    with pytest.raises(BenchError, match="never reaches"):
+        post.settle_after_ramp(RAMP_TIME, RAMP * 0.95, VDD, rise, 0.07)
+
+
+def test_startup_bench(folder, capsys):
+    ramp = plot({"time": RAMP_TIME, "v(vdd)": RAMP,
+                 post.REFERENCE: reference([0.0, 1.2e-6, 1.4e-6], [0.0, 0.0, 0.07]),
+                 post.START_NODE: np.zeros_like(RAMP_TIME)})
+    write_raw(folder / "startup.raw", [operating_point(0.07, 0.02), ramp])
+    post.startup()
+    found = figures(capsys.readouterr().out)
+    assert found["settle_ns"] == pytest.approx(390.0, abs=0.5)
+    assert found["reference_mv"] == pytest.approx(70.0)
