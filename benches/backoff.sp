@@ -15,14 +15,12 @@ set num_threads=1
 set appendwrite
 option interp
 
-* one segment: levels -12 to +3 dB around the input that would give 6 dBm at 1 dB compression
+* one segment: levels -14 to +6 dB around -1 dBm of input, where it compresses at tt
 ac lin 1 2.2g 2.2g
 let gain_ss = 20 * log10(abs(v(rf_out))) + 9.0309
 echo "gain_one_db = $&gain_ss"
-let pin_predicted = 6 + 1 - gain_ss
-set pin_predicted = $&pin_predicted
-foreach offset -12 -6 -3 -1 1 3
-  let pin = $pin_predicted + $offset
+foreach offset -14 -7 -3 0 3 6
+  let pin = -1 + $offset
   let amplitude = sqrt(800 * 10^((pin - 30) / 10))
   alterparam amp = $&amplitude
   reset
@@ -31,7 +29,8 @@ foreach offset -12 -6 -3 -1 1 3
   destroy all
 end
 
-* four segments: two levels that bracket 6 dBm of output
+* four segments: two levels, 5 dB below and 1 dB above the input that gives the one-segment P1dB
+* of tt (6 dBm) on the four-segment small-signal gain
 alterparam upper = 1
 alterparam amp = 0
 reset
@@ -40,7 +39,7 @@ let gain_ss = 20 * log10(abs(v(rf_out))) + 9.0309
 echo "gain_four_db = $&gain_ss"
 let pin_predicted = 6 - gain_ss
 set pin_predicted = $&pin_predicted
-foreach offset -2 2
+foreach offset -5 1
   let pin = $pin_predicted + $offset
   let amplitude = sqrt(800 * 10^((pin - 30) / 10))
   alterparam amp = $&amplitude

@@ -12,11 +12,8 @@ set num_threads=1
 set appendwrite
 option interp
 
-* fixed drive, 4 dB past the input that would give 14.5 dBm at 1 dB compression
-ac lin 1 2.2g 2.2g
-let gain_ss = 20 * log10(abs(v(rf_out))) + 9.0309
-let pin = 14.5 + 1 - gain_ss + 4
-let amplitude = sqrt(800 * 10^((pin - 30) / 10))
+* fixed drive of +8 dBm, 4 dB past the input where the driver compresses
+let amplitude = sqrt(800 * 10^((8 - 30) / 10))
 set amplitude = $&amplitude
 
 * the post script reads the runs in this order

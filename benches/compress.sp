@@ -13,17 +13,15 @@ set num_threads=1
 set appendwrite
 option interp
 
-* small-signal gain predicts where to put the drive levels
+* small-signal gain, for the record
 ac lin 1 2.2g 2.2g
 let gain_ss = 20 * log10(abs(v(rf_out))) + 9.0309
 echo "gain_ss_db = $&gain_ss"
-* Levels sit -12 to +3 dB around the input that would give 14.5 dBm at 1 dB compression.
-let pin_predicted = 14.5 + 1 - gain_ss
-* shell variables outlive the plots that each reset and tran make
-set pin_predicted = $&pin_predicted
 
-foreach offset -12 -6 -3 -1 1 3
-  let pin = $pin_predicted + $offset
+* The driver compresses first, near +4 dBm of input at every corner, while the output P1dB
+* moves with the gain. So the levels sit -14 to +6 dB around a fixed input prediction.
+foreach offset -14 -7 -3 0 3 6
+  let pin = 4 + $offset
   let amplitude = sqrt(800 * 10^((pin - 30) / 10))
   alterparam amp = $&amplitude
   reset

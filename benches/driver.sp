@@ -13,13 +13,9 @@ set num_threads=1
 set appendwrite
 option interp
 
-* levels from 14 dB below to 9 dB above the input that would give 14.5 dBm at the amplifier's P1dB
-ac lin 1 2.2g 2.2g
-let gain_ss = 20 * log10(abs(v(rf_out))) + 9.0309
-let pin_predicted = 14.5 + 1 - gain_ss
-set pin_predicted = $&pin_predicted
-foreach offset -14 -4 0 3 6 9
-  let pin = $pin_predicted + $offset
+* levels -14 to +6 dB around +1 dBm of input, where the driver compresses at tt
+foreach offset -14 -7 -3 0 3 6
+  let pin = 1 + $offset
   let amplitude = sqrt(800 * 10^((pin - 30) / 10))
   alterparam amp = $&amplitude
   reset

@@ -17,11 +17,8 @@ Ren4 en en4 200
 set num_threads=1
 option interp
 
-* drive at the input that would give 14.5 dBm at 1 dB compression
-ac lin 1 2.2g 2.2g
-let gain_ss = 20 * log10(abs(v(rf_out))) + 9.0309
-let pin = 14.5 + 1 - gain_ss
-let amplitude = sqrt(800 * 10^((pin - 30) / 10))
+* drive at +4 dBm, near the input P1dB
+let amplitude = sqrt(800 * 10^((4 - 30) / 10))
 alterparam amp = $&amplitude
 reset
 tran 10p 40n 0 10p

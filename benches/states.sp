@@ -17,20 +17,10 @@ Ren4 en4s en4 200
 set num_threads=1
 option interp
 
-* fixed drive, 4 dB past the input that would give 14.5 dBm at 1 dB compression with all on
-op
-let on = v(vdd)
-set on = $&on
-alter ven2 dc = $on
-alter ven3 dc = $on
-alter ven4 dc = $on
-ac lin 1 2.2g 2.2g
-let gain_ss = 20 * log10(abs(v(rf_out))) + 9.0309
-let pin = 14.5 + 1 - gain_ss + 4
-let amplitude = sqrt(800 * 10^((pin - 30) / 10))
+* fixed drive of +8 dBm, 4 dB past the input where the driver compresses
+let amplitude = sqrt(800 * 10^((8 - 30) / 10))
 alterparam amp = $&amplitude
 reset
-
 tran 10p 280n 0 10p
 write states.raw all
 .endc

@@ -46,10 +46,16 @@ XMo2n idle end vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u
 XMo1p nor1 ena vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMo2p idle end nor1 vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
-* cascode-gate driver and its bypass
-XMcn vcas idle vss vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XMcp vcas idle vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-XCcas vcas vss cap_cmim w=52u l=52u
+* cascode-gate driver chain and its bypass
+* 8 pF keeps vcas within about 50 mV while the drains' common mode swings at 2f0 in the low states.
+* The 120 um pull-up charges it in about 10 ns at ss_cold, where sg13_hv_pmos is weakest.
+XMb1n active idle vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMb1p active idle vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMb2n idlebuf active vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMb2p idlebuf active vdd vdd sg13_hv_pmos w=24u l=0.45u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+XMcn vcas idlebuf vss vss sg13_hv_nmos w=40u l=0.45u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMcp vcas idlebuf vdd vdd sg13_hv_pmos w=120u l=0.45u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
+XCcas vcas vss cap_cmim w=73u l=73u
 
 * short = nand(ena, end): the switch opens on the last edge up and closes on the first edge down
 XMa1p short ena vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -72,4 +78,7 @@ XClsb lsb vss cap_cmim w=5.2u l=5.2u
 * Sized to hold swg against the drains' common-mode swing that the 1.6 pF switch gate picks up.
 XMgn swg lsa vss vss sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 XMgp swg lsa vddh vddh sg13_hv_pmos w=60u l=0.45u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
+* 1 pF to each rail takes the common-mode charge that the drains push through the switch gate.
+XCswl swg vss cap_cmim w=25.8u l=25.8u
+XCswh swg vddh cap_cmim w=25.8u l=25.8u
 .ends pa_cell

@@ -195,7 +195,7 @@ def test_compression_rejects_bad_input():
 
 
 def test_drive_levels():
-    assert drive_levels(-8.0) == [-20.0, -14.0, -11.0, -9.0, -7.0, -5.0]
+    assert drive_levels(-8.0) == [-22.0, -15.0, -11.0, -8.0, -5.0, -2.0]
     for n in (4, 5, 6):
         levels = drive_levels(3.5, n)
         assert len(levels) == n and levels == sorted(levels)
