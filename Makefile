@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build tables combiner probes test signoff clean
+.PHONY: all setup build tables combiner probes test signoff plots clean
 
 all: build
 
@@ -33,3 +33,8 @@ signoff: setup build
 
 clean:
 	rm -rf build .pytest_cache
+
+# datasheet plots from the tt runs of the last sign-off
+plots:
+	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib || $(PYTHON) -m pip install --quiet --no-cache-dir --user matplotlib
+	$(PYTHON) -m bamco.plots

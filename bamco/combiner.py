@@ -575,6 +575,10 @@ def parameters(sizing, half_coupling=HALF_COUPLING):
         "comb_ctune_w": sizing.c_tune_size.w * 1e-6,
         "comb_ctune_l": sizing.c_tune_size.l * 1e-6,
         "comb_ctune_m": sizing.c_tune_size.m,
+        # the cell figures the sizing assumed, for the combiner testbench's stand-ins
+        "comb_cell_drain": CELL_DRAIN_CAP,
+        "comb_switch_off": SWITCH_OFF_CAP,
+        "comb_switch_on": SWITCH_ON_RES,
     }
 
 

@@ -1,8 +1,8 @@
 BAMCO combiner testbench: cell load, efficiency per state and band at 2.2 GHz
 .include $ROOT/circuits/pa_combiner.sp
 
-* cell stand-ins, estimated until pa_cell is simulated
-.param cell_drain = 0.45p switch_off = 0.25p switch_on = 8
+* cell stand-ins with the capacitances and switch resistance that the sizing assumed
+.param cell_drain = {comb_cell_drain} switch_off = {comb_switch_off} switch_on = {comb_switch_on}
 
 .subckt bench_cell_on p n vss
 I1 n p dc 0 ac 1

@@ -1,0 +1,94 @@
+"""Datasheet plots from the tt runs of the last `signoff run signoff/bamco.toml`."""
+
+import argparse
+from pathlib import Path
+
+import numpy as np
+
+from bamco import measure, post
+from bamco.rawfile import read_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff" / "bamco" / "spec"
+PLOTS = ROOT / "doc" / "plots"
+SOURCE_NOTE = "schematic, tt, signoff run"
+
+
+def raw(bench, name):
+    path = RUNS / bench / "tt" / name
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run signoff first")
+    return read_raw(path)
+
+
+def compression(pyplot):
+    plots = raw("compress", "compress.raw")
+    pin, pout, _ = (np.array(column) for column in zip(*(post.tone(plot) for plot in plots)))
+    pdc = np.array([post.supply_power(plot, "vpa", "v(vddpa)") for plot in plots])
+    efficiency = 100 * 10 ** ((pout - 30) / 10) / pdc
+    figure, left = pyplot.subplots(figsize=(5, 3.4))
+    left.plot(pin, pout, "o-", label="output power")
+    left.plot(pin, pout - pin, "s-", label="gain")
+    left.set_xlabel("available input power (dBm)")
+    left.set_ylabel("dBm, dB")
+    right = left.twinx()
+    right.plot(pin, efficiency, "^--", color="tab:green", label="drain efficiency")
+    right.set_ylabel("drain efficiency (%)")
+    left.legend(loc="upper left", fontsize=8)
+    right.legend(loc="lower right", fontsize=8)
+    left.set_title(f"All segments on, 2.2 GHz ({SOURCE_NOTE})", fontsize=9)
+    left.grid(True, alpha=0.3)
+    return figure
+
+
+def gain(pyplot):
+    plots = raw("smallsig", "smallsig.raw")
+    figure, axes = pyplot.subplots(figsize=(5, 3.4))
+    for state in range(1, 5):
+        freq, _, _, s21, _ = post.s_parameters(plots[2 * state - 2], plots[2 * state - 1])
+        axes.semilogx(freq / 1e9, 20 * np.log10(np.abs(s21)), label=f"{state} on")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("|S21| (dB)")
+    axes.set_ylim(-30, 20)
+    axes.legend(fontsize=8)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.set_title(f"Small-signal gain per state ({SOURCE_NOTE})", fontsize=9)
+    return figure
+
+
+def states(pyplot):
+    plot = raw("states", "states.raw")[0]
+    time, output = plot["time"], plot["v(rf_out)"]
+    ends = np.arange(4e-9, time[-1], 1e-9)
+    level = [measure.dbm(abs(measure.fourier(time[time <= end + 1e-13], output[time <= end + 1e-13],
+                                             post.F0, 4)), post.R_LOAD) for end in ends]
+    figure, axes = pyplot.subplots(figsize=(5, 3.4))
+    axes.plot(ends * 1e9, level)
+    for index in range(1, len(post.STATE_SEQUENCE)):
+        axes.axvline(index * post.DWELL * 1e9, color="grey", lw=0.5)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("output power, 4-period window (dBm)")
+    axes.set_title(f"States 1, 2, 3, 4, 3, 2, 1 at +8 dBm drive ({SOURCE_NOTE})", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    return figure
+
+
+FIGURES = {"compression_tt": compression, "gain_tt": gain, "states_tt": states}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args()
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    for name, draw in FIGURES.items():
+        figure = draw(pyplot)
+        figure.tight_layout()
+        figure.savefig(PLOTS / f"{name}.png", dpi=90)
+        pyplot.close(figure)
+
+
+if __name__ == "__main__":
+    main()

@@ -6,7 +6,7 @@ pa_bias is the always-on bias reference of BAMCO. It is a constant-gm (beta-mult
 |---|---|---|
 | vdd, vss | supply | 1.4 to 1.6 V |
 | iref_drv | current out | 360 uA at tt into the driver's bias diode (pa_driver port `ibias`, about 1.0 V) |
-| iref1 to iref4 | current out | 100 uA at tt into each cell's gated replica (pa_cell port `iref`, about 0.56 V) |
+| iref1 to iref4 | current out | 200 uA at tt into each cell's gated replica (pa_cell port `iref`) |
 
 ## Circuit
 
@@ -18,13 +18,13 @@ XMn1 and XMn2 are a 1:4 pair of sg13_hv_nmos at L = 1 um with the resistor XRs u
 | XMn2 | sg13_hv_nmos | 400 / 1 um (40) | four times XMn1 |
 | XRs | rppd | 2 / 5.35 um | about 720 ohm for 100 uA at tt |
 | XMp1, XMp2 | sg13_hv_pmos | 370 / 1 um (37) | 0.27 uA/um at gm/ID 12, gm/gds near 870 |
-| XMc1 to XMc4 | sg13_hv_pmos | 370 / 1 um (37) | 1:1 copies for the cells |
+| XMc1 to XMc4 | sg13_hv_pmos | 740 / 1 um (74) | 2:1 copies for the cells, sized so that a cell's gate bias slews onto its coupling caps in under 15 ns at enable |
 | XMd | sg13_hv_pmos | 1330 / 1 um (133) | 133:37 for 360 uA |
 | XMs2 | sg13_hv_nmos | 2 / 1 um | start-up sense pull-down, gate on `ngate` |
 | XMs3 | sg13_hv_pmos | 1 / 10 um | start-up sense pull-up, gate on `ngate` |
 | XMs1 | sg13_hv_nmos | 4 / 0.45 um | start-up pull-down on `pgate` |
 
-At gm/ID 12 the PMOS copies need little headroom. The driver output has the least, 0.27 V at ss_hot (vdd 1.4 V, diode at 1.13 V). Long PMOS keep the copies within about 1% of their ratio even though the driver diode and the cell replicas hold their outputs at very different voltages. The block draws 0.97 mA from vdd at tt, including all outputs, which is 1.45 mW against the 5 mW bias budget in the plan (BAMCO architecture, section Budgets). Over vdd = 1.4 to 1.6 V at tt the cell current moves from 98.7 to 102.7 uA.
+At gm/ID 12 the PMOS copies need little headroom. The driver output has the least, 0.27 V at ss_hot (vdd 1.4 V, diode at 1.13 V). Long PMOS keep the copies within about 1% of their ratio even though the driver diode and the cell replicas hold their outputs at very different voltages. With the 1:1 cell copies it drew 0.97 mA from vdd at tt, including all outputs (1.45 mW against the 5 mW bias budget of the plan, BAMCO architecture, section Budgets), and the 2:1 copies add 0.4 mA.
 
 ## Start-up
 
@@ -34,25 +34,23 @@ XMs1 is sized to beat the ramp. The mirror gates put about 11 pF on `pgate` (Cgg
 
 ## Results
 
-The startup testbench (benches/startup.sp) loads the block with one pa_driver, four enabled pa_cell and the combiner with 50 ohm, and ramps vdd, vddpa and vddh from 0 V in 1 us. Its good value comes from an operating point at full supply that starts from a nodeset on `ngate` and `pgate`. The post script refuses that point unless the resistor holds more than 10 mV (the stuck state holds under 0.1 mV) and `start` is low. settle_ns is the time from the end of the ramp until the resistor voltage stays within 5% of the good value, and 0 where it is already there when the ramp ends. A run that never gets there stops with an error and prints no figure. The post command line is `python3 benches/startup_post.py`, run with SIGNOFF_DIR set to the run folder.
+The start-up testbench (benches/startup.sp) runs the whole amplifier through the common fixture, with no RF and all segments enabled, and ramps vdd, vddpa, vddh and the enables from 0 V in 1 us. Its good value comes from an operating point at full supply that starts from the fixture's nodeset on `ngate` and `pgate`. The post processing (`python3 -m bamco.post startup`) refuses that point unless the resistor holds more than 10 mV (the stuck state holds under 0.1 mV) and `start` is low. settle_ns is the time from the end of the ramp until the resistor voltage stays within 5% of the good value, and 0 where it is already there when the ramp ends. A run that never gets there stops with an error and prints no figure.
 
-The table was taken from `signoff sim signoff/bamco.toml startup --corner CORNER`, with the post script run on each run folder. gm of XMn1 was read from the same operating point through ngspice's device parameters.
+Figures from `signoff run signoff/bamco.toml` (schematic):
 
-| Corner | Resistor (mV) | gm XMn1 (mS) | iref_drv (uA) | iref1 to iref4 (uA) | iref node (V) | settle_ns |
-|---|---|---|---|---|---|---|
-| tt | 73.2 | 1.17 | 360.2 | 101.0 | 0.56 | 0 |
-| ss_hot | 86.7 | 1.03 | 381.9 | 76.5 | 1.33 | 0 |
-| ss_cold | 57.1 | 1.04 | 256.9 | 25.3 | 1.38 | 35.1 |
-| ff_hot | 95.5 | 1.29 | 516.0 | 144.7 | 0.48 | 0 |
-| ff_cold | 64.9 | 1.33 | 356.5 | 99.9 | 0.51 | 0 |
+| Corner | Resistor (mV) | settle_ns |
+|---|---|---|
+| tt | 73.2 | 0 |
+| ss_hot | 86.7 | 0 |
+| ss_cold | 57.1 | 58 |
+| ff_hot | 95.5 | 0 |
+| ff_cold | 64.9 | 0 |
 
-The gm of the reference holds within 1.4% between ss_hot and ss_cold and within 3.5% between ff_hot and ff_cold. The step between process corners follows the rppd corners (wcs and bcs). Each corner took 11 to 16 s of CPU through signoff.
+An earlier version of the testbench, with 0 V probe sources between the reference and its loads and 1:1 cell copies, gave the output currents. At tt they were 360 uA for the driver and 101 uA for each cell. With a 25 um replica cascode in pa_cell, the cells could not take their current at the ss corners (iref node at 1.33 V at ss_hot and 1.38 V at ss_cold). The replica cascode is now 200 um (doc/design_notes.md). The probes were removed because no ideal source may sit between the blocks.
 
-At the ss corners the cells take less than the reference offers (108 uA at ss_hot, 72 uA at ss_cold, the current in XMp1). The replica in pa_cell (XMr2, 25 um, gate at vcas) cannot sink that much, so the `iref` node rises to 1.33 V and 1.38 V and the PMOS copy drops into triode. At tt with vdd at 1.4 V the node already sits at 0.87 V. This is a limit of the cell's replica, not of the reference, and it must be fixed in pa_cell before the gain at ss_hot can rely on the constant-gm current.
+The gm of the reference (XMn1, read from the operating point in that earlier version) held within 1.4% between ss_hot and ss_cold and within 3.5% between ff_hot and ff_cold. The reference current itself falls at cold and with wcs resistors, and at ss_cold the driver and cells run at about two thirds of their tt current.
 
-With one cell switched off (en at 0 V), its `iref` node goes to vdd and the other three cell outputs and the driver output keep their values to five digits (tt).
-
-Outside signoff we also ran the same testbench once at the crossings of the ranges, with these settle times: ff at 105 C and 1.4 V (0 ns), ss at -40 C and 1.6 V (14 ns), ss at 105 C with bcs passives (0 ns) and ff at -40 C with wcs passives (0 ns). We also ran ss_cold with a 100 us ramp (0 ns) and with a 50 ns ramp (144 ns), and ff_hot with a 50 ns ramp (68 ns).
+Outside signoff the bias-only version of the testbench was also run once at the crossings of the ranges, with these settle times: ff at 105 C and 1.4 V (0 ns), ss at -40 C and 1.6 V (14 ns), ss at 105 C with bcs passives (0 ns) and ff at -40 C with wcs passives (0 ns). ss_cold was also run with a 100 us ramp (0 ns) and with a 50 ns ramp (144 ns), and ff_hot with a 50 ns ramp (68 ns).
 
 ## Loop stability
 
@@ -60,4 +58,4 @@ The beta-multiplier loop has positive feedback with a gain below one. We broke i
 
 ## Without the start-up circuit
 
-We removed XMs1 in a scratch copy of the netlist and ran the testbench at the five corners. At tt, ss_hot, ss_cold and ff_cold the reference stays near zero current (under 0.1% of the good value at the end of the run), and the post script stops with "y never settles inside the record" and prints no settle_ns. At ff_hot, leakage alone lifts the loop out of the zero-current state, and the post script prints settle_ns = 1585, inside the 2000 ns limit of the specification's startup row. So a missing start-up circuit fails the testbench at four of the five corners, not at ff_hot.
+We removed XMs1 in a scratch copy of the netlist and ran the earlier version of the testbench at the five corners. At tt, ss_hot, ss_cold and ff_cold the reference stays near zero current (under 0.1% of the good value at the end of the run), and the post script stops with "y never settles inside the record" and prints no settle_ns. At ff_hot, leakage alone lifts the loop out of the zero-current state, and the post script prints settle_ns = 1585, inside the 2000 ns limit of the specification's startup row. So a missing start-up circuit fails the testbench at four of the five corners, not at ff_hot.

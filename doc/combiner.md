@@ -31,15 +31,15 @@ The closed forms assume open off primaries and current-source cells. Our combine
 | Coupling, whole primary to secondary | 0.75 (0.6495 from each half) |
 | Bond wires | 1 nH and 0.15 ohm each |
 | C_out | 1.492 pF, cap_cmim w = l = 31.48 um |
-| C_tune (per primary) | 0.554 pF, cap_cmim w = l = 19.17 um |
-| Cell drain capacitance (estimate) | 0.45 pF per side to ground |
-| Off switch (estimate) | 0.25 pF open, 8 ohm closed |
+| C_tune (per primary) | 0.615 pF, cap_cmim w = l = 20.19 um |
+| Cell drain capacitance | 0.33 pF per side to ground, with 30 fF of strap |
+| Off switch | 0.25 pF open, 8 ohm closed |
 
 The series resistances are fixed, set for Q = 13 at 2.2 GHz. Both capacitors fit in one cap_cmim device (the DRC deck allows 1.14 um minimum width and 5625 um2 per device). The cap_cmim model has 1.5 fF/um2 of area capacitance, scaled by 0.9 at cap_bcs and 1.1 at cap_wcs, plus 0.04 fF/um of perimeter, which the corners leave alone.
 
 Each primary is two coupled halves around the centre tap. With a coupling of 0.5 between the halves, the common mode sees 0.78 nH from each drain to vddpa (0.39 nH from the tap to both drains together) and no coupling to the secondary. The even-mode stability of the cells has to be checked with that inductance.
 
-The cell and switch capacitances are estimates. They sit together at the top of `bamco/combiner.py` and should be replaced by simulated values of pa_cell, after which the values file is generated again and the testbench rerun.
+The cell and switch capacitances sit together at the top of `bamco/combiner.py`. They come from the cell testbench (`signoff sim signoff/bamco.toml cell --corner tt`), which reads 409 fF across the drains of an enabled pa_cell with its switch open. That figure is split into 0.30 pF per side for the cascode drains, plus 30 fF of strap, and 0.25 pF for the switch. After a change to the cell, the values file is generated again and the testbench is rerun.
 
 ## Results
 
@@ -47,14 +47,14 @@ The cell and switch capacitances are estimates. They sit together at the top of 
 
 | Corner | Cells on | Load (ohm) | Efficiency | Saturated output | Band V | Band I |
 |---|---|---|---|---|---|---|
-| cap_typ | 4 | 110.0 + j3.5 | 77.3% | 17.05 dBm | 0.42 dB | 0.50 dB |
-| cap_typ | 3 | 141.5 + j11.1 | 72.7% | 14.42 dBm | | |
-| cap_typ | 2 | 194.3 + j30.7 | 65.8% | 10.76 dBm | | |
-| cap_typ | 1 | 292.6 + j97.0 | 52.0% | 4.61 dBm | | |
-| cap_bcs | 4 | 111.6 + j3.8 | 78.3% | 17.04 dBm | 0.74 dB | 0.44 dB |
-| cap_bcs | 1 | 256.2 + j135.4 | 52.5% | 4.61 dBm | | |
-| cap_wcs | 4 | 110.0 + j1.7 | 76.4% | 17.00 dBm | 0.38 dB | 0.60 dB |
-| cap_wcs | 1 | 319.4 + j41.3 | 51.4% | 4.56 dBm | | |
+| cap_typ | 4 | 110.0 + j3.4 | 77.3% | 17.05 dBm | 0.42 dB | 0.50 dB |
+| cap_typ | 3 | 141.5 + j11.0 | 72.7% | 14.42 dBm | | |
+| cap_typ | 2 | 194.3 + j30.5 | 65.8% | 10.76 dBm | | |
+| cap_typ | 1 | 292.9 + j96.5 | 52.0% | 4.61 dBm | | |
+| cap_bcs | 4 | 111.5 + j4.8 | 78.3% | 17.04 dBm | 0.74 dB | 0.46 dB |
+| cap_bcs | 1 | 250.7 + j138.9 | 52.5% | 4.61 dBm | | |
+| cap_wcs | 4 | 110.0 + j0.6 | 76.4% | 17.00 dBm | 0.38 dB | 0.58 dB |
+| cap_wcs | 1 | 321.4 + j32.3 | 51.4% | 4.56 dBm | | |
 
 The secondary loop resonates at 1.72 GHz (1.81 GHz at cap_bcs, 1.64 GHz at cap_wcs) and the primary tank at 2.30 GHz (2.36 and 2.24 GHz). `--sweep` prints output power and efficiency from 1.6 to 2.7 GHz for every state and corner.
 
@@ -64,18 +64,18 @@ In back-off the load of the remaining cells rises and turns inductive, up to abo
 
 ## Testbench
 
-`benches/combiner.sp` includes the combiner and drives it with stand-ins for the cells: an AC current source with the drain and switch capacitances for an on cell, an 8 ohm resistor with the drain capacitance for an off cell, and an AC voltage source for the saturated band. It prints the figures below from one AC sweep.
+`benches/combiner.sp` includes the combiner and drives it with stand-ins for the cells: an AC current source with the drain and switch capacitances for an on cell, an 8 ohm resistor with the drain capacitance for an off cell, and an AC voltage source for the saturated band. The stand-ins take their values from the same generated file, so they always match the sizing. The configuration lists this bench, but no row uses it, so `signoff run` does not run it. It prints the figures below from one AC sweep.
 
     cd /work/main && signoff sim signoff/bamco.toml combiner --corner tt
 
 | Figure | Script, cap_typ | tt | Script, cap_bcs | ff_hot | Script, cap_wcs | ss_hot |
 |---|---|---|---|---|---|---|
-| load_re_ohm | 110.0 | 109.96 | 111.6 | 111.59 | 110.0 | 109.98 |
-| load_im_ohm | 3.5 | 3.48 | 3.8 | 3.85 | 1.7 | 1.68 |
-| efficiency_s4_pct | 77.3 | 77.30 | 78.3 | 78.27 | 76.4 | 76.39 |
-| efficiency_s3_pct | 72.7 | 72.72 | 73.6 | 73.58 | 71.9 | 71.87 |
-| efficiency_s2_pct | 65.8 | 65.77 | 66.5 | 66.48 | 65.0 | 65.00 |
-| efficiency_s1_pct | 52.0 | 52.05 | 52.5 | 52.50 | 51.4 | 51.44 |
+| load_re_ohm | 110.0 | 109.95 | 111.5 | 111.51 | 110.0 | 109.99 |
+| load_im_ohm | 3.4 | 3.42 | 4.8 | 4.81 | 0.6 | 0.61 |
+| efficiency_s4_pct | 77.3 | 77.30 | 78.3 | 78.27 | 76.4 | 76.38 |
+| efficiency_s3_pct | 72.7 | 72.71 | 73.6 | 73.58 | 71.9 | 71.86 |
+| efficiency_s2_pct | 65.8 | 65.76 | 66.5 | 66.47 | 65.0 | 64.99 |
+| efficiency_s1_pct | 52.0 | 52.04 | 52.5 | 52.49 | 51.4 | 51.43 |
 | band_dev_db | 0.42 | 0.42 | 0.74 | 0.74 | 0.38 | 0.38 |
 
 We compared every printed figure, and the script and ngspice agree to the rounding of the script's table. The ss_hot and ff_hot corners reach the combiner only through cap_wcs and cap_bcs, since it has no transistors.

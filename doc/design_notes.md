@@ -27,3 +27,15 @@ Failures met while building the first cut, each with its cause and the fix that 
 **Raw files of 450 MB.** `save all` stores the seven internal nodes of every PSP103 instance. The benches now save only the drain and source nets of every MOS, which benches/probes.inc lists (generated from the circuits by `python3 -m bamco.probes --write`), plus the nets that their figures need.
 
 **Run time.** A 40 ns whole-amplifier transient took 66 s of CPU with reltol = 1e-4 and 38 s with the default 1e-3 (gear in both cases). The output at 2.2 GHz differed by 0.08 dB, so the configuration keeps the default reltol.
+
+## Corners
+
+**Drive levels that missed the compression point.** The compress bench first placed its six levels around the input that would give 14.5 dBm of output on its own small-signal gain. The output P1dB moves with the gain across corners (about 10 dBm at ss_hot and 18 dBm at ff_cold), but the input P1dB does not, because the driver compresses first. So the levels missed by 3 to 4 dB, and at three corners the run either never compressed or started less than 10 dB below P1dB. The benches now place their levels -14 to +6 dB around a fixed input (+4 dBm for the whole amplifier, -1 dBm for one segment, +1 dBm for the driver alone).
+
+**Slow enable at ss_cold.** vcas took 40 ns to reach vdd at ss_cold, where sg13_hv_pmos is weakest, and the switch opened before the bias was up. The output of state 2 dipped below that of state 1. The cascode gate is now driven by a three-stage chain ending in a 120 um pull-up.
+
+**sg13_lv drain stress in the low states (open).** With one or two segments on, each cell sees 200 to 300 ohm, so it saturates on voltage and its drains swing from 0.13 V to 3.2 V at ff_cold. While the drain comes up, the cascode is still in triode and passes it to the mid node, and mid overshoots to within about 0.1 V of vcas, which is vdd (1.57 V at ff_cold, 1.23 V at tt). The plan expected vdd minus the body-effected sg13_hv threshold (about 1.0 V). Attempts so far: a wider vcas bypass (4 pF to 8 pF) did not help, and 1 pF from each mid node to vss brought ff_cold from 1.59 V to 1.48 V for 0.15 dB of gain and was not kept. A cascode gate held near 1.3 V above a vdd of 1.4 V, instead of at vdd, is the next thing to try.
+
+**Switch-gate overshoot at ff_cold (open).** vddh is 3.15 V at ff_cold, which leaves 0.15 V below the 3.3 V limit for any ringing on the vddh devices. Three changes have been tried: 40 fF on lsb (3.41 V to 3.22 V at tt), a switch-gate driver twice as wide, and 1 pF from swg to each rail. The best figure is 3.32 V at ff_cold, across the switch-gate driver NMOS just after the switch closes.
+
+**Weak ss corners (open).** The constant-gm reference holds the reference's own gm, but its current falls at cold and with wcs resistors. The sg13_hv driver is in strong inversion, so its gm falls with the current. At ss_cold the driver runs 11 mA per side instead of 17 mA, and the cells run 1.5 mA per side instead of 3.4 mA. Gain drops to 3.5 dB in state 1, and P1dB drops to about 10 dBm at ss_hot.
