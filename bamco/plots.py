@@ -23,9 +23,7 @@ def raw(bench, name):
 
 def compression(pyplot):
     plots = raw("compress", "compress.raw")
-    pin, pout, _ = (np.array(column) for column in zip(*(post.tone(plot) for plot in plots)))
-    pdc = np.array([post.supply_power(plot, "vpa", "v(vddpa)") for plot in plots])
-    efficiency = 100 * 10 ** ((pout - 30) / 10) / pdc
+    pin, pout, _, efficiency = post.drive_levels(plots)
     figure, left = pyplot.subplots(figsize=(5, 3.4))
     left.plot(pin, pout, "o-", label="output power")
     left.plot(pin, pout - pin, "s-", label="gain")

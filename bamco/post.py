@@ -107,6 +107,18 @@ def supply_power(plot, source, node):
     return measure.mean_over(time, power, start, end)
 
 
+def drive_level(plot):
+    """tone() of one drive level, with its drain efficiency on vddpa (%)."""
+    pin, pout, phase = tone(plot)
+    pdc = supply_power(plot, "vpa", "v(vddpa)")
+    return pin, pout, phase, measure.efficiency_pct(10 ** ((pout - 30) / 10), pdc)
+
+
+def drive_levels(plots):
+    """pin, pout, phase and efficiency of several drive levels, as arrays."""
+    return (np.array(column) for column in zip(*(drive_level(plot) for plot in plots)))
+
+
 def stress_figures(plots, text):
     top = top_instances(text)
     worst = {}
@@ -121,10 +133,7 @@ def stress_figures(plots, text):
 def compress():
     folder = run_folder()
     plots = load_plots(folder, "compress.raw")
-    levels = [tone(plot) for plot in plots]
-    pin, pout, phase = (np.array(column) for column in zip(*levels))
-    pdc = np.array([supply_power(plot, "vpa", "v(vddpa)") for plot in plots])
-    efficiency = measure.efficiency_pct(10 ** ((pout - 30) / 10), pdc)
+    pin, pout, phase, efficiency = drive_levels(plots)
 
     for level, (p_in, p_out, eff) in enumerate(zip(pin, pout, efficiency)):
         print(f"level {level}: pin {p_in:.2f} dBm, pout {p_out:.2f} dBm, efficiency {eff:.1f} %")
@@ -249,23 +258,16 @@ def states():
 BACKOFF_ONE_LEVELS = 6
 
 
-def level_efficiency(plot):
-    pin, pout, _ = tone(plot)
-    pdc = supply_power(plot, "vpa", "v(vddpa)")
-    return pout, measure.efficiency_pct(10 ** ((pout - 30) / 10), pdc)
-
-
 def backoff():
     folder = run_folder()
     plots = load_plots(folder, "backoff.raw", count=BACKOFF_ONE_LEVELS + 2)
     one, four = plots[:BACKOFF_ONE_LEVELS], plots[BACKOFF_ONE_LEVELS:]
-    pin, pout, _ = (np.array(column) for column in zip(*(tone(plot) for plot in one)))
-    efficiency_one = np.array([level_efficiency(plot)[1] for plot in one])
+    pin, pout, _, efficiency_one = drive_levels(one)
     result = measure.compression(pin, pout)
     target = result.pout_db
     efficiency_at_target = result.at_p1db(efficiency_one)
 
-    pout_four, efficiency_four = (np.array(column) for column in zip(*(level_efficiency(plot) for plot in four)))
+    _, pout_four, _, efficiency_four = drive_levels(four)
     if not pout_four[0] <= target <= pout_four[1]:
         raise BenchError(f"four segments give {pout_four[0]:.2f} to {pout_four[1]:.2f} dBm, "
                          f"which does not bracket {target:.2f} dBm")

@@ -4,16 +4,17 @@ import argparse
 from pathlib import Path
 
 from bamco import stress
+from bamco.post import top_instances
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ["pa_bias", "pa_driver", "pa_cell", "pa_combiner", "bamco_pa"]
-TOP = "Xdut rf_inp rf_inn rf_out en1 en2 en3 en4 vdd vddpa vddh 0 bamco_pa"
+FIXTURE = ROOT / "benches" / "fixture.sp"
 PROBES = ROOT / "benches" / "probes.inc"
 
 
 def probe_nets():
     text = "\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in CIRCUITS)
-    devices = stress.flatten(text, [TOP])
+    devices = stress.flatten(text, top_instances(FIXTURE.read_text()))
     models = stress.LV_MODELS + stress.HV_MODELS
     nets = {nodes[index] for _, model, nodes in devices if model in models for index in (0, 2)}
     nets.discard("0")
