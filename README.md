@@ -90,4 +90,4 @@ CPU time of each bench at tt, measured with `time signoff sim signoff/bamco.toml
 | cell | operating point and AC of one cell | 3 |
 | mismatch | ten fixed-seed samples of one 40 ns transient (tt only) | 334 |
 
-A whole `signoff run signoff/bamco.toml` took 12.5 minutes of wall time and 84 core-minutes on this 8-core machine, nearly all of it in the spec check.
+`bash .ci/run` on a clean clone took 11.2 minutes of wall time and 75 core-minutes on this 8-core machine, nearly all of it in the spec check of `signoff run signoff/bamco.toml`.
