@@ -89,12 +89,16 @@ def window(time, periods=PERIODS, freq=F0):
     return end - periods / freq, end
 
 
+def source_tone(plot, freq=F0):
+    """Phasor of the source's differential EMF and the power it makes available (dBm)."""
+    source = measure.fourier(plot["time"], plot["v(src_p)"] - plot["v(src_n)"], freq, PERIODS)
+    return source, measure.dbm(abs(source), 4 * R_SOURCE)
+
+
 def tone(plot, freq=F0):
     """Available input power, output power (dBm) and output phase against the source (deg)."""
-    time = plot["time"]
-    source = measure.fourier(time, plot["v(src_p)"] - plot["v(src_n)"], freq, PERIODS)
-    output = measure.fourier(time, plot["v(rf_out)"], freq, PERIODS)
-    pin = measure.dbm(abs(source), 4 * R_SOURCE)
+    source, pin = source_tone(plot, freq)
+    output = measure.fourier(plot["time"], plot["v(rf_out)"], freq, PERIODS)
     pout = measure.dbm(abs(output), R_LOAD)
     phase = float(np.degrees(np.angle(output / source)))
     return pin, pout, phase
@@ -315,10 +319,8 @@ def driver():
     plots = load_plots(folder, "driver.raw", count=6)
     pin, swing = [], []
     for plot in plots:
-        time = plot["time"]
-        source = measure.fourier(time, plot["v(src_p)"] - plot["v(src_n)"], F0, PERIODS)
-        output = measure.fourier(time, plot["v(xdut.drv_p)"] - plot["v(xdut.drv_n)"], F0, PERIODS)
-        pin.append(measure.dbm(abs(source), 4 * R_SOURCE))
+        output = measure.fourier(plot["time"], plot["v(xdut.drv_p)"] - plot["v(xdut.drv_n)"], F0, PERIODS)
+        pin.append(source_tone(plot)[1])
         swing.append(abs(output) / 2)
     # the differential swing in dB stands in for an output power
     result = measure.compression(pin, 20 * np.log10(swing))

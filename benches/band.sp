@@ -1,11 +1,7 @@
 * BAMCO saturated output at 1.8, 2.2 and 2.5 GHz at one fixed drive, all segments on
 .include $ROOT/benches/fixture.sp
 
-Ven en 0 {vdd}
-Ren1 en en1 200
-Ren2 en en2 200
-Ren3 en en3 200
-Ren4 en en4 200
+.include $ROOT/benches/all_on.sp
 
 .control
 set num_threads=1

@@ -1,11 +1,7 @@
 * BAMCO driver loaded by the four cells: output swing at the driver's own 1 dB compression
 .include $ROOT/benches/fixture.sp
 
-Ven en 0 {vdd}
-Ren1 en en1 200
-Ren2 en en2 200
-Ren3 en en3 200
-Ren4 en en4 200
+.include $ROOT/benches/all_on.sp
 .save v(xdut.drv_p) v(xdut.drv_n)
 
 .control

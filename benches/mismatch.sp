@@ -1,11 +1,7 @@
 * BAMCO mismatch sample near P1dB: current split of each cell's halves and second harmonic
 .include $ROOT/benches/fixture.sp
 
-Ven en 0 {vdd}
-Ren1 en en1 200
-Ren2 en en2 200
-Ren3 en en3 200
-Ren4 en en4 200
+.include $ROOT/benches/all_on.sp
 
 * The halves' currents are read across the winding resistances of the combiner model.
 .save v(xdut.xcombiner.p1a) v(xdut.xcombiner.p1b) v(xdut.xcombiner.p2a) v(xdut.xcombiner.p2b)
