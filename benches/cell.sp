@@ -1,4 +1,5 @@
 * BAMCO unit cell alone: shorting-switch resistance when off, output capacitance when on
+.include $ROOT/circuits/pa_interstage.sp
 Vdd vdd 0 {vdd}
 Vh vddh 0 {vddh}
 Ven en 0 {vdd}
@@ -10,9 +11,11 @@ Von outn 0 dc {vdd} ac 0.5 180
 Rip inp 0 50
 Rin inn 0 50
 
-Xbias vdd 0 iref_drv iref1 iref2 iref3 iref4 pa_bias
+Xbias vdd vddh 0 iref_drv iref1 iref2 iref3 iref4 vcas_gate vcas_ref pa_bias
 Xdrvload iref_drv iref_drv 0 0 sg13_hv_nmos w=15u l=0.45u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.36u
-Xcell inp inn outp outn en_cell iref1 vdd vddh 0 pa_cell
+Xcell inp inn gp gn gbias outp outn en_cell iref1 vcas_gate vdd vddh 0 pa_cell
+* the interstage inductor that closes the gate bias path
+Xind gp gn gbias 0 pa_shunt_inductor
 .nodeset v(xbias.ngate)=0.75 v(xbias.pgate)=0.75
 
 .control

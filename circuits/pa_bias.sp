@@ -1,5 +1,5 @@
 * pa_bias: constant-gm reference with start-up, PMOS mirror outputs for the driver and cells
-.subckt pa_bias vdd vss iref_drv iref1 iref2 iref3 iref4
+.subckt pa_bias vdd vddh vss iref_drv iref1 iref2 iref3 iref4 vcas_gate vcas_ref
 
 * NMOS pair, 1:4
 * 100 uA in 100 um is 1 uA/um at gm/ID 12, and L = 1 um gives gm/gds above 100 (sg13_hv_nmos L=1.00 table).
@@ -37,4 +37,12 @@ XMs3 start ngate vdd vdd sg13_hv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u
 * About 80 uA at 1 V of gate drive, well above the 18 uA that a 1.6 V/us ramp can couple into the
 * 11 pF on pgate.
 XMs1 pgate start vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* cascode-gate level: a divider on vddh sets the followers' gate line
+XRv1 vddh vcas_gate vss rppd w=1u l=24u
+XRv2 vcas_gate vss vss rppd w=1u l=65u
+* replica follower, one finger of the cells' four at a quarter of their current
+XMvfp vrfd vss vddh vddh sg13_hv_pmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XMvf vrfd vcas_gate vcas_ref vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XRvs vcas_ref vss vss rppd w=1u l=104u
 .ends pa_bias
