@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build tables combiner probes test signoff plots clean
+.PHONY: all setup build tables combiner probes test signoff plots clean crossings
 
 all: build
 
@@ -38,3 +38,17 @@ clean:
 plots:
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib || $(PYTHON) -m pip install --quiet --no-cache-dir --user matplotlib
 	$(PYTHON) -m bamco.plots
+
+# crossings of the ranges outside the locked corners, run outside CI (make -j crossings);
+# each run's figures land in build/crossings/CORNER-BENCH.log, recorded in doc/crossings.md
+CROSSING_CORNERS := ss_hot_bcs ff_cold_wcs ff_hot_low ss_cold_high
+CROSSING_BENCHES := startup smallsig cell quiescent compress states
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)-$(bench).log)) \
+	build/crossings/tt-vddh_late.log
+
+crossings: $(CROSSING_RUNS)
+
+build/crossings/%.log: setup
+	@mkdir -p build/crossings
+	-signoff sim crossings/crossings.toml $(lastword $(subst -, ,$*)) --corner $(firstword $(subst -, ,$*)) \
+		--out build/crossings/$* > $@ 2>&1

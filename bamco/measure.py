@@ -86,6 +86,25 @@ def mean_over(t, x, t0, t1):
     return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2.0) / (t1 - t0))
 
 
+def crossing_time(t, y, level, after, falling):
+    """First time after t = after that y crosses level in the given direction, interpolated."""
+    t, y = _waveform(t, y)
+    if not t[0] <= after < t[-1]:
+        raise MeasureError("the search start lies outside the record")
+    index = np.flatnonzero(t >= after)
+    times, values = t[index], y[index] - level
+    if falling:
+        found = np.flatnonzero((values[:-1] > 0) & (values[1:] <= 0))
+    else:
+        found = np.flatnonzero((values[:-1] < 0) & (values[1:] >= 0))
+    if found.size == 0:
+        direction = "falling" if falling else "rising"
+        raise MeasureError(f"no {direction} crossing of {level:.4g} after {after:.4g} s")
+    first = found[0]
+    fraction = values[first] / (values[first] - values[first + 1])
+    return float(times[first] + fraction * (times[first + 1] - times[first]))
+
+
 def settle_time(t, y, final, tol_fraction, t_start):
     """Time from t_start until y enters |y - final| <= tol_fraction*|final| for good."""
     t, y = _waveform(t, y)
@@ -267,6 +286,13 @@ def max_magnitude(values):
     values = _finite(values, "values")
     index = int(np.argmax(np.abs(values)))
     return float(abs(values[index])), index
+
+
+def min_value(values):
+    """Smallest value and its index."""
+    values = _finite(values, "values")
+    index = int(np.argmin(values))
+    return float(values[index]), index
 
 
 def step_min_db(levels_db):

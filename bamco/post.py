@@ -132,7 +132,27 @@ def stress_figures(plots, text):
     return worst
 
 
+def emit_stress(plots, folder):
+    """Largest drain-source voltage of each device class over the runs, with the device."""
+    worst = stress_figures(plots, netlist(folder))
+    emit("vds_lv_max_v", worst["lv"][0])
+    emit("vds_hv_max_v", worst["hv"][0])
+    print(f"worst sg13_lv: {worst['lv'][1]}, worst sg13_hv: {worst['hv'][1]}")
+
+
 # compress
+
+CELLS = (1, 2, 3, 4)
+
+
+def drain_minimum(plot):
+    """Lowest drain voltage of any cell over the Fourier window."""
+    time = plot["time"]
+    start, _ = window(time)
+    inside = time >= start
+    return min(float(np.min(plot[f"v(xdut.out{cell}_{side})"][inside]))
+               for cell in CELLS for side in ("p", "n"))
+
 
 def compress():
     folder = run_folder()
@@ -148,11 +168,9 @@ def compress():
     emit("efficiency_pct", result.at_p1db(efficiency))
     emit("am_pm_deg", result.am_pm_deg)
     emit("expansion_db", result.expansion_db)
+    emit("drain_min_v", result.at_p1db([drain_minimum(plot) for plot in plots]))
 
-    worst = stress_figures(plots, netlist(folder))
-    emit("vds_lv_max_v", worst["lv"][0])
-    emit("vds_hv_max_v", worst["hv"][0])
-    print(f"worst sg13_lv: {worst['lv'][1]}, worst sg13_hv: {worst['hv'][1]}")
+    emit_stress(plots, folder)
 
 
 # smallsig
@@ -190,6 +208,7 @@ def smallsig():
     for state in range(1, 5):
         freq, s11, s12, s21, s22 = s_parameters(plots[2 * state - 2], plots[2 * state - 1])
         gain = float(np.interp(F0, freq, 20 * np.log10(np.abs(s21))))
+        s11_db = float(np.interp(F0, freq, 20 * np.log10(np.abs(s11))))
         k, delta = measure.rollett(s11, s12, s21, s22)
         k_low, f_k = measure.k_min(freq, k, 0.1e9, 10e9)
         delta_high, f_delta = measure.delta_max(freq, delta, 0.1e9, 10e9)
@@ -199,6 +218,7 @@ def smallsig():
         k_worst.append(k_low)
         delta_worst.append(delta_high)
         emit(f"gain_s{state}_db", gain)
+        emit(f"s11_s{state}_db", s11_db)
     emit("gain_min_db", min(gains))
     emit("k_min", min(k_worst))
     emit("delta_max", max(delta_worst))
@@ -251,10 +271,32 @@ def states():
     for state in (1, 2, 3, 4):
         emit(f"pout_s{state}_dbm", levels[STATE_SEQUENCE.index(state)])
 
-    worst = stress_figures([plot], netlist(folder))
-    emit("vds_lv_max_v", worst["lv"][0])
-    emit("vds_hv_max_v", worst["hv"][0])
-    print(f"worst sg13_lv: {worst['lv'][1]}, worst sg13_hv: {worst['hv'][1]}")
+    gaps = []
+    for cell in (2, 3, 4):
+        vcas, gap = vcas_at_switch_open(plot, cell, (cell - 1) * DWELL)
+        emit(f"vcas_open_c{cell}_v", vcas)
+        gaps.append(gap)
+    gap, index = measure.max_magnitude(gaps)
+    emit("vcas_gap_max_mv", 1000 * gap)
+    print(f"largest vcas gap at the switch edge in cell {index + 2}")
+
+    emit_stress([plot], folder)
+
+
+def vddh_late():
+    folder = run_folder()
+    plot = load_plots(folder, "vddh_late.raw", count=1)[0]
+    emit_stress([plot], folder)
+
+
+def vcas_at_switch_open(plot, cell, enabled_at):
+    """A cell's vcas and its distance from vcas_ref when its switch gate falls through vddh/2."""
+    time = plot["time"]
+    level = 0.5 * float(np.interp(enabled_at, time, plot["v(vddh)"]))
+    edge = measure.crossing_time(time, plot[f"v(xdut.xcell{cell}.swg)"], level, enabled_at, falling=True)
+    vcas = float(np.interp(edge, time, plot[f"v(xdut.xcell{cell}.vcas)"]))
+    reference = float(np.interp(edge, time, plot["v(xdut.vcas_ref)"]))
+    return vcas, vcas - reference
 
 
 # backoff
@@ -288,20 +330,24 @@ def mismatch():
     folder = run_folder()
     plot = load_plots(folder, "mismatch.raw", count=1)[0]
     time = plot["time"]
-    start, end = window(time)
-    resistance = winding_half_resistance(folder)
-    pairs = []
-    for cell in (1, 2, 3, 4):
-        halves = []
-        for side, node in (("a", "p"), ("b", "n")):
-            # current from the centre tap down each half, read across its winding resistance
-            drop = plot[f"v(xdut.xcombiner.p{cell}{side})"] - plot[f"v(xdut.out{cell}_{node})"]
-            halves.append(measure.mean_over(time, drop, start, end) / resistance)
-        pairs.append(tuple(halves))
+    pairs = half_currents(plot, winding_half_resistance(folder), *window(time))
     split, cell = measure.worst_split(pairs)
     emit("split_pct", split)
     print(f"worst split in cell {cell + 1}")
     emit("hd2_dbc", measure.harmonic_dbc(time, plot["v(rf_out)"], F0, PERIODS, 2))
+
+
+def half_currents(plot, resistance, start, end):
+    """Mean drain current of each cell's two halves, read across their winding resistances."""
+    time = plot["time"]
+    pairs = []
+    for cell in CELLS:
+        halves = []
+        for side, node in (("a", "p"), ("b", "n")):
+            drop = plot[f"v(xdut.xcombiner.p{cell}{side})"] - plot[f"v(xdut.out{cell}_{node})"]
+            halves.append(measure.mean_over(time, drop, start, end) / resistance)
+        pairs.append(tuple(halves))
+    return pairs
 
 
 def winding_half_resistance(folder):
@@ -312,20 +358,69 @@ def winding_half_resistance(folder):
     return float(match.group(1))
 
 
+# quiescent
+
+QUIESCENT_WINDOW = (1.3e-6, 1.5e-6)
+
+
+def quiescent():
+    folder = run_folder()
+    plot = load_plots(folder, "quiescent.raw", count=1)[0]
+    time = plot["time"]
+    start, end = QUIESCENT_WINDOW
+    pairs = half_currents(plot, winding_half_resistance(folder), start, end)
+    for cell, (current_p, current_n) in zip(CELLS, pairs):
+        emit(f"cell{cell}_p_ma", 1000 * current_p)
+        emit(f"cell{cell}_n_ma", 1000 * current_n)
+    emit("vcas_ref_v", measure.mean_over(time, plot["v(xdut.vcas_ref)"], start, end))
+    supply = measure.mean_over(time, plot["v(vdd)"], start, end)
+    headroom = []
+    for cell in CELLS:
+        emit(f"vcas_c{cell}_v", measure.mean_over(time, plot[f"v(xdut.xcell{cell}.vcas)"], start, end))
+        headroom.append(supply - measure.mean_over(time, plot[f"v(xdut.iref{cell})"], start, end))
+    vds, index = measure.min_value(headroom)
+    emit("mirror_vds_min_v", vds)
+    print(f"smallest reference-mirror Vds in cell {index + 1}")
+
+
 # driver
+
+DRIVER_BAND = (2.2e9, 1.8e9, 2.5e9)
+DRIVER_LEVELS = 5
+
+
+def driver_at(plots, freq):
+    """Cell-gate swing per side and the driver's lowest drain, at the driver's own 1 dB compression."""
+    pin, swing, bottom = [], [], []
+    for plot in plots:
+        time = plot["time"]
+        gates = measure.fourier(time, plot["v(xdut.g1_p)"] - plot["v(xdut.g1_n)"], freq, PERIODS)
+        pin.append(source_tone(plot, freq)[1])
+        swing.append(abs(gates) / 2)
+        start, _ = window(time, freq=freq)
+        inside = time >= start
+        bottom.append(min(float(np.min(plot[node][inside])) for node in ("v(xdut.drv_p)", "v(xdut.drv_n)")))
+    # the differential gate swing in dB stands in for an output power
+    result = measure.compression(pin, 20 * np.log10(swing))
+    return 10 ** (result.pout_db / 20), result.pin_db, result.at_p1db(bottom)
+
 
 def driver():
     folder = run_folder()
-    plots = load_plots(folder, "driver.raw", count=6)
-    pin, swing = [], []
-    for plot in plots:
-        output = measure.fourier(plot["time"], plot["v(xdut.drv_p)"] - plot["v(xdut.drv_n)"], F0, PERIODS)
-        pin.append(source_tone(plot)[1])
-        swing.append(abs(output) / 2)
-    # the differential swing in dB stands in for an output power
-    result = measure.compression(pin, 20 * np.log10(swing))
-    emit("swing_v", 10 ** (result.pout_db / 20))
-    emit("pin_p1db_dbm", result.pin_db)
+    plots = load_plots(folder, "driver.raw", count=DRIVER_LEVELS * len(DRIVER_BAND))
+    swings, bottoms = [], []
+    for index, freq in enumerate(DRIVER_BAND):
+        swing, pin, bottom = driver_at(plots[index * DRIVER_LEVELS:(index + 1) * DRIVER_LEVELS], freq)
+        label = f"{freq / 1e9:.1f}ghz".replace(".", "p")
+        emit(f"swing_{label}_v", swing)
+        emit(f"pin_p1db_{label}_dbm", pin)
+        emit(f"driver_bottom_{label}_v", bottom)
+        swings.append(swing)
+        bottoms.append(bottom)
+    swing, index = measure.min_value(swings)
+    emit("swing_v", swing)
+    print(f"smallest swing at {DRIVER_BAND[index] / 1e9:.1f} GHz")
+    emit("driver_bottom_v", measure.min_value(bottoms)[0])
 
 
 # startup
@@ -371,7 +466,7 @@ def startup():
 
 BENCHES = {
     "backoff": backoff, "band": band, "compress": compress, "driver": driver,
-    "mismatch": mismatch, "smallsig": smallsig, "startup": startup, "states": states,
+    "mismatch": mismatch, "quiescent": quiescent, "smallsig": smallsig, "vddh_late": vddh_late, "startup": startup, "states": states,
 }
 
 

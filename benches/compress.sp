@@ -8,15 +8,17 @@ set num_threads=1
 set appendwrite
 option interp
 
-* small-signal gain, for the record
+* small-signal gain, from 1 V of differential EMF (-9.03 dBm available) to the 50 ohm load
 ac lin 1 2.2g 2.2g
 let gain_ss = 20 * log10(abs(v(rf_out))) + 9.0309
 echo "gain_ss_db = $&gain_ss"
 
-* The driver compresses first, near +4 dBm of input at every corner, while the output P1dB
-* moves with the gain. So the levels sit -14 to +6 dB around a fixed input prediction.
+* The cells compress near 17.5 dBm of output at every corner, while the gain moves by several
+* dB, so the six levels sit -14 to +6 dB around the input that this gain predicts.
+let pin_predicted = 17.5 + 1 - gain_ss
+set pin_predicted = $&pin_predicted
 foreach offset -14 -7 -3 0 3 6
-  let pin = 4 + $offset
+  let pin = $pin_predicted + $offset
   let amplitude = sqrt(800 * 10^((pin - 30) / 10))
   alterparam amp = $&amplitude
   reset

@@ -1,23 +1,39 @@
-* BAMCO driver loaded by the four cells: output swing at the driver's own 1 dB compression
+* BAMCO driver and its networks loaded by the four cells: cell-gate swing at the driver's own 1 dB compression
 .include $ROOT/benches/fixture.sp
 
 .include $ROOT/benches/all_on.sp
-.save v(xdut.drv_p) v(xdut.drv_n)
+.save v(xdut.drv_p) v(xdut.drv_n) v(xdut.g1_p) v(xdut.g1_n)
 
 .control
 set num_threads=1
 set appendwrite
 option interp
 
-* levels -14 to +6 dB around +1 dBm of input, where the driver compresses at tt
-foreach offset -14 -7 -3 0 3 6
-  let pin = 1 + $offset
-  let amplitude = sqrt(800 * 10^((pin - 30) / 10))
-  alterparam amp = $&amplitude
+* DC drop across the driver's drain feeds, from the operating point
+op
+let drop = v(vdd) - (v(xdut.drv_p) + v(xdut.drv_n)) / 2
+echo "drop_v = $&drop"
+
+* Per frequency, five levels -12 to +3 dB around the input that would put 0.55 V on each cell
+* gate on the small-signal gain. The post script reads the runs in this order.
+foreach freq 2.2g 1.8g 2.5g
+  alterparam amp = 0
+  alterparam fin = $freq
   reset
-  tran 10p 40n 0 10p
-  write driver.raw v(src_p) v(src_n) v(xdut.drv_p) v(xdut.drv_n) v(rf_out)
+  ac lin 1 $freq $freq
+  let gate_gain = abs(v(xdut.g1_p) - v(xdut.g1_n))
+  let pin_predicted = 10 * log10((1.1 / gate_gain)^2 / 800) + 30
+  set pin_predicted = $&pin_predicted
   destroy all
+  foreach offset -12 -3 -1 1 3
+    let pin = $pin_predicted + $offset
+    let amplitude = sqrt(800 * 10^((pin - 30) / 10))
+    alterparam amp = $&amplitude
+    reset
+    tran 10p 40n 0 10p
+    write driver.raw v(src_p) v(src_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.g1_p) v(xdut.g1_n) v(rf_out)
+    destroy all
+  end
 end
 .endc
 .end

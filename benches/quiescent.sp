@@ -7,11 +7,15 @@ Ren1 en en1 200
 Ren2 en en2 200
 Ren3 en en3 200
 Ren4 en en4 200
+* each half's current is read across its winding resistance
+.save v(xdut.xcombiner.p1a) v(xdut.xcombiner.p1b) v(xdut.xcombiner.p2a) v(xdut.xcombiner.p2b)
+.save v(xdut.xcombiner.p3a) v(xdut.xcombiner.p3b) v(xdut.xcombiner.p4a) v(xdut.xcombiner.p4b)
 
 .control
 set num_threads=1
 * from a ramp, not an operating point: the level shifters must settle on their own
 tran 1n 1.5u 0 2n
+write quiescent.raw all
 let power_vdd = -v(vdd) * i(vdd)
 let power_vddpa = -v(vddpa) * i(vpa)
 let power_vddh = -v(vddh) * i(vh)

@@ -11,7 +11,7 @@ Ren1 en1s en1 200
 Ren2 en2s en2 200
 Ren3 en3s en3 200
 Ren4 en4s en4 200
-.save v(en2) v(en3) v(en4)
+.save v(en2) v(en3) v(en4) v(xdut.xcell2.swg) v(xdut.xcell3.swg) v(xdut.xcell4.swg)
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from bamco import measure
 from bamco.measure import (
     MeasureError, compression, dbm, delta_max, drive_levels, efficiency_pct, fourier,
     harmonic_dbc, k_min, max_magnitude, mean_over, rollett, s_from_z, settle_time,
@@ -324,3 +325,31 @@ def test_max_magnitude_both_signs():
     assert max_magnitude([-0.2, -0.9]) == (pytest.approx(0.9), 1)
     with pytest.raises(MeasureError):
         max_magnitude([])
+
+
+def test_crossing_time_both_directions():
+    t = np.linspace(0.0, 10.0, 101)
+    ramp_down = 5.0 - t
+    assert measure.crossing_time(t, ramp_down, 2.5, 0.0, falling=True) == pytest.approx(2.5)
+    assert measure.crossing_time(t, t, 7.25, 1.0, falling=False) == pytest.approx(7.25)
+    # the first crossing after the start, not an earlier one
+    wave = np.sin(2 * np.pi * t / 4.0)
+    assert measure.crossing_time(t, wave, 0.0, 3.0, falling=True) == pytest.approx(6.0, abs=1e-3)
+
+
+def test_crossing_time_failures():
+    t = np.linspace(0.0, 10.0, 101)
+    with pytest.raises(MeasureError, match="no falling crossing"):
+        measure.crossing_time(t, t, 2.0, 0.0, falling=True)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.crossing_time(t, t, 2.0, 11.0, falling=False)
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.crossing_time(t, np.full_like(t, np.nan), 2.0, 0.0, falling=False)
+
+
+def test_min_value_both_orders():
+    assert measure.min_value([0.4, 0.12, 0.3]) == (pytest.approx(0.12), 1)
+    assert measure.min_value([0.3, 0.5, 0.12]) == (pytest.approx(0.12), 2)
+    assert measure.min_value([-0.2, 0.1]) == (pytest.approx(-0.2), 0)
+    with pytest.raises(MeasureError):
+        measure.min_value([])

@@ -229,7 +229,7 @@ def test_stress_figures_worst_over_runs(swap):
 LEVELS_DBM = [10.0, 15.0, 18.0, 20.0, 18.5, 15.0, 10.0]
 
 
-def states_run(down=None, dwells=7):
+def states_run(down=None, dwells=7, gaps=None):
     """One run through STATE_SEQUENCE; down maps a cell to dwells (from 0) where it stays off."""
     time = np.arange(round(dwells * post.DWELL / 10e-12) + 1) * 10e-12
     # the sample at a dwell's end still belongs to that dwell
@@ -237,13 +237,27 @@ def states_run(down=None, dwells=7):
     state = np.array(post.STATE_SEQUENCE)[dwell]
     rf_out = amplitude(LEVELS_DBM, post.R_LOAD)[dwell] * np.cos(2 * np.pi * F0 * time)
     vectors = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(rf_out)": rf_out,
-               "v(xdut.mid)": 0.4 + 0.1 * rf_out}
+               "v(xdut.mid)": 0.4 + 0.1 * rf_out, "v(vddh)": np.full_like(time, VDDH),
+               "v(xdut.vcas_ref)": np.full_like(time, VCAS_REF)}
     for cell in (2, 3, 4):
         enable = VDD * (state >= cell)
         if down and cell in down:
             enable[np.isin(dwell, down[cell])] = 0.0
         vectors[f"v(en{cell})"] = enable
+        # the switch gate falls SWITCH_DELAY after the enable; vcas rises linearly to its gap
+        rise = (cell - 1) * post.DWELL
+        since = time - rise
+        # the switch gate falls through vddh/2 at SWITCH_DELAY, after vcas has settled
+        vectors[f"v(xdut.xcell{cell}.swg)"] = VDDH * np.clip(0.5 - (since - SWITCH_DELAY) / 1e-9, 0, 1)
+        final = VCAS_REF + (gaps or VCAS_GAPS)[cell]
+        vectors[f"v(xdut.xcell{cell}.vcas)"] = final * np.clip(since / (SWITCH_DELAY / 2), 0, 1)
     return plot(vectors)
+
+
+VDDH = 3.0
+VCAS_REF = 1.4
+SWITCH_DELAY = 10e-9
+VCAS_GAPS = {2: 0.01, 3: -0.03, 4: 0.02}
 
 
 def test_states_levels_and_smallest_step(folder, capsys):
@@ -256,6 +270,9 @@ def test_states_levels_and_smallest_step(folder, capsys):
     # At the bench's 10 ps step, 45 samples a period, linear interpolation reads 0.014 dB low.
     for state, level in zip((1, 2, 3, 4), LEVELS_DBM):
         assert found[f"pout_s{state}_dbm"] == pytest.approx(level, abs=0.02)
+    for cell in (2, 3, 4):
+        assert found[f"vcas_open_c{cell}_v"] == pytest.approx(VCAS_REF + VCAS_GAPS[cell], abs=1e-6)
+    assert found["vcas_gap_max_mv"] == pytest.approx(30.0, abs=1e-3)
     mid = run["v(xdut.mid)"]
     assert found["vds_lv_max_v"] == pytest.approx(np.max(np.abs(mid)), rel=1e-5)
     assert found["vds_hv_max_v"] == pytest.approx(np.max(np.abs(run["v(rf_out)"] - mid)), rel=1e-5)
@@ -268,6 +285,26 @@ def test_states_levels_and_smallest_step(folder, capsys):
 def test_states_enables_must_follow_the_sequence(folder, down, message):
     write_raw(folder / "states.raw", [states_run(down)])
     with pytest.raises(BenchError, match=message):
+        post.states()
+
+
+@pytest.mark.parametrize("gaps, cell", [
+    ({2: 0.04, 3: -0.01, 4: 0.02}, 2),
+    ({2: 0.01, 3: 0.02, 4: -0.045}, 4),
+])
+def test_states_vcas_gap_is_the_largest_magnitude(folder, capsys, gaps, cell):
+    write_raw(folder / "states.raw", [states_run(gaps=gaps)])
+    post.states()
+    output = capsys.readouterr().out
+    assert f"largest vcas gap at the switch edge in cell {cell}\n" in output
+    assert figures(output)["vcas_gap_max_mv"] == pytest.approx(1000 * abs(gaps[cell]), abs=1e-3)
+
+
+def test_states_switch_that_never_opens_raises(folder):
+    run = states_run()
+    run.vectors["v(xdut.xcell3.swg)"] = np.full_like(run["time"], VDDH)
+    write_raw(folder / "states.raw", [run])
+    with pytest.raises(MeasureError, match="no falling crossing"):
         post.states()
 
 
@@ -425,3 +462,141 @@ def test_startup_bench(folder, capsys):
     found = figures(capsys.readouterr().out)
     assert found["settle_ns"] == pytest.approx(390.0, abs=0.5)
     assert found["reference_mv"] == pytest.approx(70.0)
+
+
+# Compression: lowest drain over the window
+
+def drains_run(lowest, cell):
+    time = tone_time()
+    angle = 2 * np.pi * F0 * time
+    vectors = {"time": time}
+    for index in post.CELLS:
+        depth = lowest if index == cell else 0.9
+        vectors[f"v(xdut.out{index}_p)"] = VDD - (VDD - depth) * np.cos(angle)
+        vectors[f"v(xdut.out{index}_n)"] = VDD + (VDD - depth) * np.cos(angle)
+    return plot(vectors)
+
+
+@pytest.mark.parametrize("lowest, cell", [(0.42, 1), (0.31, 4)])
+def test_drain_minimum(lowest, cell):
+    assert post.drain_minimum(drains_run(lowest, cell)) == pytest.approx(lowest, abs=1e-3)
+
+
+def test_drain_minimum_missing_cell_raises():
+    run = drains_run(0.4, 2)
+    del run.vectors["v(xdut.out3_n)"]
+    with pytest.raises(Exception, match="out3_n"):
+        post.drain_minimum(run)
+
+
+# Quiescent
+
+def quiescent_run(currents, irefs):
+    time = np.linspace(0.0, 1.6e-6, 1601)
+    vectors = {"time": time, "v(vdd)": np.full_like(time, VDD),
+               "v(xdut.vcas_ref)": np.full_like(time, 1.42)}
+    for cell, ((current_p, current_n), iref) in enumerate(zip(currents, irefs), start=1):
+        for side, node, current in (("a", "p", current_p), ("b", "n", current_n)):
+            vectors[f"v(xdut.xcombiner.p{cell}{side})"] = np.full_like(time, VDD)
+            vectors[f"v(xdut.out{cell}_{node})"] = np.full_like(time, VDD - 2.5 * current)
+        vectors[f"v(xdut.xcell{cell}.vcas)"] = np.full_like(time, 1.40 + 0.01 * cell)
+        vectors[f"v(xdut.iref{cell})"] = np.full_like(time, iref)
+    return plot(vectors)
+
+
+CURRENTS = [(0.0032, 0.0031), (0.0030, 0.0033), (0.0032, 0.0032), (0.0029, 0.0030)]
+
+
+@pytest.mark.parametrize("irefs, cell, vds", [
+    ([1.1, 1.3, 1.2, 1.0], 2, 0.2),
+    ([1.3, 1.1, 1.0, 1.36], 4, 0.14),
+])
+def test_quiescent_figures(folder, capsys, irefs, cell, vds):
+    write_raw(folder / "quiescent.raw", [quiescent_run(CURRENTS, irefs)])
+    post.quiescent()
+    output = capsys.readouterr().out
+    found = figures(output)
+    assert found["cell2_n_ma"] == pytest.approx(3.3, abs=1e-6)
+    assert found["cell4_p_ma"] == pytest.approx(2.9, abs=1e-6)
+    assert found["vcas_ref_v"] == pytest.approx(1.42, abs=1e-9)
+    assert found["vcas_c3_v"] == pytest.approx(1.43, abs=1e-9)
+    assert found["mirror_vds_min_v"] == pytest.approx(vds, abs=1e-9)
+    assert f"smallest reference-mirror Vds in cell {cell}\n" in output
+
+
+def test_quiescent_missing_raw_raises(folder):
+    with pytest.raises(BenchError, match="quiescent.raw"):
+        post.quiescent()
+
+
+def test_quiescent_short_record_raises(folder):
+    run = quiescent_run(CURRENTS, [1.1] * 4)
+    short = plot({name: values[:1200] for name, values in run.vectors.items()})
+    write_raw(folder / "quiescent.raw", [short])
+    with pytest.raises(MeasureError, match="outside the record"):
+        post.quiescent()
+
+
+# Driver
+
+PIN_DRIVER = np.array([-20.0, -11.0, -9.0, -7.0, -5.0])
+DROP_DRIVER = np.array([0.0, 0.1, 0.4, 1.4, 3.0])
+
+
+def driver_run(pin, gain_db, bottom, freq):
+    time = tone_time(periods=25, freq=freq)
+    angle = 2 * np.pi * freq * time
+    emf = amplitude(pin, 4 * post.R_SOURCE)
+    side = 10 ** ((pin + gain_db) / 20)
+    return plot({"time": time, "v(src_p)": emf / 2 * np.cos(angle), "v(src_n)": -emf / 2 * np.cos(angle),
+                 "v(xdut.g1_p)": 0.6 + side * np.cos(angle), "v(xdut.g1_n)": 0.6 - side * np.cos(angle),
+                 "v(xdut.drv_p)": 1.1 - (1.1 - bottom) * np.cos(angle),
+                 "v(xdut.drv_n)": 1.1 + (1.1 - bottom) * np.cos(angle)})
+
+
+def driver_runs(gains):
+    runs = []
+    for freq, gain in zip(post.DRIVER_BAND, gains):
+        bottoms = np.linspace(0.6, 0.2, len(PIN_DRIVER))
+        runs += [driver_run(pin, gain - drop, bottom, freq)
+                 for pin, drop, bottom in zip(PIN_DRIVER, DROP_DRIVER, bottoms)]
+    return runs
+
+
+@pytest.mark.parametrize("gains, worst", [((3.0, 2.0, 4.0), 1.8), ((2.0, 4.0, 3.0), 2.2)])
+def test_driver_swing_is_the_smallest_over_the_band(folder, capsys, gains, worst):
+    write_raw(folder / "driver.raw", driver_runs(gains))
+    post.driver()
+    output = capsys.readouterr().out
+    found = figures(output)
+    # 1 dB point 0.6 of the way from -9 to -7 dBm: -7.8 dBm in, swing 20 log = -7.8 + gain - 1
+    assert found["pin_p1db_2p2ghz_dbm"] == pytest.approx(-7.8, abs=0.01)
+    assert found["swing_v"] == pytest.approx(10 ** ((-8.8 + 2.0) / 20), rel=2e-3)
+    assert found["swing_2p5ghz_v"] == pytest.approx(10 ** ((-8.8 + gains[2]) / 20), rel=2e-3)
+    assert f"smallest swing at {worst:.1f} GHz\n" in output
+    # the driver's lowest drain, 0.6 of the way from 0.4 to 0.3 V
+    assert found["driver_bottom_v"] == pytest.approx(0.34, abs=2e-3)
+
+
+def test_driver_needs_every_run(folder):
+    write_raw(folder / "driver.raw", driver_runs((3.0, 2.0, 4.0))[:-1])
+    with pytest.raises(BenchError, match="14 runs, 15 expected"):
+        post.driver()
+
+
+# vddh arriving late
+
+def test_vddh_late_stress(folder, capsys):
+    time = np.linspace(0.0, 1e-6, 1001)
+    mid = 0.3 + 0.9 * np.exp(-((time - 5e-7) / 5e-8) ** 2)
+    out = 1.5 + 1.7 * np.sin(2 * np.pi * 1e7 * time)
+    write_raw(folder / "vddh_late.raw", [plot({"time": time, "v(xdut.mid)": mid, "v(rf_out)": out})])
+    post.vddh_late()
+    found = figures(capsys.readouterr().out)
+    assert found["vds_lv_max_v"] == pytest.approx(np.max(mid), rel=1e-6)
+    assert found["vds_hv_max_v"] == pytest.approx(np.max(np.abs(out - mid)), rel=1e-6)
+
+
+def test_vddh_late_missing_raw_raises(folder):
+    with pytest.raises(BenchError, match="vddh_late.raw"):
+        post.vddh_late()
