@@ -1,11 +1,11 @@
 * BAMCO testbench fixture: supplies, 100 ohm differential source, 50 ohm load
 .include $ROOT/circuits/bamco_pa.sp
-.param amp=0 fin=2.2g supply_start=1 supply_ramp=100n vddh_hold=1f
+.param amp=0 fin=2.2g supply_start=1 supply_ramp=100n vddh_hold=0
 
 * supplies start at supply_start times their value and ramp up over supply_ramp, vddh after vddh_hold
 Vdd vdd 0 dc {vdd} pwl(0 {vdd * supply_start} {supply_ramp} {vdd})
 Vpa vddpa 0 dc {vdd} pwl(0 {vdd * supply_start} {supply_ramp} {vdd})
-Vh vddh 0 dc {vddh} pwl(0 {vddh * supply_start} {vddh_hold} {vddh * supply_start} {vddh_hold + supply_ramp} {vddh})
+Vh vddh 0 dc {vddh} pwl(0 {vddh * supply_start} {supply_ramp} {vddh}) td={vddh_hold}
 
 Vsp src_p 0 dc 0 ac 0.5 sin(0 {amp/2} {fin})
 Vsn src_n 0 dc 0 ac 0.5 180 sin(0 {-amp/2} {fin})

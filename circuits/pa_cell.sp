@@ -20,6 +20,9 @@ XM2n outn vcas midn vss sg13_hv_nmos w=1280u l=0.45u ng=128 ad=243.2p as=246.2p 
 XMr2 iref vcas vb vss sg13_hv_nmos w=80u l=0.45u ng=8 ad=15.2p as=18.2p pd=83.2u ps=103.8u
 XMr1 vb vb vss vss sg13_lv_nmos w=50u l=0.13u ng=5 ad=9.5p as=12.5p pd=53.8u ps=74.4u
 XCb vb vss cap_cmim w=26u l=26u
+* Holds vb at 0 V when idle. Left floating, the coupled drive pumped it to -0.3 V and the next
+* enable took 5 ns longer.
+XMvbpd vb idle vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * shorting switch, sized for 10 ohm at ss with vddh = vdd + 1.45 V
 XMsw outp swg outn vss sg13_hv_nmos w=800u l=0.45u ng=80 ad=152p as=155p pd=830.4u ps=851u
@@ -33,7 +36,7 @@ XMi1p enb en vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u p
 XMi2n ena enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMi2p ena enb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* sequencing delay, about 20 ns on both edges (three gate-feed time constants)
+* sequencing delay, about 20 ns on both edges: vcas is up within 5 ns and vb within about 15 ns
 XRd ena dly vss rhigh w=0.5u l=16u
 XCd dly vss cap_cmim w=18u l=18u
 XMi3n dlyb dly vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -75,6 +78,9 @@ XMh1n hia idle vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u
 XMh2n hib active vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMh1p hia hib vddh vddh sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMh2p hib hia vddh vddh sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 40 fF on each side: the falling idle kicked the unloaded hia to -0.41 V through XMh1n,
+* 3.56 V across XMh1p at ff_cold
+XChia hia vss cap_cmim w=5.2u l=5.2u
 XChib hib vss cap_cmim w=5.2u l=5.2u
 
 * vcas buffer: a source follower on vddh, matched to the replica follower that closes the
