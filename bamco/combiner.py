@@ -24,7 +24,7 @@ BOND_RES = 0.15                 # skin-effect loss of a 1 mm gold wire at 2.2 GH
 HALF_COUPLING = 0.5             # between the two halves of a centre-tapped primary
 
 # sizing goals
-TARGET_LOAD = 110.0             # differential, per cell, all on
+TARGET_LOAD = 102.0             # differential, per cell, all on: near the low end of the 100 to 120 ohm budget for P1dB at ss_hot
 SECONDARY_RESONANCE = (1.65e9, 1.75e9)
 PRIMARY_RESONANCE = (2.3e9, 2.8e9)
 BAND_EDGES = (1.8e9, 2.5e9)

@@ -13,9 +13,13 @@
 set num_threads=1
 option interp
 
-* drive at +4 dBm, near the input P1dB
-let amplitude = sqrt(800 * 10^((4 - 30) / 10))
-alterparam amp = $&amplitude
+* drive at the input that gives 17.5 dBm on the small-signal gain, near P1dB
+ac lin 1 2.2g 2.2g
+let pin = 17.5 - (20 * log10(abs(v(rf_out))) + 9.0309)
+let amplitude = sqrt(800 * 10^((pin - 30) / 10))
+set amplitude = $&amplitude
+destroy all
+alterparam amp = $amplitude
 reset
 tran 10p 40n 0 10p
 write mismatch.raw all

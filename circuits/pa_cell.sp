@@ -16,8 +16,10 @@ XM1n midn gn vss vss sg13_lv_nmos w=800u l=0.13u ng=80 ad=152p as=155p pd=830.4u
 XM2p outp vcas midp vss sg13_hv_nmos w=1280u l=0.45u ng=128 ad=243.2p as=246.2p pd=1330.4u ps=1350.8u
 XM2n outn vcas midn vss sg13_hv_nmos w=1280u l=0.45u ng=128 ad=243.2p as=246.2p pd=1330.4u ps=1350.8u
 
-* gated stack replica, 1/16 of one side in both devices, off when vcas is low
-XMr2 iref vcas vb vss sg13_hv_nmos w=80u l=0.45u ng=8 ad=15.2p as=18.2p pd=83.2u ps=103.8u
+* gated stack replica, off when vcas is low
+* XMr1 is 1/16 of one side. XMr2 is 1/4 of a side, four times the ratio, so that it still passes
+* its reference in triode with vcas at 1.2 V at ff_cold; the diode alone sets vb.
+XMr2 iref vcas vb vss sg13_hv_nmos w=320u l=0.45u ng=32 ad=60.8p as=63.8p pd=332.2u ps=352.8u
 XMr1 vb vb vss vss sg13_lv_nmos w=50u l=0.13u ng=5 ad=9.5p as=12.5p pd=53.8u ps=74.4u
 XCb vb vss cap_cmim w=26u l=26u
 * Holds vb at 0 V when idle. Left floating, the coupled drive pumped it to -0.3 V and the next
@@ -86,6 +88,9 @@ XChib hib vss cap_cmim w=5.2u l=5.2u
 * vcas buffer: a source follower on vddh, matched to the replica follower that closes the
 * vcas_ref loop in pa_bias (same finger, same current density, same supply switch)
 XMfp vfd hib vddh vddh sg13_hv_pmos w=40u l=0.45u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+* local bypass of the shared gate line: a follower that switches on kicked every cell's vcas
+* up by 0.1 V for 15 ns, and the sg13_lv midpoints with it
+XCgl vcas_gate vss cap_cmim w=36.5u l=36.5u
 XMf vfd vcas_gate vcas vss sg13_hv_nmos w=40u l=0.45u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 * 7.5 kohm standing sink, 0.2 mA at 1.5 V
 XRfs vcas vss vss rppd w=1u l=26u
