@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build tables combiner probes test signoff plots clean crossings
+.PHONY: all setup build tables combiner probes layout test signoff plots clean crossings
 
 all: build
 
@@ -10,8 +10,8 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt || \
 	$(PYTHON) -m pip install --quiet --no-cache-dir --user -r requirements.txt
 
-# generated files, committed beside their generators
-build: tables combiner probes
+# generated files, committed beside their generators, and the pa_cell layout (built, never committed)
+build: tables combiner probes layout
 
 tables:
 	$(PYTHON) -m bamco.devices --write
@@ -21,6 +21,9 @@ combiner:
 
 probes:
 	$(PYTHON) -m bamco.probes --write
+
+layout:
+	$(PYTHON) layout/pa_cell.py
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -38,6 +41,7 @@ clean:
 plots:
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib || $(PYTHON) -m pip install --quiet --no-cache-dir --user matplotlib
 	$(PYTHON) -m bamco.plots
+	$(PYTHON) layout/pa_cell.py --png doc/plots/pa_cell_layout.png
 
 # crossings of the ranges outside the locked corners, run outside CI (make -j crossings);
 # each run's figures land in build/crossings/CORNER-BENCH.log, recorded in doc/crossings.md
