@@ -1,48 +1,119 @@
-* pa_bias: constant-gm reference with start-up, PMOS mirror outputs for the driver and cells
+* pa_bias: constant-gm reference, V/R driver current and the cascode-gate level on vddh
 .subckt pa_bias vdd vddh vss iref_drv iref1 iref2 iref3 iref4 vcas_gate vcas_ref
 
-* NMOS pair, 1:4
-* 100 uA in 100 um is 1 uA/um at gm/ID 12, and L = 1 um gives gm/gds above 100 (sg13_hv_nmos L=1.00 table).
-* sg13_hv because the drain of XMn2 sits near vdd in the state near zero current.
-XMn1 ngate ngate vss vss sg13_hv_nmos w=100u l=1u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
-XMn2 pgate ngate degen vss sg13_hv_nmos w=400u l=1u ng=40 ad=76p as=79p pd=415.2u ps=435.8u
+* constant-gm core, 40 uA a branch
+* sg13_lv at 4 uA/um and L = 0.13 um, the type and density of the cells' replica diode, so that
+* the cells' gm follows 1/R.
+XMn1 ngate ngate vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XMn2 nd2 ngate degen vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XRs degen vss vss rppd w=2u l=12u
 
-* degeneration, about 720 ohm for 100 uA (gm of XMn1 comes out at 0.85/R in moderate inversion)
-XRs degen vss vss rppd w=2u l=5.35u
+* The diode stacked on XMn1 biases XMc2, which holds the drain of XMn2 at that of XMn1. The short
+* devices are sensitive to Vds, so their drains are kept equal.
+XMc1 vcn vcn ngate vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XMc2 pgate vcn nd2 vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 
-* PMOS mirror
-* 0.27 uA/um is gm/ID 12, so the driver output keeps 0.27 V of headroom at ss_hot.
-* L = 1 um gives gm/gds near 870, so the spread of output voltages moves the copies by about 1%.
-XMp1 pgate pgate vdd vdd sg13_hv_pmos w=370u l=1u ng=37 ad=71.8p as=71.8p pd=394.4u ps=394.4u
-XMp2 ngate pgate vdd vdd sg13_hv_pmos w=370u l=1u ng=37 ad=71.8p as=71.8p pd=394.4u ps=394.4u
+* PMOS mirror, 0.27 uA/um for a small Vdsat at the outputs
+XMp1 pgate pgate vdd vdd sg13_hv_pmos w=150u l=1u ng=15 ad=30p as=30p pd=166u ps=166u
+XMp2 vcn pgate vdd vdd sg13_hv_pmos w=150u l=1u ng=15 ad=30p as=30p pd=166u ps=166u
 
-* cell outputs, 2:1 for 200 uA each
-* The replica current also slews each cell's gate bias onto its coupling caps at enable,
-* so 200 uA keeps that under 15 ns.
-XMc1 iref1 pgate vdd vdd sg13_hv_pmos w=740u l=1u ng=74 ad=140.6p as=143.6p pd=768.1u ps=788.7u
-XMc2 iref2 pgate vdd vdd sg13_hv_pmos w=740u l=1u ng=74 ad=140.6p as=143.6p pd=768.1u ps=788.7u
-XMc3 iref3 pgate vdd vdd sg13_hv_pmos w=740u l=1u ng=74 ad=140.6p as=143.6p pd=768.1u ps=788.7u
-XMc4 iref4 pgate vdd vdd sg13_hv_pmos w=740u l=1u ng=74 ad=140.6p as=143.6p pd=768.1u ps=788.7u
+* cell outputs, 5:1 for 200 uA each
+XMo1 iref1 pgate vdd vdd sg13_hv_pmos w=750u l=1u ng=75 ad=144p as=144p pd=788.8u ps=788.8u
+XMo2 iref2 pgate vdd vdd sg13_hv_pmos w=750u l=1u ng=75 ad=144p as=144p pd=788.8u ps=788.8u
+XMo3 iref3 pgate vdd vdd sg13_hv_pmos w=750u l=1u ng=75 ad=144p as=144p pd=788.8u ps=788.8u
+XMo4 iref4 pgate vdd vdd sg13_hv_pmos w=750u l=1u ng=75 ad=144p as=144p pd=788.8u ps=788.8u
 
-* driver output, 133 fingers against 37 for 360 uA
-XMd iref_drv pgate vdd vdd sg13_hv_pmos w=1330u l=1u ng=133 ad=254.2p as=254.2p pd=1391u ps=1391u
-
-* start-up sense inverter
-* Ratioed 20:1 in W/L so that start falls well before ngate is up. The long pull-up leaks
-* under 0.2 uA once the reference runs, which is all the start-up draws.
-XMs2 start ngate vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMs3 start ngate vdd vdd sg13_hv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* start-up pull-down on the mirror gate
-* About 80 uA at 1 V of gate drive, well above the 18 uA that a 1.6 V/us ramp can couple into the
-* 11 pF on pgate.
+* start-up
+* We sense a copy of the core current against a 0.3 uA pull-up rather than a gate voltage. With
+* an inverter on vcn the core sat at a fraction of its current for 2 us after the ramp at ss_cold.
+XMs4 sense ngate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMs5 start vdd sense vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMs3 start vss vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMs1 pgate start vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* cascode-gate level: a divider on vddh sets the followers' gate line
-XRv1 vddh vcas_gate vss rppd w=1u l=24u
-XRv2 vcas_gate vss vss rppd w=1u l=65u
-* replica follower, one finger of the cells' four at a quarter of their current
+* process indicator
+* One sg13_hv diode at 8 uA/um. Lower densities follow temperature more than process, and higher
+* ones follow the core current, which rises 37% at ff_hot.
+XMpd vd pgate vdd vdd sg13_hv_pmos w=150u l=1u ng=15 ad=30p as=30p pd=166u ps=166u
+XMd vd vd vss vss sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+
+* driver reference
+Xdriver vdd vss pgate vd iref_drv drv_sense drv_sense pa_bias_driver_ref
+
+* cascode-gate level
+Xcascode vdd vddh vss ngate vd vcas_gate vcas_ref pa_bias_cascode_amp
+
+* replica follower, a quarter of a cell's at a quarter of its current
 XMvfp vrfd vss vddh vddh sg13_hv_pmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-XMvf vrfd vcas_gate vcas_ref vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XMvf vrfd vcas_gate vcas_ref vss sg13_hv_nmos w=80u l=0.45u ng=8 ad=15.2p as=18.2p pd=83.2u ps=103.8u
 XRvs vcas_ref vss vss rppd w=1u l=104u
 .ends pa_bias
+
+
+* pa_bias_driver_ref: driver current, V/R with R built from the driver's feed resistor
+.subckt pa_bias_driver_ref vdd vss pgate vd out sense top
+
+* V = 0.15 V, half from vdd and half from the diode
+* A share of vdd alone would carry the supply's 7% into the driver's drop. The diode runs the
+* other way with process, and the mix holds the drop within about 6% of tt.
+XRa vdd tap vss rhigh w=1u l=321u
+XRb vd tap vss rhigh w=1u l=179u
+XRc tap vss vss rhigh w=1u l=18.4u
+
+* OTA, PMOS input for inputs near 0.15 V
+XMt tail pgate vdd vdd sg13_hv_pmos w=30u l=1u ng=3 ad=7.2p as=7.2p pd=41.44u ps=41.44u
+XMa oa tap tail vdd sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMb ob sense tail vdd sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMla oa oa vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMlb ob oa vss vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XCc ob vss cap_cmim w=20u l=20u
+
+* pass device and reference resistor, 180 uA mirrored 1:2
+* R is 21 units of the feed resistor in series (840 ohm). One long rppd of the same width drifts
+* 4% against the feed over the corners, because the heads take a larger share of the short one.
+XMn pdiode ob top vss sg13_lv_nmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+Xr1 top r7 vss pa_bias_unit7
+Xr2 r7 r14 vss pa_bias_unit7
+Xr3 r14 vss vss pa_bias_unit7
+XMpd pdiode pdiode vdd vdd sg13_hv_pmos w=90u l=0.5u ng=9 ad=18.6p as=18.6p pd=103.7u ps=103.7u
+XMpo out pdiode vdd vdd sg13_hv_pmos w=180u l=0.5u ng=18 ad=34.2p as=37.2p pd=186.8u ps=207.4u
+.ends pa_bias_driver_ref
+
+
+* pa_bias_unit7: seven units of the driver's feed resistor in series
+.subckt pa_bias_unit7 a b vss
+XR1 a n1 vss rppd w=10u l=1.27u
+XR2 n1 n2 vss rppd w=10u l=1.27u
+XR3 n2 n3 vss rppd w=10u l=1.27u
+XR4 n3 n4 vss rppd w=10u l=1.27u
+XR5 n4 n5 vss rppd w=10u l=1.27u
+XR6 n5 n6 vss rppd w=10u l=1.27u
+XR7 n6 b vss rppd w=10u l=1.27u
+.ends pa_bias_unit7
+
+
+* pa_bias_cascode_amp: OTA on vddh that drives the followers' gate line from the sensed level
+.subckt pa_bias_cascode_amp vdd vddh vss ngate vd gate sense
+
+* feedback divider
+* The loop sets sense = 3.03 vd - 0.31 vddh, 1.72 V at ss_hot and 1.33 V at ff_cold. R2 sets the
+* gain on vd and R3 the offset, so the two of them move the window.
+XR1 sense b vss rhigh w=1u l=73.5u
+XR2 b vss vss rhigh w=1u l=43.4u
+XR3 vddh b vss rhigh w=1u l=234.8u
+
+* sg13_lv input pair under sg13_hv cascodes, for inputs near 0.8 V
+* The 120 uA tail slews the cells' 22 pF of gate-line bypass at about 5 V/us.
+XMt tail ngate vss vss sg13_lv_nmos w=30u l=0.13u ng=4 ad=5.7p as=7.2p pd=31.52u ps=41.62u
+XMia ca vd tail vss sg13_lv_nmos w=30u l=0.5u ng=3 ad=7.2p as=7.2p pd=41.44u ps=41.44u
+XMib cb b tail vss sg13_lv_nmos w=30u l=0.5u ng=3 ad=7.2p as=7.2p pd=41.44u ps=41.44u
+XMca ya vdd ca vss sg13_hv_nmos w=15u l=0.45u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.36u
+XMcb gate vdd cb vss sg13_hv_nmos w=15u l=0.45u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.36u
+
+* load, wide so that the output still has gain 0.16 V under vddh at ss_hot
+XMya ya ya vddh vddh sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
+XMyb gate ya vddh vddh sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
+
+* dominant pole, 1 pF
+XCc gate vss cap_cmim w=26u l=26u
+.ends pa_bias_cascode_amp

@@ -1,9 +1,9 @@
 * pa_cell: pseudodifferential cascode unit cell with shorting switch, gated bias and enable sequencer
 .subckt pa_cell inp inn gp gn gbias outp outn en iref vcas_gate vdd vddh vss
 
-* input coupling, the series arm of the interstage L-match (its shunt inductor sits across gp/gn)
-XCinp inp gp cap_cmim w=36.5u l=36.5u
-XCinn inn gn cap_cmim w=36.5u l=36.5u
+* input coupling, 3.8 pF: large against the gate, so the interstage coil tunes gates and drains as one node
+XCinp inp gp cap_cmim w=50u l=50u
+XCinn inn gn cap_cmim w=50u l=50u
 
 * gate bias to the inductor's centre tap, 500 ohm damps the common-mode resonance of the feed
 XRg vb gbias vss rppd w=1u l=1.6u
@@ -87,11 +87,16 @@ XChib hib vss cap_cmim w=5.2u l=5.2u
 
 * vcas buffer: a source follower on vddh, matched to the replica follower that closes the
 * vcas_ref loop in pa_bias (same finger, same current density, same supply switch)
+* It is wide for its 0.2 mA so that its Vgs stays near 1.0 V at ss_hot. At 40 um it needed
+* 1.165 V, and vcas could not reach 1.70 V below a vddh of 2.85 V.
 XMfp vfd hib vddh vddh sg13_hv_pmos w=40u l=0.45u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
-* local bypass of the shared gate line: a follower that switches on kicked every cell's vcas
-* up by 0.1 V for 15 ns, and the sg13_lv midpoints with it
-XCgl vcas_gate vss cap_cmim w=36.5u l=36.5u
-XMf vfd vcas_gate vcas vss sg13_hv_nmos w=40u l=0.45u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+* Local bypass of the shared gate line, with a cap to hib that cancels the follower's gate charge.
+* Each follower that switched on kicked the line, and every cell's vcas, up by 0.1 V, and the
+* loop in pa_bias takes microseconds to pull it back. Five enables in a row lifted the sg13_lv
+* midpoints to 1.41 V at ff_hot.
+XCgl vcas_gate vss cap_cmim w=57.7u l=57.7u
+XCcomp vcas_gate hib cap_cmim w=20u l=20u
+XMf vfd vcas_gate vcas vss sg13_hv_nmos w=320u l=0.45u ng=32 ad=60.8p as=63.8p pd=332.2u ps=352.8u
 * 7.5 kohm standing sink, 0.2 mA at 1.5 V
 XRfs vcas vss vss rppd w=1u l=26u
 * pull-down when idle, and the bypass that holds vcas against the drains' 2f0 common mode

@@ -1,9 +1,15 @@
 * pa_interstage: one differential shunt inductor across each cell's gates, bias through the centre tap
-* With each cell's coupling capacitors it forms an L-match from the driver's drains.
-* The kit has no inductor model. Each inductor is an estimate of a one- or two-turn spiral in the
-* top metals: two coupled halves, a series resistance for Q = 10 at 2.2 GHz and 20 fF from each
+* The kit has no inductor model. Each inductor is an estimate of a two-turn spiral in the top
+* metals: two coupled halves, a series resistance for Q = 10 at 2.2 GHz and 20 fF from each
 * terminal to vss. These elements stand for metal, not drawn devices, so they are plain L, R and C.
-.param ist_l_half=1.73n ist_k=0.5 ist_r_half=3.6
+*
+* The cells' 3.8 pF coupling caps tie each gate pair to the driver's drains, so the four coils, the
+* gates, the drains and the wires form one tank with the drain feeds as its main load. We chose no
+* voltage step-up because at a fixed loaded Q every step of 1.3 costs the driver 30% more current
+* for the same gate swing. The tank peaks near 1.95 GHz with four cells on and near 2.3 GHz with one,
+* where the off cells' gates fall from about 1.5 to 0.6 pF. That places state 1, the state that sets
+* the gain row, close to 2.2 GHz.
+.param ist_l_half=2.65n ist_k=0.5 ist_r_half=5.5
 
 .subckt pa_interstage g1p g1n c1 g2p g2n c2 g3p g3n c3 g4p g4n c4 vss
 Xl1 g1p g1n c1 vss pa_shunt_inductor
