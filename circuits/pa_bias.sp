@@ -37,11 +37,18 @@ XMs1 pgate start vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.6
 XMpd vd pgate vdd vdd sg13_hv_pmos w=150u l=1u ng=15 ad=30p as=30p pd=166u ps=166u
 XMd vd vd vss vss sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
+* process and temperature indicator for the cascode gate: a second diode over 2.5 times the
+* core's resistor, which adds 2.5 times the core's PTAT drop to the diode's process term
+* The cells' knee rises with temperature, and with the diode alone vcas was 0.13 V short at ff_hot.
+XMpp vpd pgate vdd vdd sg13_hv_pmos w=150u l=1u ng=15 ad=30p as=30p pd=166u ps=166u
+XMdp vpd vpd vptat vss sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XRp vptat vss vss rppd w=2u l=30u
+
 * driver reference
 Xdriver vdd vss pgate vd iref_drv drv_sense drv_sense pa_bias_driver_ref
 
 * cascode-gate level
-Xcascode vdd vddh vss ngate vd vcas_gate vcas_ref pa_bias_cascode_amp
+Xcascode vdd vddh vss ngate vpd vcas_gate vcas_ref pa_bias_cascode_amp
 
 * replica follower, a quarter of a cell's at a quarter of its current
 XMvfp vrfd vss vddh vddh sg13_hv_pmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
@@ -96,19 +103,24 @@ XR7 n6 b vss rppd w=10u l=1.27u
 .subckt pa_bias_cascode_amp vdd vddh vss ngate vd gate sense
 
 * feedback divider
-* The loop sets sense = 3.03 vd - 0.31 vddh, 1.72 V at ss_hot and 1.33 V at ff_cold. R2 sets the
+* The loop sets sense = 2.22 vd - 0.24 vddh, 1.71 V at ss_hot and 1.33 V at ff_cold. R2 sets the
 * gain on vd and R3 the offset, so the two of them move the window.
 XR1 sense b vss rhigh w=1u l=73.5u
-XR2 b vss vss rhigh w=1u l=43.4u
-XR3 vddh b vss rhigh w=1u l=234.8u
+XR2 b vss vss rhigh w=1u l=75.2u
+XR3 vddh b vss rhigh w=1u l=308.8u
 
 * sg13_lv input pair under sg13_hv cascodes, for inputs near 0.8 V
 * The 120 uA tail slews the cells' 22 pF of gate-line bypass at about 5 V/us.
 XMt tail ngate vss vss sg13_lv_nmos w=30u l=0.13u ng=4 ad=5.7p as=7.2p pd=31.52u ps=41.62u
 XMia ca vd tail vss sg13_lv_nmos w=30u l=0.5u ng=3 ad=7.2p as=7.2p pd=41.44u ps=41.44u
 XMib cb b tail vss sg13_lv_nmos w=30u l=0.5u ng=3 ad=7.2p as=7.2p pd=41.44u ps=41.44u
-XMca ya vdd ca vss sg13_hv_nmos w=15u l=0.45u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.36u
-XMcb gate vdd cb vss sg13_hv_nmos w=15u l=0.45u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.36u
+XMca ya cgate ca vss sg13_hv_nmos w=15u l=0.45u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.36u
+XMcb gate cgate cb vss sg13_hv_nmos w=15u l=0.45u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.36u
+
+* cascode gates at 0.7 vddh, so that the pair keeps 0.6 V of Vds with inputs up to 1.13 V at ss_hot
+* With the gates at vdd the pair went into triode at the slow corners, and vcas came out 0.2 V low.
+XRcg1 vddh cgate vss rhigh w=1u l=69u
+XRcg2 cgate vss vss rhigh w=1u l=161u
 
 * load, wide so that the output still has gain 0.16 V under vddh at ss_hot
 XMya ya ya vddh vddh sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
