@@ -16,11 +16,11 @@ set appendwrite
 option interp
 
 * one segment: levels -14 to +6 dB around the input that its small-signal gain predicts for
-* an output P1dB near 11 dBm
+* an output P1dB near 5 dBm
 ac lin 1 2.2g 2.2g
 let gain_ss = 20 * log10(abs(v(rf_out))) + 9.0309
 echo "gain_one_db = $&gain_ss"
-let pin_predicted = 11 + 1 - gain_ss
+let pin_predicted = 5 + 1 - gain_ss
 set pin_predicted = $&pin_predicted
 destroy all
 foreach offset -14 -7 -3 0 3 6
@@ -33,7 +33,7 @@ foreach offset -14 -7 -3 0 3 6
   destroy all
 end
 
-* four segments: two levels, 5 dB below and 1 dB above the input that gives 11 dBm on the
+* four segments: two levels, 5 dB below and 2 dB above the input that gives 5 dBm on the
 * four-segment small-signal gain
 alterparam upper = 1
 alterparam amp = 0
@@ -41,9 +41,9 @@ reset
 ac lin 1 2.2g 2.2g
 let gain_ss = 20 * log10(abs(v(rf_out))) + 9.0309
 echo "gain_four_db = $&gain_ss"
-let pin_predicted = 11 - gain_ss
+let pin_predicted = 5 - gain_ss
 set pin_predicted = $&pin_predicted
-foreach offset -5 1
+foreach offset -5 2
   let pin = $pin_predicted + $offset
   let amplitude = sqrt(800 * 10^((pin - 30) / 10))
   alterparam amp = $&amplitude

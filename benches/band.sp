@@ -8,8 +8,8 @@ set num_threads=1
 set appendwrite
 option interp
 
-* fixed drive of +8 dBm, 4 dB past the input where the driver compresses
-let amplitude = sqrt(800 * 10^((8 - 30) / 10))
+* fixed drive of +2 dBm, 6.4 dB past the input P1dB of tt (-4.4 dBm), the same at every corner
+let amplitude = sqrt(800 * 10^((2 - 30) / 10))
 set amplitude = $&amplitude
 
 * the post script reads the runs in this order

@@ -14,7 +14,7 @@ op
 let drop = v(vdd) - (v(xdut.drv_p) + v(xdut.drv_n)) / 2
 echo "drop_v = $&drop"
 
-* Per frequency, five levels -12 to +3 dB around the input that would put 0.55 V on each cell
+* Per frequency, five levels -16 to +5 dB around the input that would put 0.55 V on each cell
 * gate on the small-signal gain. The post script reads the runs in this order.
 foreach freq 2.2g 1.8g 2.5g
   alterparam amp = 0
@@ -25,7 +25,7 @@ foreach freq 2.2g 1.8g 2.5g
   let pin_predicted = 10 * log10((1.1 / gate_gain)^2 / 800) + 30
   set pin_predicted = $&pin_predicted
   destroy all
-  foreach offset -12 -3 -1 1 3
+  foreach offset -16 -4 -1 2 5
     let pin = $pin_predicted + $offset
     let amplitude = sqrt(800 * 10^((pin - 30) / 10))
     alterparam amp = $&amplitude

@@ -17,8 +17,8 @@ Ren4 en4s en4 200
 set num_threads=1
 option interp
 
-* fixed drive of +8 dBm, 4 dB past the input where the driver compresses
-let amplitude = sqrt(800 * 10^((8 - 30) / 10))
+* fixed drive of +2 dBm, 6.4 dB past the input P1dB of tt (-4.4 dBm), the same at every corner
+let amplitude = sqrt(800 * 10^((2 - 30) / 10))
 alterparam amp = $&amplitude
 reset
 tran 10p 280n 0 10p

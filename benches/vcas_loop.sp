@@ -50,7 +50,7 @@ Vinject_driver inject_driver 0 dc 0 ac 1
 * source and cascode with their drains at vdd, as through the primary's centre tap
 .subckt cell_load iref vcas_gate vdd vddh vss gm_test=0
 Xfollow vcas_gate vddh vss vcas follower_core
-XMr2 iref vcas vb vss sg13_hv_nmos w=320u l=0.45u ng=32 ad=60.8p as=63.8p pd=332.2u ps=352.8u
+XMr2 iref vcas_gate vb vss sg13_hv_nmos w=320u l=0.45u ng=32 ad=60.8p as=63.8p pd=332.2u ps=352.8u
 XMr1 vb vb vss vss sg13_lv_nmos w=50u l=0.13u ng=5 ad=9.5p as=12.5p pd=53.8u ps=74.4u
 XCb vb vss cap_cmim w=26u l=26u
 XRg vb gbias vss rppd w=1u l=1.6u
@@ -82,7 +82,7 @@ XCcas vcas vss cap_cmim w=73u l=73u
 Xfollow vcas_gate vddh vss vcas follower_core
 XM2p vss vcas vss vss sg13_hv_nmos w=1280u l=0.45u ng=128 ad=243.2p as=246.2p pd=1330.4u ps=1350.8u
 XM2n vss vcas vss vss sg13_hv_nmos w=1280u l=0.45u ng=128 ad=243.2p as=246.2p pd=1330.4u ps=1350.8u
-XMr2 vss vcas vss vss sg13_hv_nmos w=320u l=0.45u ng=32 ad=60.8p as=63.8p pd=332.2u ps=352.8u
+XMr2 vss vcas_gate vss vss sg13_hv_nmos w=320u l=0.45u ng=32 ad=60.8p as=63.8p pd=332.2u ps=352.8u
 .ends follower_load
 
 * driver: bias diode with its bypass, and one side with its rppd feed

@@ -2,7 +2,7 @@
 .include $ROOT/benches/fixture.sp
 .param supply_start=0 supply_ramp=100n vddh_hold=1.1u
 
-* two cells enabled with the supplies, two held off, drive at the band bench's level
+* two cells enabled with the supplies, two held off, at the band and states benches' drive
 Ven on 0 pwl(0 0 {supply_ramp} {vdd})
 Ren1 on en1 200
 Ren2 on en2 200
@@ -13,7 +13,7 @@ Ren4 en34 en4 200
 .control
 set num_threads=1
 option interp
-let amplitude = sqrt(800 * 10^((8 - 30) / 10))
+let amplitude = sqrt(800 * 10^((2 - 30) / 10))
 alterparam amp = $&amplitude
 reset
 tran 20p 1.4u 0 20p

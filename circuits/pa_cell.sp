@@ -16,15 +16,14 @@ XM1n midn gn vss vss sg13_lv_nmos w=800u l=0.13u ng=80 ad=152p as=155p pd=830.4u
 XM2p outp vcas midp vss sg13_hv_nmos w=1280u l=0.45u ng=128 ad=243.2p as=246.2p pd=1330.4u ps=1350.8u
 XM2n outn vcas midn vss sg13_hv_nmos w=1280u l=0.45u ng=128 ad=243.2p as=246.2p pd=1330.4u ps=1350.8u
 
-* gated stack replica, off when vcas is low
-* XMr1 is 1/16 of one side. XMr2 is 1/4 of a side, four times the ratio, so that it still passes
-* its reference in triode with vcas at 1.2 V at ff_cold; the diode alone sets vb.
-XMr2 iref vcas vb vss sg13_hv_nmos w=320u l=0.45u ng=32 ad=60.8p as=63.8p pd=332.2u ps=352.8u
+* stack replica, kept on in an idle cell
+* XMr1 is 1/16 of one side and alone sets vb. XMr2 sits in triode with its gate on the vcas
+* followers' gate line. With XMr2 gated by vcas, an enable had to charge both 3.8 pF coupling
+* caps from 0 V with the 134 uA reference of ss_cold, and state 2 came up 30 ns late there. An idle
+* cell draws no current through its stack, because its cascode gate is at 0 V.
+XMr2 iref vcas_gate vb vss sg13_hv_nmos w=320u l=0.45u ng=32 ad=60.8p as=63.8p pd=332.2u ps=352.8u
 XMr1 vb vb vss vss sg13_lv_nmos w=50u l=0.13u ng=5 ad=9.5p as=12.5p pd=53.8u ps=74.4u
 XCb vb vss cap_cmim w=26u l=26u
-* Holds vb at 0 V when idle. Left floating, the coupled drive pumped it to -0.3 V and the next
-* enable took 5 ns longer.
-XMvbpd vb idle vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * shorting switch, sized for 10 ohm at ss with vddh = vdd + 1.45 V
 XMsw outp swg outn vss sg13_hv_nmos w=800u l=0.45u ng=80 ad=152p as=155p pd=830.4u ps=851u
@@ -38,8 +37,9 @@ XMi1p enb en vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u p
 XMi2n ena enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMi2p ena enb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* sequencing delay, about 20 ns on both edges: vcas is up within 5 ns and vb within about 15 ns
-XRd ena dly vss rhigh w=0.5u l=16u
+* sequencing delay, about 12 ns on both edges at tt and 21 ns at ss_cold, where vcas takes 12 ns
+* to come up; vb stays up in an idle cell, so only vcas has to settle
+XRd ena dly vss rhigh w=0.5u l=10u
 XCd dly vss cap_cmim w=18u l=18u
 XMi3n dlyb dly vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMi3p dlyb dly vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
