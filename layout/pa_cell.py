@@ -67,6 +67,13 @@ ITEM_GAP = 0.8
 CHANNEL_MARGIN = 0.8
 TAP_SPAN = 16.0
 WIDE_NETS = {"vss", "vdd", "vddh", "outp", "outn", "midp", "midn"}
+WIDE_TRACK = 1.6
+TRACK_WIDTH = 0.44
+TRACK_SPACE = 0.42
+SPINE_WIDTH = 0.5
+SPINE_SPACE = 0.5
+# keeps the TopMetal1 of stacked capacitors 1.64 um apart (TM1.b)
+CAP_CLEARANCE = 1.5
 
 # run inside KLayout, one PCell for each call
 PCELL_SCRIPT = """
@@ -484,9 +491,7 @@ def build(devices, library):
         ("hv", [(None, ("ptap1", "vss", "up"),
                  [mos(d, 1, all_up) for d in rest if d["model"] == "sg13_hv_nmos"])]),
         ("pmos", [(body, ("ntap1", body, "down"), group) for body, group in wells.items()]),
-        # the MIM capacitors end the top row, the largest at the outer corner
-        ("passive", [(None, None, [("res", d) for d in rest if d["model"] in ("rppd", "rhigh")]
-                      + [("cap", d) for d in sorted(capacitors, key=capacitor_area)])]),
+        ("passive", [(None, None, [("res", d) for d in rest if d["model"] in ("rppd", "rhigh")])]),
     ]
 
     # taps as tall as the row's fingers; the ntap stays 1 um wide (NBL.a)
@@ -505,6 +510,7 @@ def build(devices, library):
                 else:
                     device = entry[1]
                     jobs.append((PCELL_OF_MODEL[device["model"]], passive_params(device)))
+    jobs += [("cmim", passive_params(d)) for d in capacitors]
     store = PCellStore(library)
     store.fetch(jobs)
 
@@ -527,11 +533,47 @@ def build(devices, library):
                 cell = store.get(tap[0], tap_params[index])
                 items = with_taps(items, lambda: tap_item(tap[0], cell, tap[1], tap[2]))
             placed_groups.append((body, items))
-        rows.append({"kind": kind, "groups": placed_groups})
-    return rows
+        rows.append({"kind": kind, "groups": placed_groups, "column": []})
+    return rows, [make(("cap", d)) for d in sorted(capacitors, key=capacitor_area, reverse=True)]
 
 
-def layout(rows, library):
+def row_items(row):
+    return [item for _, items in row["groups"] for item in items] + row["column"]
+
+
+def place_row(row, x=0.0):
+    for body, items in row["groups"]:
+        for item in items:
+            item.place(x, 0.0)
+            x = item.extent()[2] + ITEM_GAP
+        if body is not None:
+            x += 3.0
+
+
+def stack_capacitors(rows, capacitors):
+    """The capacitors stand in a column right of the rows above the widest one, the largest
+    at the outer corner. What does not fit joins the top row, after its resistors."""
+    for row in rows:
+        place_row(row)
+    rights = [max(item.extent()[2] for item in row_items(row)) for row in rows]
+    widest = rights.index(max(rights))
+    # The column stands on the second row above the widest one, so that the nets of its
+    # plates stay out of the drain channel (vcas beside outp there added 44 fF to outp alone).
+    base = widest + 2
+    left = max(rights[base:], default=math.inf) + CAP_CLEARANCE
+    x = rights[widest]
+    top_row = rows[-1]["groups"][-1][1]
+    for item in capacitors:
+        if base < len(rows) - 1 and x - item.width >= left:
+            item.place(x - item.width, 0.0)
+            x -= item.width + ITEM_GAP
+            rows[base]["column"].append(item)
+        else:
+            top_row.append(item)
+    place_row(rows[-1])
+
+
+def layout(rows, capacitors, library):
     # Each terminal rises on Metal3 to a Metal4 track of its net in the channel above or
     # below its row (channel k lies under row k). Nets that meet in more than one channel
     # are joined by Metal3 spines on the left edge.
@@ -550,43 +592,44 @@ def layout(rows, library):
             sides = {side for _, _, side in nets[net]}
             return (0 if sides == {"up"} else 1 if len(sides) == 2 else 2, net)
         for net in sorted(nets, key=rank):
-            width = 1.6 if net in WIDE_NETS else 0.6
+            width = WIDE_TRACK if net in WIDE_NETS else TRACK_WIDTH
             tracks[net] = (level, width)
-            level += width + 0.6
+            level += width + TRACK_SPACE
         return tracks, level
 
-    # first pass: sizes and x positions, and which nets each channel carries
+    # first pass: x positions, and which nets each channel carries
+    stack_capacitors(rows, capacitors)
     for index, row in enumerate(rows):
-        x = 0.0
         phase = (index % 2) * RISER_PITCH / 2
-        for body, items in row["groups"]:
-            for item in items:
-                item.place(x, 0.0)
-                x = item.extent()[2] + ITEM_GAP
-            if body is not None:
-                x += 3.0
         row["height"] = max(item.height for _, items in row["groups"] for item in items)
-        for _, items in row["groups"]:
-            for item in items:
-                assign_risers(item, phase)
-                for terminal in item.terminals:
-                    channel = index + (1 if terminal["direction"] == "up" else 0)
-                    for rx in terminal["risers"]:
-                        channel_nets[channel].setdefault(terminal["net"], []).append(
-                            (rx, item, terminal["direction"]))
+        for item in row_items(row):
+            assign_risers(item, phase)
+            for terminal in item.terminals:
+                channel = index + (1 if terminal["direction"] == "up" else 0)
+                for rx in terminal["risers"]:
+                    channel_nets[channel].setdefault(terminal["net"], []).append(
+                        (rx, item, terminal["direction"]))
 
     # second pass: stack channels and rows
     for index in range(len(rows) + 1):
         tracks, height = plan_channel(index)
         base = y + CHANNEL_MARGIN
         channel_tracks.append({net: (base + level, width) for net, (level, width) in tracks.items()})
-        y = base + height + CHANNEL_MARGIN - 0.6 if tracks else y + CHANNEL_MARGIN
+        y = base + height + CHANNEL_MARGIN - TRACK_SPACE if tracks else y + CHANNEL_MARGIN
         if index < len(rows):
             row = rows[index]
-            for _, items in row["groups"]:
-                for item in items:
-                    item.place(item.extent()[0], y)
+            for item in row_items(row):
+                item.place(item.extent()[0], y)
             y += row["height"]
+
+    # Top-row items above the capacitor column are lifted clear of it; their risers
+    # run down past the column's plates to the channel under the row.
+    column = [item.extent() for row in rows for item in row["column"]]
+    for item in row_items(rows[-1]):
+        x0, y0, x1, _ = item.extent()
+        below = [box[3] for box in column if box[0] < x1 + ITEM_GAP and x0 < box[2] + ITEM_GAP]
+        if below:
+            item.place(x0, max(y0, max(below) + CAP_CLEARANCE))
 
     # spines for nets in more than one channel
     presence = {}
@@ -597,20 +640,20 @@ def layout(rows, library):
     spines = {}
     x = -1.0
     for net in spine_nets:
-        width = 1.6 if net in WIDE_NETS else 0.8
+        width = WIDE_TRACK if net in WIDE_NETS else SPINE_WIDTH
         x -= width / 2
         spines[net] = (x, width)
-        x -= width / 2 + 0.8
+        x -= width / 2 + SPINE_SPACE
 
     # draw items
     for row in rows:
+        for item in row_items(row):
+            ox, oy = item.origin
+            for cell, (dx, dy) in item.references:
+                top.add(gdstk.Reference(cell, (snap(ox + dx), snap(oy + dy))))
+            for polygon in item.polygons:
+                top.add(polygon.copy().translate(ox, oy))
         for body, items in row["groups"]:
-            for item in items:
-                ox, oy = item.origin
-                for cell, (dx, dy) in item.references:
-                    top.add(gdstk.Reference(cell, (snap(ox + dx), snap(oy + dy))))
-                for polygon in item.polygons:
-                    top.add(polygon.copy().translate(ox, oy))
             boxes = [item.extent() for item in items]
             x0 = min(b[0] for b in boxes)
             x1 = max(b[2] for b in boxes)
@@ -624,25 +667,24 @@ def layout(rows, library):
     # risers and tracks
     reach = {}
     for row_index, row in enumerate(rows):
-        for _, items in row["groups"]:
-            for item in items:
-                for terminal in item.terminals:
-                    channel = row_index + (1 if terminal["direction"] == "up" else 0)
-                    track_y, track_w = channel_tracks[channel][terminal["net"]]
-                    box = item.to_top(terminal["box"])
-                    for rx in terminal["risers"]:
-                        x0, x1 = rx - RISER_WIDTH / 2, rx + RISER_WIDTH / 2
-                        if terminal["direction"] == "up":
-                            y0, y1 = box[1], track_y + track_w
-                        else:
-                            y0, y1 = track_y, box[3]
-                        top.add(rectangle(METAL3, x0, y0, x1, y1))
-                        if terminal["layer"] == METAL2:
-                            for cut in via_array(VIA2, (x0, box[1], x1, box[3])):
-                                top.add(cut)
-                        for cut in via_array(VIA3, (x0, track_y, x1, track_y + track_w)):
+        for item in row_items(row):
+            for terminal in item.terminals:
+                channel = row_index + (1 if terminal["direction"] == "up" else 0)
+                track_y, track_w = channel_tracks[channel][terminal["net"]]
+                box = item.to_top(terminal["box"])
+                for rx in terminal["risers"]:
+                    x0, x1 = rx - RISER_WIDTH / 2, rx + RISER_WIDTH / 2
+                    if terminal["direction"] == "up":
+                        y0, y1 = box[1], track_y + track_w
+                    else:
+                        y0, y1 = track_y, box[3]
+                    top.add(rectangle(METAL3, x0, y0, x1, y1))
+                    if terminal["layer"] == METAL2:
+                        for cut in via_array(VIA2, (x0, box[1], x1, box[3])):
                             top.add(cut)
-                        reach.setdefault((channel, terminal["net"]), []).append(rx)
+                    for cut in via_array(VIA3, (x0, track_y, x1, track_y + track_w)):
+                        top.add(cut)
+                    reach.setdefault((channel, terminal["net"]), []).append(rx)
 
     labels = {}
     for channel, tracks in enumerate(channel_tracks):
@@ -727,8 +769,8 @@ def main():
 
     _, devices = read_devices(args.netlist)
     library = gdstk.Library("pa_cell", unit=1e-6, precision=1e-9)
-    rows = build(devices, library)
-    top = layout(rows, library)
+    rows, capacitors = build(devices, library)
+    top = layout(rows, capacitors, library)
     args.out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(args.out))
     (x0, y0), (x1, y1) = top.bounding_box()

@@ -1,41 +1,75 @@
 # Design notes
 
-Failures met while building the first cut, each with its cause and the fix that was made. Figures are from schematic runs at tt unless a corner is named.
+Failures met while building BAMCO, each with its cause and the fix that was made. The first cut is described first, then the second cut, which added the input network, the interstage, the new bias and the cascode-gate loop. Figures are from schematic runs (`signoff sim signoff/bamco.toml BENCH --corner CORNER`) unless a note says otherwise.
 
-## Driver
+## First cut
 
-**Driver swing too small for the cells.** With 10 mA per side and 40 ohm loads, the four cells' P1dB sat near 11 dBm and the cell gates never saw more than 0.3 V of upward swing. The cells conduct on the upward half of their gate swing, which is the half where the driver's current falls, so that half is limited to the drop across the load resistor (about I times R), and the 1.7 pF of cell gates eats most of the rest through the RC of the load. The driver now runs 18 mA per side into 45 ohm, a 0.8 V drop.
+### Driver
+
+**Driver swing too small for the cells.** With 10 mA per side and 40 ohm loads, the four cells' P1dB sat near 11 dBm and the cell gates never saw more than 0.3 V of upward swing. The cells conduct on the upward half of their gate swing, which is the half where the driver's current falls, so that half is limited to the drop across the load resistor (about I times R), and the 1.7 pF of cell gates eats most of the rest through the RC of the load. The driver went to 18 mA per side into 45 ohm, a 0.8 V drop.
 
 **A faster sg13_lv driver under an sg13_hv cascode.** This gave 6 dB more small-signal gain than the sg13_hv pair, but two things went wrong. First, |S11| rose above 1 from 0.7 to 4 GHz, and Rollett K went negative. Gate bias resistors of 240 ohm per side cured that for 0.5 dB of gain. Second, the stack could not swing. The cascode source sits at vdd minus an sg13_hv Vgs, so at 1.4 V the drain can only fall about 0.3 V below its quiescent point, and P1dB fell to 12.8 dBm. We went back to the sg13_hv pair, which has no cascode and swings from 0.2 V to vdd, and gave up that gain.
 
-## Cell
+### Cell
 
-**A wider cascode made things worse.** Taking the cascode from 1.2 mm to 2 mm per side to lower the knee cut the small-signal gain by 2 dB and Psat by 0.3 dB. The extra source capacitance on the mid node takes signal current at 2.2 GHz. The cascode stays at 1.2 mm.
+**A wider cascode made things worse.** Taking the cascode from 1.2 mm to 2 mm per side to lower the knee cut the small-signal gain by 2 dB and Psat by 0.3 dB. The extra source capacitance on the mid node takes signal current at 2.2 GHz. The cascode stayed near 1.2 mm.
 
-**The replica could not take its reference at ss.** A 25 um replica cascode (gate at vdd, source at the diode, about 0.5 V) left too little gate drive at ss. The iref node rose to 1.33 V at ss_hot and 1.38 V at ss_cold, and the cells got 76 and 25 uA instead of 100. The replica cascode is now 200 um, so it only needs a small triode drop.
+**The replica could not take its reference at ss.** A 25 um replica cascode (gate at vdd, source at the diode, about 0.5 V) left too little gate drive at ss. The iref node rose to 1.33 V at ss_hot and 1.38 V at ss_cold, and the cells got 76 and 25 uA instead of 100.
 
-**Slow enable.** After an enable, the output took about 30 ns to settle. The replica's current has to slew the gate bias, plus the two 2 pF input coupling caps, up by 0.5 V, and at 100 uA that takes about 25 ns. The reference for each cell is now 200 uA into a 1/16 replica.
+**Slow enable.** After an enable, the output took about 30 ns to settle. The replica's current has to slew the gate bias, plus the two coupling caps, up by 0.5 V, and at 100 uA that takes about 25 ns. The reference for each cell became 200 uA.
 
 **Level-shifter undershoot.** When shortb fell, lsb was kicked 0.4 V below vss through the gate-drain capacitance of its pull-down, because lsb carries no gate load. That put 3.41 V across the cross-coupled sg13_hv PMOS. A 40 fF cap_cmim on lsb fixed it (3.22 V after).
 
-**Switch-gate bounce.** With the switch closed, the drains' common-mode ringing coupled through the 1.6 pF switch gate and lifted swg 0.26 V above vddh. The gate driver was doubled to 60 um and 20 um.
+### Benches
 
-## Benches
+**Drive levels that silently collapsed.** Vectors made with `let` belong to the current plot, and each `reset` and `tran` starts a new plot. So the drive level computed before the loop was gone inside it, and all six levels ran at the same amplitude. The compression measurement refused the equal levels, which is how this was found. The benches keep such values in a shell variable (`set`).
 
-**Drive levels that silently collapsed.** Vectors made with `let` belong to the current plot, and each `reset` and `tran` starts a new plot. So the drive level computed before the loop was gone inside it, and all six levels ran at the same amplitude. The compression measurement refused the equal levels, which is how this was found. The benches now keep the value in a shell variable (`set`).
-
-**Raw files of 450 MB.** `save all` stores the seven internal nodes of every PSP103 instance. The benches now save only the drain and source nets of every MOS, which benches/probes.inc lists (generated from the circuits by `python3 -m bamco.probes --write`), plus the nets that their figures need.
+**Raw files of 450 MB.** `save all` stores the seven internal nodes of every PSP103 instance. The benches save only the drain and source nets of every MOS, which benches/probes.inc lists (generated from the circuits by `python3 -m bamco.probes --write`), plus the nets that their figures need.
 
 **Run time.** A 40 ns whole-amplifier transient took 66 s of CPU with reltol = 1e-4 and 38 s with the default 1e-3 (gear in both cases). The output at 2.2 GHz differed by 0.08 dB, so the configuration keeps the default reltol.
 
-## Corners
+**Drive levels that missed the compression point.** Fixed levels missed P1dB by 3 to 4 dB at some corners, because the output P1dB moves with the gain. The compress and backoff benches now place their levels around the input that their own small-signal gain predicts.
 
-**Drive levels that missed the compression point.** The compress bench first placed its six levels around the input that would give 14.5 dBm of output on its own small-signal gain. The output P1dB moves with the gain across corners (about 10 dBm at ss_hot and 18 dBm at ff_cold), but the input P1dB does not, because the driver compresses first. So the levels missed by 3 to 4 dB, and at three corners the run either never compressed or started less than 10 dB below P1dB. The benches now place their levels -14 to +6 dB around a fixed input (+4 dBm for the whole amplifier, -1 dBm for one segment, +1 dBm for the driver alone).
+## Second cut
 
-**Slow enable at ss_cold.** vcas took 40 ns to reach vdd at ss_cold, where sg13_hv_pmos is weakest, and the switch opened before the bias was up. The output of state 2 dipped below that of state 1. The cascode gate is now driven by a three-stage chain ending in a 120 um pull-up.
+### What lifts the sg13_lv midpoint
 
-**sg13_lv drain stress in the low states (open).** With one or two segments on, each cell sees 200 to 300 ohm, so it saturates on voltage and its drains swing from 0.13 V to 3.2 V at ff_cold. While the drain comes up, the cascode is still in triode and passes it to the mid node, and mid overshoots to within about 0.1 V of vcas, which is vdd (1.57 V at ff_cold, 1.23 V at tt). The plan expected vdd minus the body-effected sg13_hv threshold (about 1.0 V). Attempts so far: a wider vcas bypass (4 pF to 8 pF) did not help, and 1 pF from each mid node to vss brought ff_cold from 1.59 V to 1.48 V for 0.15 dB of gain and was not kept. A cascode gate held near 1.3 V above a vdd of 1.4 V, instead of at vdd, is the next thing to try.
+We ran the states bench at ff_cold with the new cell and a fixed cascode-gate level of 1.34 V, and read each cell's midpoint against its drain and vcas. The midpoint peaks at 1.27 V while the drain rises through 1.3 to 1.5 V and the common source is turning off. The primary's current keeps flowing through the wide cascode into the midpoint until the cascode itself is cut off, which happens only about 0.2 V below its gate. The midpoint then sits near 0.95 V while the drain is at its 2.7 V peak, and falls to 0.03 V when the common source turns on. A bleed on the midpoint cannot take that current, which is tens of milliamps, so the peak follows vcas and the gate level is the lever. Two things lifted vcas itself above its DC level. The 8 pF bypass leaves a ripple of about 40 mV at 2f0, and every follower that switched on kicked the shared gate line (next note).
 
-**Switch-gate overshoot at ff_cold (open).** vddh is 3.15 V at ff_cold, which leaves 0.15 V below the 3.3 V limit for any ringing on the vddh devices. Three changes have been tried: 40 fF on lsb (3.41 V to 3.22 V at tt), a switch-gate driver twice as wide, and 1 pF from swg to each rail. The best figure is 3.32 V at ff_cold, across the switch-gate driver NMOS just after the switch closes.
+### Cascode-gate line
 
-**Weak ss corners (open).** The constant-gm reference holds the reference's own gm, but its current falls at cold and with wcs resistors. The sg13_hv driver is in strong inversion, so its gm falls with the current. At ss_cold the driver runs 11 mA per side instead of 17 mA, and the cells run 1.5 mA per side instead of 3.4 mA. Gain drops to 3.5 dB in state 1, and P1dB drops to about 10 dBm at ss_hot.
+**Every enable kicked all the cells' vcas.** At ff_cold a cell whose follower switched on lifted the shared gate line, and with it every cell's vcas, by about 0.1 V. The loop in pa_bias takes microseconds to pull it back, so in the states run the kicks added up. Five edges in a row lifted vcas from 1.37 to 1.58 V at ff_hot and put 1.41 V on the sg13_lv midpoints, and a disable pulled it down by as much. A 2 pF bypass on the line in each cell brought ff_cold from 1.30 to 1.21 V. With the wider follower below the kick grew again, so each cell now has 5 pF on the line and a 0.6 pF cap from the line to hib, which falls by vddh as the follower's supply switch closes and cancels most of the follower's gate charge. In a run with no RF the line then moved by at most 40 mV over the whole 1, 2, 3, 4, 3, 2, 1 sequence, against 0.2 V before.
+
+**The follower could not lift vcas high enough at ss_hot.** The first follower (40 um at 0.2 mA) needed 1.165 V of Vgs at ss_hot, with the body effect of a source at 1.7 V. Its gate would have had to sit above the 2.85 V vddh, and the loop gave 1.55 V against the 1.70 to 1.74 V that P1dB needs there. The follower is now 320 um at the same current, so vcas reaches 1.707 V at ss_hot with 10.7 dB of loop gain left (vcas_loop bench).
+
+**Replica cascode starved at ff_cold.** With vcas at 1.19 V the 80 um replica cascode could not carry its 200 uA (the iref node rose to 1.525 V of 1.6 V). Only the diode sets vb, so the replica cascode is now four times the ratio of the stack.
+
+**vb floated negative when idle.** In a disabled cell the coupled drive pumped vb to -0.29 V, and the next enable took 5 ns longer. A small NMOS holds vb at 0 V when idle.
+
+**Level-shifter kick on hia.** The new idle level shifter had the same fault as lsb in the first cut. The falling idle kicked hia to -0.41 V through its pull-down, 3.56 V across the cross-coupled PMOS at ff_cold. 40 fF on hia fixed it (3.26 V after, on the other shifter).
+
+### Bias
+
+**Start-up sensed on a gate stalled at ss_cold.** A start-up inverter on the cascode-bias node of the constant-gm core let the operating point fall into the zero-current state, and after the ramp the core sat at a fraction of its current for about 2 us. The start-up now compares a copy of the core current with a 0.3 uA pull-up.
+
+**Two stacked sg13_hv diodes did not tell ff_hot from tt** (1.861 against 1.863 V), because the constant-gm current rises 37% at ff_hot. One diode at 8 uA/um with an sg13_lv input pair in the OTA follows process instead.
+
+**The driver's drop left its 10% budget.** With V = 0.2 vdd and one long rppd the drop moved by -12.3% at ss_hot and +12.5% at ff_cold. Part of that was the supply share and part was the long resistor drifting against the short drain feed, whose contact heads are a larger share of it. R is now a string of units of the feed resistor itself, and V is taken half from vdd and half from the diode.
+
+**Gate-line bypass slowed the loop.** The cells' bypass on the gate line (first 8 pF, then 22 pF) left vcas still rising 1.5 us after the ramp, with the cells at 2.1 mA. The OTA's tail went from 60 to 120 uA, which settles vcas in 1.2 us at ss_cold.
+
+**The OTA railed at the slow corners** with the first calibration (0.4 to 3 dB of loop gain). The divider was recalibrated. The present one sets vcas_ref = 3.0 vd - 0.31 vddh.
+
+### Gain chain
+
+**The first guess gave -1.6 dB in state 1 at tt.** With 2 pF coupling caps an off cell's network series-resonated near 2.2 GHz and loaded the driver's drains, and the input network gave 0.6 V per volt of EMF with S11 at -5 dB. The values were reworked (input coil 1.75 nH halves with 0.79 pF series caps, 3.8 pF cell coupling caps, 2.65 nH interstage halves).
+
+**The driver's gate resistance.** The kit's model puts a fixed gate resistance (rgo, 35 ohm) on every instance whatever its finger count. A single 600 um device showed 33 ohm in series with its gate, which held the input network to 0.8 V per volt of EMF and delayed gm by 28 degrees. Each side is four devices.
+
+**S11 at ff_cold was -9.6 dB.** A smaller input coil (1.97 to 1.75 nH) and a larger series cap fixed it.
+
+**ff_cold was under-neutralized by 21 fF** (K 5.3). The neutralization is 174 fF, set at ff_cold. At ss with cap_wcs it is about 35 fF over Cgd, and K stays above 6.9.
+
+**The interstage centred on state 4 cost state-1 gain.** Centred at 2.2 GHz with four cells on, state 1 fell to 12.1 dB at ss_hot (2.25 nH halves) and 13.0 dB (2.4 nH). With 2.65 nH the tank peaks near 1.95 GHz in state 4 and 2.3 GHz in state 1, and state 1 reaches 14.4 dB at ss_hot. The band row gained only 0.15 dB from the re-centring, so it stays where state 1 needs it.
+
+**Negative input conductance of an on cell.** Miller feedback through the cascode with an inductive primary gives -0.6 to -2.5 mS per side at 2.2 GHz in states 4 to 1 at tt, and -3.7 mS at ff_cold in state 1. The driver's drain feeds load it enough that K stays above 6.9.
