@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build tables combiner probes layout test signoff plots clean crossings
+.PHONY: all setup build tables combiner probes layout extracted test signoff plots clean crossings
 
 all: build
 
@@ -11,7 +11,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --user -r requirements.txt
 
 # generated files, committed beside their generators, and the pa_cell layout (built, never committed)
-build: tables combiner probes layout
+build: tables combiner probes extracted
 
 tables:
 	$(PYTHON) -m bamco.devices --write
@@ -24,6 +24,11 @@ probes:
 
 layout:
 	$(PYTHON) layout/pa_cell.py
+
+# Magic's netlist of the drawn cell with its fingers merged, which the whole-amplifier benches simulate
+extracted: layout
+	signoff extract signoff/pa_cell.toml pa_cell
+	$(PYTHON) -m bamco.extraction build/extracted/pa_cell.spice build/extracted/pa_cell_merged.spice
 
 test: setup
 	$(PYTHON) -m pytest -q tests

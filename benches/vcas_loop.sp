@@ -87,7 +87,7 @@ XMr2 vss vcas_gate vss vss sg13_hv_nmos w=320u l=0.45u ng=32 ad=60.8p as=63.8p p
 
 * driver: bias diode with its bypass, and one side with its rppd feed
 .subckt driver_load bias vdd vss
-XMb bias bias vss vss sg13_hv_nmos w=15u l=0.45u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.36u
+XMb bias bias vss vss sg13_hv_nmos w=13.4u l=0.45u ng=2 ad=2.55p as=4.56p pd=14.16u ps=28.16u
 XCb bias vss cap_cmim w=30u l=30u
 XM1 drain bias vss vss sg13_hv_nmos w=600u l=0.45u ng=60 ad=114p as=117p pd=622.8u ps=643.4u
 XRl vdd drain vss rppd w=10u l=1.27u

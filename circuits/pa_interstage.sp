@@ -6,10 +6,10 @@
 * The cells' 3.8 pF coupling caps tie each gate pair to the driver's drains, so the four coils, the
 * gates, the drains and the wires form one tank with the drain feeds as its main load. We chose no
 * voltage step-up because at a fixed loaded Q every step of 1.3 costs the driver 30% more current
-* for the same gate swing. The tank peaks near 1.95 GHz with four cells on and near 2.3 GHz with one,
+* for the same gate swing. The tank peaks near 2.05 GHz with four cells on and near 2.4 GHz with one,
 * where the off cells' gates fall from about 1.5 to 0.6 pF. That places state 1, the state that sets
 * the gain row, close to 2.2 GHz.
-.param ist_l_half=2.65n ist_k=0.5 ist_r_half=5.5
+.param ist_l_half=2.4n ist_k=0.5 ist_r_half=5.0
 
 .subckt pa_interstage g1p g1n c1 g2p g2n c2 g3p g3n c3 g4p g4n c4 vss
 Xl1 g1p g1n c1 vss pa_shunt_inductor
