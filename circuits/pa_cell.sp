@@ -37,9 +37,9 @@ XMi1p enb en vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u p
 XMi2n ena enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMi2p ena enb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* sequencing delay, about 12 ns on both edges at tt and 21 ns at ss_cold, where vcas takes 12 ns
-* to come up; vb stays up in an idle cell, so only vcas has to settle
-XRd ena dly vss rhigh w=0.5u l=10u
+* sequencing delay, about 15 ns on both edges at tt and 24 ns at ss_cold with the drawn cell's
+* wiring; vb stays up in an idle cell, so only vcas has to settle before the switch opens
+XRd ena dly vss rhigh w=0.5u l=7u
 XCd dly vss cap_cmim w=18u l=18u
 XMi3n dlyb dly vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMi3p dlyb dly vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -76,8 +76,10 @@ XMgn swd lsa vss vss sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=5.3p pd=21.52u p
 XMgp swd lsa vddh vddh sg13_hv_pmos w=60u l=0.45u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
 
 * level shifter of idle to vddh, for the vcas buffer's supply switch
-XMh1n hia idle vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMh2n hib active vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* The pull-downs are three times those of the switch-gate shifter because hib also carries XCcomp
+* and the 40 um supply switch. With 4 um, vcas took 20 ns to come within 50 mV at ss_hot.
+XMh1n hia idle vss vss sg13_hv_nmos w=12u l=0.45u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMh2n hib active vss vss sg13_hv_nmos w=12u l=0.45u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 XMh1p hia hib vddh vddh sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMh2p hib hia vddh vddh sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * 40 fF on each side: the falling idle kicked the unloaded hia to -0.41 V through XMh1n,

@@ -59,3 +59,77 @@ The plan was reviewed before design work started. The reviewers had no part in i
      - blocks startup
      - The 5% target is the reference voltage of an operating point of the same corner that is forced into the wanted state and checked (more than 10 mV on the reference resistor, start-up circuit off). A ramped run that never reaches it raises, and no figure is printed.
      - Row ``startup`` (bench ``startup``, whole amplifier). tests/test_post.py covers a stuck reference and one that never settles.
+
+Second review, after the first cut
+----------------------------------
+
+The plan was reviewed again against the first cut's figures, with trial changes on a throwaway copy, and fixed as each line below says. Status gives where each case stands in this revision. Figures are from ``signoff run signoff/bamco.toml`` with the drawn pa_cell simulated from its extraction inside the whole amplifier (run 2 of the second cut, worst over the five locked corners) unless a line names a schematic run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it, and status
+   * - 12. The driver is RC-limited. 45 ohm of rppd against 2.2 pF of cell inputs, and a bare 3 pF coupling cap onto 1.2 pF of gate, left state 1 at 7.9 dB at tt.
+     - blocks gain
+     - Input L-match with centre-tap gate bias (pa_input_match), shunt-inductor interstage (pa_interstage), neutralized driver split into four devices a side.
+     - Row ``gain`` and S11 per state (bench ``smallsig``). Fixed: state 1 is 14.3 dB at ss_hot, and S11 is at most -12.2 dB in every state at every corner.
+   * - 13. The stack starves at ss_cold. With vcas at vdd the replica's cascode cannot take its reference, and state 1 fell to 3.5 dB.
+     - blocks gain, states
+     - vcas made on vddh by the loop in pa_bias. The replica's cascode is four times the stack's ratio and is kept on in an idle cell.
+     - Project row ``mirror_vds`` (bench ``quiescent``) and row ``gain``. Fixed: the mirror keeps at least 0.88 V.
+   * - 14. The sg13_lv midpoint follows the drain up to the cascode gate at ff_cold.
+     - blocks vds_lv, vds_lv_switching
+     - vcas follows process and temperature (doc/bias.md). The first cut's rise came partly from kicks on the shared gate line, which the cells' local bypass and charge cancellation removed (doc/design_notes.md). A 3 kohm bleed does not hold it, because the primary's current charges the midpoint while the common source turns off.
+     - Rows ``vds_lv`` and ``vds_lv_switching``. ``vds_lv`` is fixed (at most 1.17 V). ``vds_lv_switching`` is still open and listed: 1.43 V at ss_hot, set by the single saturated cell of state 1.
+   * - 15. Switch-gate overshoot lifts the switch-gate driver above vddh.
+     - blocks vds_hv_switching
+     - Series rppd of 1 kohm between the driver and the switch gate (about 1.6 ns with the gate's 1.6 pF).
+     - Row ``vds_hv_switching``. Fixed on the schematic (3.26 V at ff_cold). With the extracted cell the worst device moved to the idle level shifter, whose hia node is kicked by the switch-gate nets (see the pending list).
+   * - 16. The cells run out of headroom at ss_hot.
+     - blocks p1db, drain_efficiency
+     - Common source 2.5 times wider, vcas of 1.71 V at ss_hot from the loop, load of 102 ohm per cell.
+     - Row ``p1db`` with the drain minimum printed (bench ``compress``). Fixed: 16.14 dBm at ss_hot with a drain minimum of 0.54 V at P1dB.
+   * - 17. A resistively fed driver on vdd cannot swing 0.6 V at ss_hot.
+     - blocks p1db
+     - The driver stays resistively fed from vdd (the specification's topology), at 16 mA a side into 40 ohm, and the interstage carries no DC.
+     - Project row ``driver_swing`` (bench ``driver`` at 1.8, 2.2 and 2.5 GHz, swing at the cell gates). Still open and listed.
+   * - 18. A constant-gm core holds gm, not current, so a resistively fed driver would go into triode at both hot corners.
+     - blocks gain, p1db
+     - The driver's reference is V/R with R built from units of its own drain feed.
+     - The driver bench prints its DC drop at every corner (``drop_v``). Fixed (see doc/bias.md).
+   * - 19. High-Q networks fail the band row.
+     - blocks band
+     - Input loaded Q near 2.3, interstage Q near 3.
+     - Row ``band`` and the driver bench at three frequencies. Still open and listed: met at tt (0.96 dB), 1.14 dB at ss_hot.
+   * - 20. In state 1 the driver's Cgd with an inductive load gives a negative input conductance.
+     - risks rollett_k, rollett_delta
+     - Cross-coupled neutralization, 174 fF, set at ff_cold.
+     - Rows ``rollett_k`` and ``rollett_delta`` in every state at every corner. Fixed: K at least 5.9, delta at most 0.9996. The planted fault ``neutralization_same_side`` drops K to 0.48 at tt.
+   * - 21. CI time is at the edge.
+     - costs margin
+     - Faults aimed at short benches. The drawn cell is simulated from Magic's extraction with its parallel fingers merged, because Magic's 620 separate fingers ran ten times slower.
+     - CPU per bench and the CI time in README.md.
+   * - 22. A threshold-tracking vcas_ref cannot span ff_cold and the slow corners.
+     - blocks vds_lv, or gain and p1db
+     - The level is a diode's Vgs plus 2.5 times the core's PTAT drop, amplified by 2.22 with a vddh term (doc/bias.md). It gives 1.33 V at ff_cold, 1.53 V at tt and 1.71 V at ss_hot.
+     - vcas_ref at every corner (bench ``quiescent``), rows ``vds_lv`` and ``vds_lv_switching``, and the crossings (doc/crossings.md). ``vds_lv`` is met. The states run is still open (case 14).
+   * - 23. With a loaded Q of 3 or less the interstage is limited by current.
+     - blocks p1db
+     - Driver at 16 mA a side, no step-up in the interstage (a step-up of 1.3 costs 30% more driver current for the same gate swing).
+     - Bench ``driver`` and row ``quiescent``. Partly fixed: P1dB is met at every corner, the swing row is still open (case 17).
+   * - 24. A driver fed from vddh powers the RF path from a rail that the specification does not provide.
+     - blocks acceptance
+     - The driver is on vdd. vddh carries the switch gates, the cascode-gate loop and the followers.
+     - Bench ``quiescent`` prints each supply's power. Fixed: vddh carries 3.3 mW at tt.
+   * - 25. A microamp vcas_ref cannot charge a newly enabled cell's cascode gates before its switch opens.
+     - risks vds_hv_switching, states
+     - A source follower on vddh in each cell, 320 um at 0.2 mA, with its supply switched by a second level shifter. The switch opens on the delayed edge.
+     - Bench ``states`` prints each cell's vcas when its switch opens. Fixed: within 36 mV of vcas_ref at every corner.
+   * - 26. An interstage centred on state 1 costs 4 to 7 dB at 2.2 and 2.5 GHz in state 4.
+     - risks band, p1db
+     - The interstage peaks near 2.05 GHz with four cells on and near 2.4 GHz with one. Centring it at 2.2 GHz in state 4 cost 1.3 to 2.1 dB of state-1 gain at ss_hot.
+     - Rows ``band`` and ``gain``. Gain is met, band is still open (case 19).

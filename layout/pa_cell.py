@@ -74,6 +74,15 @@ SPINE_WIDTH = 0.5
 SPINE_SPACE = 0.5
 # keeps the TopMetal1 of stacked capacitors 1.64 um apart (TM1.b)
 CAP_CLEARANCE = 1.5
+# capacitors of up to 150 um2 stand in the PMOS row beside the logic they load
+SMALL_CAPACITOR = 150e-12
+
+# The level-shifter nodes are held by 1 um PMOS loads, and charge coupled from the switch
+# gate, the drains or the vcas lines lifted hia above vddh. Their tracks run between vss
+# shields, and their spines keep clear of those nets.
+SHIFTER_NETS = ("hia", "hib", "lsa", "lsb")
+AGGRESSORS = {"swg", "swd", "outp", "outn", "vfd", "vcas", "vcas_gate"} | set(SHIFTER_NETS)
+SHIELD = "vss"
 
 # run inside KLayout, one PCell for each call
 PCELL_SCRIPT = """
@@ -228,8 +237,9 @@ def via_array(layer, box, rows=None):
 # items: one placed piece each (a MOS segment, a tap, a resistor, a capacitor)
 
 class Item:
-    def __init__(self, name, width, height, bottom=0.0, left=0.0):
+    def __init__(self, name, width, height, bottom=0.0, left=0.0, kind=""):
         self.name = name
+        self.kind = kind
         self.left = left          # local x of the item's left edge
         self.bottom = bottom      # local y of the item's bottom edge
         self.width = width
@@ -264,7 +274,7 @@ def mos_item(name, cell, nodes, directions):
     slots_needed = 3
     width = max(x_last - x_first + 1.4, (slots_needed + 0.7) * RISER_PITCH)
     left = snap((x_first + x_last) / 2 - width / 2)
-    item = Item(name, snap(width), snap(finger_width + 0.64 + 0.9), bottom=-0.7, left=left)
+    item = Item(name, snap(width), snap(finger_width + 0.64 + 0.9), bottom=-0.7, left=left, kind="mos")
     item.references.append((cell, (0.0, 0.0)))
     right = left + item.width
 
@@ -288,6 +298,9 @@ def mos_item(name, cell, nodes, directions):
     bar_height = 0.29 if finger_width < 2 else 0.5
     inset = bar_height / 2 + (0 if finger_width < 2 else 0.3)
     centres = {"s": active[1] + inset, "d": active[3] - inset}
+    if gate in SHIFTER_NETS and finger_width >= 1:
+        # the source bar runs between the gate bar and the drain bar as a shield
+        centres = {"s": centres["d"], "d": centres["s"]}
     if finger_width < 1:
         # no room for two bars on a short finger: the source bar goes under the active
         centres["s"] = active[1] - 0.35
@@ -477,7 +490,8 @@ def build(devices, library):
     if strays:
         sys.exit(f"no place in the floorplan for {strays}")
 
-    capacitors = [d for d in rest if d["model"] == "cap_cmim"]
+    capacitors = [d for d in rest if d["model"] == "cap_cmim" and capacitor_area(d) > SMALL_CAPACITOR]
+    small = [("cap", d) for d in rest if d["model"] == "cap_cmim" and capacitor_area(d) <= SMALL_CAPACITOR]
     wells = {}
     for device in rest:
         if device["model"] == "sg13_hv_pmos":
@@ -490,7 +504,8 @@ def build(devices, library):
         ("hv", [(None, ("ptap1", "vss", "down"), [mos(switch, switch_count, across)] * switch_count)]),
         ("hv", [(None, ("ptap1", "vss", "up"),
                  [mos(d, 1, all_up) for d in rest if d["model"] == "sg13_hv_nmos"])]),
-        ("pmos", [(body, ("ntap1", body, "down"), group) for body, group in wells.items()]),
+        ("pmos", [(body, ("ntap1", body, "down"), group) for body, group in wells.items()]
+         + ([(None, None, small)] if small else [])),
         ("passive", [(None, None, [("res", d) for d in rest if d["model"] in ("rppd", "rhigh")])]),
     ]
 
@@ -581,21 +596,38 @@ def layout(rows, capacitors, library):
     library.add(top)
     channel_nets = [dict() for _ in range(len(rows) + 1)]
     channel_tracks = []
+    channel_shields = []
     y = 0.0
 
     def plan_channel(index):
         nets = channel_nets[index]
-        tracks = {}
-        level = 0.0
         # nets arriving only from below sit low, those only from above sit high
         def rank(net):
             sides = {side for _, _, side in nets[net]}
             return (0 if sides == {"up"} else 1 if len(sides) == 2 else 2, net)
-        for net in sorted(nets, key=rank):
+        order = sorted(nets, key=rank)
+
+        # shifter nodes stacked on the vss track, each with a shield track above it
+        shifter = [net for net in order if net in SHIFTER_NETS]
+        if shifter:
+            if SHIELD not in nets:
+                sys.exit(f"channel {index} carries {shifter} but no {SHIELD} to shield them")
+            order = [net for net in order if net not in SHIFTER_NETS]
+            at = order.index(SHIELD) + 1
+            order[at:at] = [entry for net in shifter for entry in (net, None)]
+
+        tracks, shields = {}, []
+        level = 0.0
+        for position, net in enumerate(order):
+            if net is None:
+                neighbours = [n for n in order[position - 1:position + 2:2] if n in SHIFTER_NETS]
+                shields.append((level, TRACK_WIDTH, neighbours))
+                level += TRACK_WIDTH + TRACK_SPACE
+                continue
             width = WIDE_TRACK if net in WIDE_NETS else TRACK_WIDTH
             tracks[net] = (level, width)
             level += width + TRACK_SPACE
-        return tracks, level
+        return tracks, shields, level
 
     # first pass: x positions, and which nets each channel carries
     stack_capacitors(rows, capacitors)
@@ -612,9 +644,10 @@ def layout(rows, capacitors, library):
 
     # second pass: stack channels and rows
     for index in range(len(rows) + 1):
-        tracks, height = plan_channel(index)
+        tracks, shields, height = plan_channel(index)
         base = y + CHANNEL_MARGIN
         channel_tracks.append({net: (base + level, width) for net, (level, width) in tracks.items()})
+        channel_shields.append([(base + level, width, nets) for level, width, nets in shields])
         y = base + height + CHANNEL_MARGIN - TRACK_SPACE if tracks else y + CHANNEL_MARGIN
         if index < len(rows):
             row = rows[index]
@@ -636,14 +669,32 @@ def layout(rows, capacitors, library):
     for index, tracks in enumerate(channel_tracks):
         for net in tracks:
             presence.setdefault(net, []).append(index)
-    spine_nets = sorted(n for n, where in presence.items() if len(where) > 1)
+    spine_nets = sorted(n for n, where in presence.items() if len(where) > 1 and n != SHIELD)
+
+    def coupled(a, b):
+        meet = min(presence[a][-1], presence[b][-1]) >= max(presence[a][0], presence[b][0])
+        return meet and ((a in SHIFTER_NETS and b in AGGRESSORS) or (b in SHIFTER_NETS and a in AGGRESSORS))
+
+    # No shifter spine runs beside an aggressor's. The vss spine goes outermost, so that
+    # the shield tracks reach it past every other spine.
     spines = {}
     x = -1.0
-    for net in spine_nets:
+    previous = None
+    while spine_nets:
+        net = next((n for n in spine_nets if previous is None or not coupled(previous, n)), spine_nets[0])
+        if previous is not None and coupled(previous, net):
+            x -= 3.0
+        spine_nets.remove(net)
         width = WIDE_TRACK if net in WIDE_NETS else SPINE_WIDTH
         x -= width / 2
         spines[net] = (x, width)
         x -= width / 2 + SPINE_SPACE
+        previous = net
+    if SHIELD in presence and len(presence[SHIELD]) > 1:
+        width = WIDE_TRACK if SHIELD in WIDE_NETS else SPINE_WIDTH
+        spines[SHIELD] = (x - width / 2, width)
+    if any(channel_shields) and SHIELD not in spines:
+        sys.exit(f"shield tracks need a {SHIELD} spine")
 
     # draw items
     for row in rows:
@@ -659,7 +710,7 @@ def layout(rows, capacitors, library):
             x1 = max(b[2] for b in boxes)
             y0 = min(b[1] for b in boxes)
             y1 = max(b[3] for b in boxes)
-            if row["kind"] == "hv" or row["kind"] == "pmos":
+            if row["kind"] in ("hv", "pmos") and any(item.kind == "mos" for item in items):
                 top.add(rectangle(THICK_OXIDE, x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3))
             if body is not None:
                 top.add(rectangle(NWELL, x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3))
@@ -686,20 +737,38 @@ def layout(rows, capacitors, library):
                         top.add(cut)
                     reach.setdefault((channel, terminal["net"]), []).append(rx)
 
+    def span(channel, net):
+        xs = reach[(channel, net)]
+        x0, x1 = min(xs) - 0.5, max(xs) + 0.5
+        if net in spines:
+            x0 = spines[net][0] - spines[net][1] / 2
+        return x0, x1
+
+    def to_spine(net, track_y, track_w):
+        sx, sw = spines[net]
+        for cut in via_array(VIA3, (sx - sw / 2, track_y, sx + sw / 2, track_y + track_w)):
+            top.add(cut)
+
     labels = {}
     for channel, tracks in enumerate(channel_tracks):
+        shifter = [n for n in tracks if n in SHIFTER_NETS]
         for net, (track_y, track_w) in tracks.items():
-            xs = reach[(channel, net)]
-            x0, x1 = min(xs) - 0.5, max(xs) + 0.5
+            x0, x1 = span(channel, net)
+            if net == SHIELD and shifter:
+                # the vss track is the bottom shield of the shifter stack
+                x1 = max([x1] + [span(channel, n)[1] for n in shifter])
             if net in spines:
-                sx, sw = spines[net]
-                x0 = sx - sw / 2
-                for cut in via_array(VIA3, (sx - sw / 2, track_y, sx + sw / 2, track_y + track_w)):
-                    top.add(cut)
+                to_spine(net, track_y, track_w)
             top.add(rectangle(METAL4, x0, track_y, x1, track_y + track_w))
             labels.setdefault(net, (METAL4, ((x0 + x1) / 2, track_y + track_w / 2)))
+        for track_y, track_w, neighbours in channel_shields[channel]:
+            x1 = max(span(channel, n)[1] for n in neighbours)
+            to_spine(SHIELD, track_y, track_w)
+            top.add(rectangle(METAL4, span(channel, SHIELD)[0], track_y, x1, track_y + track_w))
     for net, (sx, sw) in spines.items():
         ys = [channel_tracks[c][net] for c in presence[net]]
+        if net == SHIELD:
+            ys += [shield[:2] for shields in channel_shields for shield in shields]
         y0 = min(t[0] for t in ys)
         y1 = max(t[0] + t[1] for t in ys)
         top.add(rectangle(METAL3, sx - sw / 2, y0, sx + sw / 2, y1))
@@ -724,16 +793,21 @@ def assign_risers(item, phase):
         fits = [t for t in item.terminals
                 if t["box"][0] + ox + RISER_WIDTH / 2 <= column <= t["box"][2] + ox - RISER_WIDTH / 2]
         usable.append((column, fits))
+    sequence = item.terminals
+    if item.kind == "mos" and any(t["net"] in SHIFTER_NETS for t in item.terminals):
+        # a source column between every gate and drain column next to a shifter node
+        drain, source, gate = item.terminals
+        sequence = [drain, source, gate, source]
     turn = 0
     for column, fits in usable:
         if not fits:
             continue
         # take the terminals in turn, so each gets columns spread over the item
-        for step in range(len(item.terminals)):
-            terminal = item.terminals[(turn + step) % len(item.terminals)]
-            if terminal in fits:
-                terminal["risers"].append(column)
-                turn = item.terminals.index(terminal) + 1
+        for step in range(len(sequence)):
+            position = (turn + step) % len(sequence)
+            if sequence[position] in fits:
+                sequence[position]["risers"].append(column)
+                turn = position + 1
                 break
     for terminal in item.terminals:
         if not terminal["risers"]:

@@ -1,61 +1,34 @@
 # pa_bias
 
-pa_bias is the always-on bias reference of BAMCO. It is a constant-gm (beta-multiplier) loop that makes the transconductance of its own NMOS about 0.85/R, with R an rppd resistor, so the bias that it hands to the driver and the cells rises as mobility falls with temperature. Five PMOS copies of its current feed the next stages. A small start-up circuit pulls the loop out of its state near zero current and then turns itself off.
+pa_bias is the always-on bias of BAMCO. A constant-gm core of sg13_lv NMOS sets the cells' references, so that the cells' common source, which is the same device type at the same density, keeps its gm over the corners. The driver gets a current of V/R form with R built from its own drain-feed resistor, so that its DC drop holds. The cascode-gate level vcas_ref is made on vddh by a feedback amplifier that follows process speed and temperature, and each cell copies it with a source follower.
 
 | Port | Direction | Use |
 |---|---|---|
 | vdd, vss | supply | 1.4 to 1.6 V |
-| iref_drv | current out | 360 uA at tt into the driver's bias diode (pa_driver port `ibias`, about 1.0 V) |
-| iref1 to iref4 | current out | 200 uA at tt into each cell's gated replica (pa_cell port `iref`) |
+| vddh | supply | 2.85 to 3.15 V, for the cascode-gate amplifier |
+| iref1 to iref4 | current out | 200 uA at tt into each cell's stack replica (pa_cell port `iref`) |
+| iref_drv | current out | 360 uA at tt into the driver's bias diode (pa_driver port `ibias`) |
+| vcas_gate | voltage out | gate line of the four cells' vcas followers |
+| vcas_ref | voltage out | source of the replica follower, equal to each enabled cell's vcas |
 
-## Circuit
+## Core and references
 
-XMn1 and XMn2 are a 1:4 pair of sg13_hv_nmos at L = 1 um with the resistor XRs under XMn2. XMp1 and XMp2 mirror the current between the two branches, and every output is a copy of XMp1 on the same gate (`pgate`). All devices are sg13_hv, so nothing in the block can exceed an sg13_lv rating on any ramp or in the stuck state. Sizes come from the gm/ID tables in tables/ (L = 1.00 um for both types).
+XMn1 (10 um) and XMn2 (40 um) are sg13_lv at L = 0.13 um with the rppd XRs under XMn2, mirrored by sg13_hv PMOS. They run 40 uA a branch at 4 uA/um, the density of the cells' replica diode. A diode stacked on XMn1 biases XMc2, which holds the drain of XMn2 at that of XMn1, because short devices are sensitive to their Vds. The cell outputs are 5:1 copies for 200 uA each.
 
-| Device | Type | W / L (fingers) | Why |
-|---|---|---|---|
-| XMn1 | sg13_hv_nmos | 100 / 1 um (10) | 1 uA/um at gm/ID 12, gm/gds above 100 |
-| XMn2 | sg13_hv_nmos | 400 / 1 um (40) | four times XMn1 |
-| XRs | rppd | 2 / 5.35 um | about 720 ohm for 100 uA at tt |
-| XMp1, XMp2 | sg13_hv_pmos | 370 / 1 um (37) | 0.27 uA/um at gm/ID 12, gm/gds near 870 |
-| XMc1 to XMc4 | sg13_hv_pmos | 740 / 1 um (74) | 2:1 copies for the cells, sized so that a cell's gate bias slews onto its coupling caps in under 15 ns at enable |
-| XMd | sg13_hv_pmos | 1330 / 1 um (133) | 133:37 for 360 uA |
-| XMs2 | sg13_hv_nmos | 2 / 1 um | start-up sense pull-down, gate on `ngate` |
-| XMs3 | sg13_hv_pmos | 1 / 10 um | start-up sense pull-up, gate on `ngate` |
-| XMs1 | sg13_hv_nmos | 4 / 0.45 um | start-up pull-down on `pgate` |
+The start-up compares a copy of the core current with a 0.3 uA pull-up. With no current in the core the pull-up wins, `start` rises and XMs1 pulls the mirror gate down, and once the core runs `start` falls to a few mV. An earlier version sensed a gate voltage instead, and at ss_cold the operating point fell into the zero-current state and the core sat at a fraction of its current for about 2 us after the ramp.
 
-At gm/ID 12 the PMOS copies need little headroom. The driver output has the least, 0.27 V at ss_hot (vdd 1.4 V, diode at 1.13 V). Long PMOS keep the copies within about 1% of their ratio even though the driver diode and the cell replicas hold their outputs at very different voltages. With the 1:1 cell copies it drew 0.97 mA from vdd at tt, including all outputs (1.45 mW against the 5 mW bias budget of the plan, BAMCO architecture, section Budgets), and the 2:1 copies add 0.4 mA.
+The driver's reference is an OTA that forces V = 0.15 V across R, with R a string of 21 units of the driver's own drain feed (rppd 10 x 1.27 um), and the pass device's current is mirrored 1:2 to 360 uA. V is taken half from vdd and half from an sg13_hv diode, because a share of vdd alone carries the supply's 7% into the drop while the diode runs the other way with process. One long rppd of the same width drifted 4% against the short feed over the corners, since the contact heads take a larger share of the short one, which is why R is made of units.
 
-## Start-up
+## Cascode-gate level
 
-With no current in the loop, `ngate` sits low and the sense inverter (XMs2, XMs3) drives `start` to vdd. XMs1 then pulls `pgate` down, the PMOS mirror conducts into XMn1, and the loop takes over. Once `ngate` is up, `start` falls to a few mV and XMs1 is off. The only current the start-up circuit then draws is the leakage of the long pull-up XMs3, at most 0.19 uA (ff_hot).
+vcas must be high at the slow corners, where the replica needs headroom and the cells' knee needs a high gate (1.70 V or more at ss_hot for P1dB), and low at the fast corners, where the sg13_lv midpoints rise toward it (doc/design_notes.md). So the level follows an sg13_hv diode biased from the core, with a PTAT term on top. The diode XMdp sits over XRp, 2.5 times the core's resistor, so its node vpd carries 2.5 times the core's PTAT drop as well as the diode's process spread. The knee of the cells rises with temperature, and without the PTAT term vcas was 0.13 V short at ff_hot.
 
-XMs1 is sized to beat the ramp. The mirror gates put about 11 pF on `pgate` (Cgg from the table), and a fast supply edge couples that node up with vdd and holds the PMOS off. A 1.6 V/us edge injects about 18 uA, while XMs1 sinks about 80 uA at 1 V of gate drive.
+The amplifier is an OTA on vddh with an sg13_lv input pair under sg13_hv cascodes, whose gates sit at 0.7 vddh. It compares vpd with a tap of a divider between vcas_ref, vss and vddh, and it drives the gate line of the followers. The loop sets
 
-## Results
+    vcas_ref = 2.22 vpd - 0.24 vddh
 
-The start-up testbench (benches/startup.sp) runs the whole amplifier through the common fixture, with no RF and all segments enabled, and ramps vdd, vddpa, vddh and the enables from 0 V in 1 us. Its good value comes from an operating point at full supply that starts from the fixture's nodeset on `ngate` and `pgate`. The post processing (`python3 -m bamco.post startup`) refuses that point unless the resistor holds more than 10 mV (the stuck state holds under 0.1 mV) and `start` is low. settle_ns is the time from the end of the ramp until the resistor voltage stays within 5% of the good value, and 0 where it is already there when the ramp ends. A run that never gets there stops with an error and prints no figure.
+where XR2 sets the gain on vpd and XR3 the vddh term. The replica follower in pa_bias is a quarter of a cell's follower at a quarter of its current, so each enabled cell's vcas equals vcas_ref. With the cascode gates at vdd the pair went into triode at the slow corners and the level came out 0.2 V low. The OTA's 1 pF and the cells' 5.6 pF each on the gate line set the dominant pole.
 
-Figures from `signoff run signoff/bamco.toml` (schematic):
+## Benches
 
-| Corner | Resistor (mV) | settle_ns |
-|---|---|---|
-| tt | 73.2 | 0 |
-| ss_hot | 86.7 | 0 |
-| ss_cold | 57.1 | 58 |
-| ff_hot | 95.5 | 0 |
-| ff_cold | 64.9 | 0 |
-
-An earlier version of the testbench, with 0 V probe sources between the reference and its loads and 1:1 cell copies, gave the output currents. At tt they were 360 uA for the driver and 101 uA for each cell. With a 25 um replica cascode in pa_cell, the cells could not take their current at the ss corners (iref node at 1.33 V at ss_hot and 1.38 V at ss_cold). The replica cascode is now 200 um (doc/design_notes.md). The probes were removed because no ideal source may sit between the blocks.
-
-The gm of the reference (XMn1, read from the operating point in that earlier version) held within 1.4% between ss_hot and ss_cold and within 3.5% between ff_hot and ff_cold. The reference current itself falls at cold and with wcs resistors, and at ss_cold the driver and cells run at about two thirds of their tt current.
-
-Outside signoff the bias-only version of the testbench was also run once at the crossings of the ranges, with these settle times: ff at 105 C and 1.4 V (0 ns), ss at -40 C and 1.6 V (14 ns), ss at 105 C with bcs passives (0 ns) and ff at -40 C with wcs passives (0 ns). ss_cold was also run with a 100 us ramp (0 ns) and with a 50 ns ramp (144 ns), and ff_hot with a 50 ns ramp (68 ns).
-
-## Loop stability
-
-The beta-multiplier loop has positive feedback with a gain below one. We broke it at the gate of XMp2 in a scratch copy of the testbench, feeding that gate from `pgate` through 1 Tohm for bias and from an AC source through 1 F, and read the return at `pgate`. The loop gain is +0.56 to +0.58 at 1 kHz at every corner, with its phase within 0.005 degrees of zero. Its magnitude never rises above that value and falls to 0.5 between 7 and 11 MHz. Because the magnitude stays below one at every frequency the loop cannot oscillate. The ramped runs agree: after the ramp the resistor voltage undershoots its final value by at most 0.14% (ss_cold) and shows no ringing.
-
-## Without the start-up circuit
-
-We removed XMs1 in a scratch copy of the netlist and ran the earlier version of the testbench at the five corners. At tt, ss_hot, ss_cold and ff_cold the reference stays near zero current (under 0.1% of the good value at the end of the run), and the post script stops with "y never settles inside the record" and prints no settle_ns. At ff_hot, leakage alone lifts the loop out of the zero-current state, and the post script prints settle_ns = 1585, inside the 2000 ns limit of the specification's startup row. So a missing start-up circuit fails the testbench at four of the five corners, not at ff_hot.
+benches/vcas_loop.sp loads pa_bias with four enabled cells' followers, replicas and stack halves and with the driver's diode and one side. Each loop is opened on a copy of its amplifier that is biased from the closed one, with a large L and C at the sense input. It prints the phase margin of both loops (project rows vcas_loop_stability and driver_reference_stability, at least 45 degrees), vcas_ref, the references and their Vds, and the time from the end of a 1 us supply ramp until vcas_ref is within 2% of its final value (project row vcas_startup). The whole-amplifier start-up of the core is the locked startup row (benches/startup.sp).
