@@ -73,3 +73,32 @@ We ran the states bench at ff_cold with the new cell and a fixed cascode-gate le
 **The interstage centred on state 4 cost state-1 gain.** Centred at 2.2 GHz with four cells on, state 1 fell to 12.1 dB at ss_hot (2.25 nH halves) and 13.0 dB (2.4 nH). With 2.65 nH the tank peaks near 1.95 GHz in state 4 and 2.3 GHz in state 1, and state 1 reaches 14.4 dB at ss_hot. The band row gained only 0.15 dB from the re-centring, so it stays where state 1 needs it.
 
 **Negative input conductance of an on cell.** Miller feedback through the cascode with an inductive primary gives -0.6 to -2.5 mS per side at 2.2 GHz in states 4 to 1 at tt, and -3.7 mS at ff_cold in state 1. The driver's drain feeds load it enough that K stays above 6.9.
+
+### Enable timing
+
+**State 2 came up 30 ns late at ss_cold.** With the replica's cascode gated by vcas, an enable had to charge both 3.8 pF coupling caps and the gates from 0 V with the 134 uA reference of ss_cold, and the output of state 2 was still 5 dB low at the end of its 40 ns dwell. The replica's cascode now hangs on the followers' gate line, so vb stays up in an idle cell. The idle cell still draws no stack current, because its cascode gate is at 0 V.
+
+**The sequencing delay grew with the drawn cell.** The rhigh and cap_cmim delay gave 21 ns at ss_cold on the schematic and 34 ns with the extracted cell, so state 3 did not settle in its dwell at ss_cold (0.98 dB step). The delay resistor went from 16 to 10 and then to 7 um, and the idle shifter's pull-downs from 4 to 12 um, because hib also carries XCcomp and the follower's supply switch and vcas took 20 ns to come within 50 mV at ss_hot. With these the smallest step at ss_cold is 1.57 dB (states bench, extracted cell).
+
+### Drawn cell
+
+**Magic writes every finger as a device.** The extraction of pa_cell held 620 transistors where the schematic has 40, and a 40 ns whole-amplifier transient took about ten times as long, which would have put CI far past its budget. `python3 -m bamco.extraction` merges the fingers that share nodes, model and length back into one device each and keeps every parasitic capacitor. The compress bench at tt then took 163 s against 128 s for the schematic, and gave 17.37 dBm against 17.45 dBm.
+
+**The idle shifter's hia node was kicked above vddh.** In the extracted cell hia sat beside swg and lsb (11 and 20 fF), which jump by vddh when a switch closes, and it rose to 3.40 V at ff_cold, over the 3.3 V limit of its pull-down. The layout now stacks the shifter nets on a vss track with vss shields between them and the switch-gate nets, which took each coupling under 3 fF, and the states bench gives 3.24 V at ff_cold.
+
+### Rows still open
+
+**sg13_lv midpoints in the states run (vds_lv_switching).** In state 1 the lone cell is 13 dB past its own P1dB at the states drive, and its drain swings from 0.2 to 2.8 V into about 270 ohm. The midpoint is charged to 0.2 V (tt) to 0.35 V (ss_hot) under vcas while the common source turns off, so the row needs vcas under about 1.5 V at tt and ss_hot, while P1dB at ss_hot needs 1.7 V. Attempts, with the states bench:
+
+1. Local bypass of the gate line with charge cancellation, which removed the kicks that had lifted vcas by up to 0.2 V (ff_hot 1.46 to about 1.42 V).
+2. 0.5 and 1 pF from each midpoint to vss: 1.351 to 1.342 and 1.315 V at ss_hot, for 0.15 and 0.29 dB less output in state 4. Not kept.
+3. The replica's cascode on the gate line, which removed a slow rise of vcas under RF (tt 1.345 to 1.327 V).
+4. Recalibrating the level with a PTAT term (doc/bias.md). Lower levels at tt and ss_hot cost P1dB there, which is the headline row, so the level stays set for P1dB.
+
+The figure is 1.43 V at ss_hot and 1.33 V at tt with the drawn cell. A level that drops by about 0.2 V while only one or two cells are on would meet both rows, because the knee matters only with all four on. That needs the enables in pa_bias and a per-state offset on the loop, which is a change to the plan.
+
+**Band.** At 2.5 GHz the driver saturates before the cells do, because the interstage peaks near 2.05 GHz with four cells on, so the cells' output there stays 0.9 to 1.1 dB under its 2.2 GHz value. Attempts, with the band bench:
+
+1. Interstage centred on state 4 at 2.2 GHz (2.25 and 2.4 nH halves against 2.65 nH): 1.30 to 1.14 dB at tt with 2.4 nH, for 1.3 dB of state-1 gain at ss_hot.
+2. Drive raised from +2 to +8 dBm: 1.30 to 1.11 dB at tt. The driver is then saturated at 2.5 GHz and the cells still are not.
+3. Driver current from 14.4 to 16 mA a side with the 2.4 nH interstage: 1.17 dB at tt on the schematic, and 0.96 dB at tt and 1.14 dB at ss_hot with the drawn cell.

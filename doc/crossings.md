@@ -1,0 +1,44 @@
+# Crossing runs
+
+The locked corners pair slow process with low supply and wcs passives, and fast process with high supply and bcs passives. The specification's ranges also allow the crossings below, so each block's shortest bench was run once at each of them, together with compress and states for the cell's knee and the sg13_lv midpoints, and one run had vddh arrive late. They run outside CI, with `make -j6 crossings`, which writes one log a run to build/crossings/. The configuration is crossings/crossings.toml, which includes signoff/bamco.toml, so the benches, the rows and the drawn pa_cell's extraction are those of the sign-off. The figures below are from that run of this revision, with the drawn cell.
+
+| Crossing | Process | vdd (V) | vddh (V) | Temperature (C) | Passives |
+|---|---|---|---|---|---|
+| ss_hot_bcs | ss | 1.4 | 2.85 | 105 | bcs |
+| ff_cold_wcs | ff | 1.6 | 3.15 | -40 | wcs |
+| ff_hot_low | ff | 1.4 | 2.85 | 105 | bcs |
+| ss_cold_high | ss | 1.6 | 3.05 | -40 | wcs |
+
+## Results
+
+| Figure | ss_hot_bcs | ff_cold_wcs | ff_hot_low | ss_cold_high | Limit |
+|---|---|---|---|---|---|
+| Output P1dB, all on (dBm) | 15.50 (missed) | 15.84 (missed) | 14.65 (missed) | 17.94 | at least 16 |
+| Drain efficiency at P1dB (%) | 24.1 | 24.6 | 21.8 | 31.2 | at least 20 |
+| Drain minimum at P1dB (V) | 0.60 | 0.73 | 0.67 | 0.50 | |
+| Largest sg13_lv Vds, compress (V) | 1.21 | 0.90 | 1.17 | 1.05 | at most 1.3 |
+| Largest sg13_hv Vds, compress (V) | 2.87 | 3.16 | 2.87 | 3.06 | at most 3.3 |
+| Smallest state step (dB) | 1.83 | 0.88 (missed) | 1.78 | STATES_SCH | at least 1 |
+| Largest sg13_lv Vds, states (V) | 1.47 (missed) | 1.01 | 1.45 (missed) | STATES_LV | at most 1.3 |
+| Largest sg13_hv Vds, states (V) | 2.91 | 3.23 | 2.91 | STATES_HV | at most 3.3 |
+| Gain, state 1 (dB) | 16.7 | 17.6 | 18.5 | 16.4 | at least 13 |
+| S11, worst state (dB) | -10.7 | -21.2 | -12.4 | -15.3 | |
+| Rollett K, lowest | 20.1 | 9.7 | 6.1 | 11.3 | above 1 |
+| Quiescent power (mW) | 104.5 | 82.9 | 113.9 | 81.2 | 100 at tt only |
+| vcas_ref (V) | 1.75 | 1.26 | 1.56 | 1.54 | |
+| Bias start-up (ns) | 220 | 170 | 68 | 412 | at most 2000 |
+| Switch on resistance (ohm) | 9.25 | 3.56 | 6.54 | 6.49 | at most 10 |
+
+Three crossings miss P1dB, and in each the gain curve compresses softly before the drains reach their knee. At ss_hot_bcs and ff_hot_low the hot cells idle at 4.9 and 5.8 mA a side (3.8 mA at tt), because the constant-gm core raises their current as mobility falls, and a cell biased that far into class A shows no expansion to offset its compression (expansion 0 dB at both). At ff_hot_low the supply is also at 1.4 V, while vcas follows the process to 1.56 V. At ff_cold_wcs, vcas is at 1.26 V and the drain minimum at P1dB stays at 0.73 V, so the knee is set by the low cascode gate. The same fast-cold setting gives the smaller state steps there. The states run misses the sg13_lv limit at both hot crossings for the reason given in doc/design_notes.md (rows still open).
+
+The quiescent row holds at tt alone, so the figures at the crossings are for information. They show that the cells' current, not the driver's, grows at the hot corners.
+
+## vddh arriving late
+
+Bench benches/vddh_late.sp, at tt: vdd, vddpa and the enables of cells 1 and 2 ramp up in 100 ns with the RF drive of the states bench on, and vddh starts its own 100 ns ramp 1 us later. Until vddh is up no follower has a supply, so every cascode gate stays at 0 V, no cell conducts and no switch closes.
+
+VDDH_LATE
+
+## Not run
+
+The crossings were not run with mismatch, and the band, backoff and driver benches were not run at them.
