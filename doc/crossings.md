@@ -18,9 +18,9 @@ The locked corners pair slow process with low supply and wcs passives, and fast 
 | Drain minimum at P1dB (V) | 0.60 | 0.73 | 0.67 | 0.50 | |
 | Largest sg13_lv Vds, compress (V) | 1.21 | 0.90 | 1.17 | 1.05 | at most 1.3 |
 | Largest sg13_hv Vds, compress (V) | 2.87 | 3.16 | 2.87 | 3.06 | at most 3.3 |
-| Smallest state step (dB) | 1.83 | 0.88 (missed) | 1.78 | STATES_SCH | at least 1 |
-| Largest sg13_lv Vds, states (V) | 1.47 (missed) | 1.01 | 1.45 (missed) | STATES_LV | at most 1.3 |
-| Largest sg13_hv Vds, states (V) | 2.91 | 3.23 | 2.91 | STATES_HV | at most 3.3 |
+| Smallest state step (dB) | 1.83 | 0.88 (missed) | 1.78 | 1.45 | at least 1 |
+| Largest sg13_lv Vds, states (V) | 1.47 (missed) | 1.01 | 1.45 (missed) | 1.23 | at most 1.3 |
+| Largest sg13_hv Vds, states (V) | 2.91 | 3.23 | 2.91 | 3.17 | at most 3.3 |
 | Gain, state 1 (dB) | 16.7 | 17.6 | 18.5 | 16.4 | at least 13 |
 | S11, worst state (dB) | -10.7 | -21.2 | -12.4 | -15.3 | |
 | Rollett K, lowest | 20.1 | 9.7 | 6.1 | 11.3 | above 1 |
@@ -37,7 +37,12 @@ The quiescent row holds at tt alone, so the figures at the crossings are for inf
 
 Bench benches/vddh_late.sp, at tt: vdd, vddpa and the enables of cells 1 and 2 ramp up in 100 ns with the RF drive of the states bench on, and vddh starts its own 100 ns ramp 1 us later. Until vddh is up no follower has a supply, so every cascode gate stays at 0 V, no cell conducts and no switch closes.
 
-VDDH_LATE
+| Figure | Value | Limit |
+|---|---|---|
+| Largest sg13_lv Vds over the 1.4 us run (V) | 1.31 (missed) | at most 1.3 |
+| Largest sg13_hv Vds over the 1.4 us run (V) | 3.02 | at most 3.3 |
+
+No device of the switches, shifters or followers went past its limit while vddh was missing or ramping, so the open, undriven primaries that the plan warns of did not ring up here. The sg13_lv figure is the midpoint of an enabled cell once vddh is up and two cells run at the states drive, which is the state-2 case of the states run (doc/design_notes.md, rows still open).
 
 ## Not run
 
