@@ -145,13 +145,21 @@ def emit_stress(plots, folder):
 CELLS = (1, 2, 3, 4)
 
 
+def window_minimum(plot, nodes, freq=F0):
+    """Lowest voltage of any of the nodes over the Fourier window."""
+    time = plot["time"]
+    start, _ = window(time, freq=freq)
+    inside = time >= start
+    return min(float(np.min(plot[node][inside])) for node in nodes)
+
+
 def drain_minimum(plot):
     """Lowest drain voltage of any cell over the Fourier window."""
-    time = plot["time"]
-    start, _ = window(time)
-    inside = time >= start
-    return min(float(np.min(plot[f"v(xdut.out{cell}_{side})"][inside]))
-               for cell in CELLS for side in ("p", "n"))
+    return window_minimum(plot, [f"v(xdut.out{cell}_{side})" for cell in CELLS for side in ("p", "n")])
+
+
+def ghz_label(freq):
+    return f"{freq / 1e9:.1f}ghz".replace(".", "p")
 
 
 def compress():
@@ -236,7 +244,7 @@ def band():
     for plot, freq in zip(plots, BAND):
         _, pout, _ = tone(plot, freq)
         power[freq] = pout
-        emit(f"pout_{freq / 1e9:.1f}ghz_dbm".replace(".", "p"), pout)
+        emit(f"pout_{ghz_label(freq)}_dbm", pout)
     deviation, _ = measure.max_magnitude([power[1.8e9] - power[2.2e9], power[2.5e9] - power[2.2e9]])
     emit("deviation_db", deviation)
 
@@ -393,13 +401,10 @@ def driver_at(plots, freq):
     """Cell-gate swing per side and the driver's lowest drain, at the driver's own 1 dB compression."""
     pin, swing, bottom = [], [], []
     for plot in plots:
-        time = plot["time"]
-        gates = measure.fourier(time, plot["v(xdut.g1_p)"] - plot["v(xdut.g1_n)"], freq, PERIODS)
+        gates = measure.fourier(plot["time"], plot["v(xdut.g1_p)"] - plot["v(xdut.g1_n)"], freq, PERIODS)
         pin.append(source_tone(plot, freq)[1])
         swing.append(abs(gates) / 2)
-        start, _ = window(time, freq=freq)
-        inside = time >= start
-        bottom.append(min(float(np.min(plot[node][inside])) for node in ("v(xdut.drv_p)", "v(xdut.drv_n)")))
+        bottom.append(window_minimum(plot, ("v(xdut.drv_p)", "v(xdut.drv_n)"), freq))
     # the differential gate swing in dB stands in for an output power
     result = measure.compression(pin, 20 * np.log10(swing))
     return 10 ** (result.pout_db / 20), result.pin_db, result.at_p1db(bottom)
@@ -411,7 +416,7 @@ def driver():
     swings, bottoms = [], []
     for index, freq in enumerate(DRIVER_BAND):
         swing, pin, bottom = driver_at(plots[index * DRIVER_LEVELS:(index + 1) * DRIVER_LEVELS], freq)
-        label = f"{freq / 1e9:.1f}ghz".replace(".", "p")
+        label = ghz_label(freq)
         emit(f"swing_{label}_v", swing)
         emit(f"pin_p1db_{label}_dbm", pin)
         emit(f"driver_bottom_{label}_v", bottom)
@@ -466,7 +471,8 @@ def startup():
 
 BENCHES = {
     "backoff": backoff, "band": band, "compress": compress, "driver": driver,
-    "mismatch": mismatch, "quiescent": quiescent, "smallsig": smallsig, "vddh_late": vddh_late, "startup": startup, "states": states,
+    "mismatch": mismatch, "quiescent": quiescent, "smallsig": smallsig, "startup": startup,
+    "states": states, "vddh_late": vddh_late,
 }
 
 
