@@ -11,7 +11,7 @@ from bamco.rawfile import read_raw
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "bamco" / "spec"
 PLOTS = ROOT / "doc" / "plots"
-SOURCE_NOTE = "schematic, tt, signoff run"
+SOURCE_NOTE = "extracted pa_cell, tt, signoff run"
 
 
 def raw(bench, name):
@@ -66,7 +66,7 @@ def states(pyplot):
         axes.axvline(index * post.DWELL * 1e9, color="grey", lw=0.5)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("output power, 4-period window (dBm)")
-    axes.set_title(f"States 1, 2, 3, 4, 3, 2, 1 at +8 dBm drive ({SOURCE_NOTE})", fontsize=9)
+    axes.set_title(f"States 1, 2, 3, 4, 3, 2, 1 at +2 dBm drive ({SOURCE_NOTE})", fontsize=9)
     axes.grid(True, alpha=0.3)
     return figure
 

@@ -8,8 +8,9 @@ set num_threads=1
 set appendwrite
 option interp
 
-* fixed drive of +2 dBm, 6.4 dB past the input P1dB of tt (-4.4 dBm), the same at every corner
-let amplitude = sqrt(800 * 10^((2 - 30) / 10))
+* fixed drive of +6 dBm, 10.4 dB past the input P1dB of tt (-4.4 dBm), the same at every corner and
+* frequency; at +2 dBm the cells were not saturated at 2.5 GHz at ss_hot (1.14 dB)
+let amplitude = sqrt(800 * 10^((6 - 30) / 10))
 set amplitude = $&amplitude
 
 * the post script reads the runs in this order

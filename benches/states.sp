@@ -17,8 +17,8 @@ Ren4 en4s en4 200
 set num_threads=1
 option interp
 
-* fixed drive of +2 dBm, 6.4 dB past the input P1dB of tt (-4.4 dBm), the same at every corner
-let amplitude = sqrt(800 * 10^((2 - 30) / 10))
+* the band bench's fixed drive of +6 dBm, 10.4 dB past the input P1dB of tt, at every corner
+let amplitude = sqrt(800 * 10^((6 - 30) / 10))
 alterparam amp = $&amplitude
 reset
 tran 10p 280n 0 10p

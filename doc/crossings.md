@@ -1,6 +1,6 @@
 # Crossing runs
 
-The locked corners pair slow process with low supply and wcs passives, and fast process with high supply and bcs passives. The specification's ranges also allow the crossings below, so each block's shortest bench was run once at each of them, together with compress and states for the cell's knee and the sg13_lv midpoints, and one run had vddh arrive late. They run outside CI, with `make -j6 crossings`, which writes one log a run to build/crossings/. The configuration is crossings/crossings.toml, which includes signoff/bamco.toml, so the benches, the rows and the drawn pa_cell's extraction are those of the sign-off. The figures below are from that run of this revision, with the drawn cell.
+The locked corners pair slow process with low supply and wcs passives, and fast process with high supply and bcs passives. The specification's ranges also allow the crossings below, so each block's shortest bench was run once at each of them, together with compress and states for the cell's knee and the sg13_lv midpoints, and one run had vddh arrive late. They run outside CI, with `make -j6 crossings`, which writes one log a run to build/crossings/. The configuration is crossings/crossings.toml, which includes signoff/bamco.toml, so the benches, the rows and the drawn pa_cell's extraction are those of the sign-off. The figures below are from that run, with the drawn cell. It was made before the band and states drive went from +2 to +6 dBm, so the states and vddh-late figures are at +2 dBm; every other bench is as in the sign-off.
 
 | Crossing | Process | vdd (V) | vddh (V) | Temperature (C) | Passives |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The locked corners pair slow process with low supply and wcs passives, and fast 
 | Bias start-up (ns) | 220 | 170 | 68 | 412 | at most 2000 |
 | Switch on resistance (ohm) | 9.25 | 3.56 | 6.54 | 6.49 | at most 10 |
 
-Three crossings miss P1dB, and in each the gain curve compresses softly before the drains reach their knee. At ss_hot_bcs and ff_hot_low the hot cells idle at 4.9 and 5.8 mA a side (3.8 mA at tt), because the constant-gm core raises their current as mobility falls, and a cell biased that far into class A shows no expansion to offset its compression (expansion 0 dB at both). At ff_hot_low the supply is also at 1.4 V, while vcas follows the process to 1.56 V. At ff_cold_wcs, vcas is at 1.26 V and the drain minimum at P1dB stays at 0.73 V, so the knee is set by the low cascode gate. The same fast-cold setting gives the smaller state steps there. The states run misses the sg13_lv limit at both hot crossings for the reason given in doc/design_notes.md (rows still open).
+Three crossings miss P1dB, and in each the gain curve compresses softly before the drains reach their knee. At ss_hot_bcs and ff_hot_low the hot cells idle at 4.9 and 5.8 mA a side (3.8 mA at tt), because the constant-gm core raises their current as mobility falls, and a cell biased that far into class A shows no expansion to offset its compression (expansion 0 dB at both). At ff_hot_low the supply is also at 1.4 V, while vcas follows the process to 1.56 V. At ff_cold_wcs, vcas is at 1.26 V and the drain minimum at P1dB stays at 0.73 V, so the knee is set by the low cascode gate. The same fast-cold setting gives the smaller state steps there. The states run misses the sg13_lv limit at both hot crossings for the reason given in doc/design_notes.md (the states stress and the band).
 
 The quiescent row holds at tt alone, so the figures at the crossings are for information. They show that the cells' current, not the driver's, grows at the hot corners.
 
@@ -42,7 +42,7 @@ Bench benches/vddh_late.sp, at tt: vdd, vddpa and the enables of cells 1 and 2 r
 | Largest sg13_lv Vds over the 1.4 us run (V) | 1.31 (missed) | at most 1.3 |
 | Largest sg13_hv Vds over the 1.4 us run (V) | 3.02 | at most 3.3 |
 
-No device of the switches, shifters or followers went past its limit while vddh was missing or ramping, so the open, undriven primaries that the plan warns of did not ring up here. The sg13_lv figure is the midpoint of an enabled cell once vddh is up and two cells run at the states drive, which is the state-2 case of the states run (doc/design_notes.md, rows still open).
+No device of the switches, shifters or followers went past its limit while vddh was missing or ramping, so the open, undriven primaries that the plan warns of did not ring up here. The sg13_lv figure is the midpoint of an enabled cell once vddh is up and two cells run at the states drive, which is the state-2 case of the states run (doc/design_notes.md, the states stress and the band).
 
 ## Not run
 

@@ -86,7 +86,7 @@ We ran the states bench at ff_cold with the new cell and a fixed cascode-gate le
 
 **The idle shifter's hia node was kicked above vddh.** In the extracted cell hia sat beside swg and lsb (11 and 20 fF), which jump by vddh when a switch closes, and it rose to 3.40 V at ff_cold, over the 3.3 V limit of its pull-down. The layout now stacks the shifter nets on a vss track with vss shields between them and the switch-gate nets, which took each coupling under 3 fF, and the states bench gives 3.24 V at ff_cold.
 
-### Rows still open
+### The states stress and the band
 
 **sg13_lv midpoints in the states run (vds_lv_switching).** In state 1 the lone cell is 13 dB past its own P1dB at the states drive, and its drain swings from 0.2 to 2.8 V into about 270 ohm. The midpoint is charged to 0.2 V (tt) to 0.35 V (ss_hot) under vcas while the common source turns off, so the row needs vcas under about 1.5 V at tt and ss_hot, while P1dB at ss_hot needs 1.7 V. Attempts, with the states bench:
 
@@ -97,8 +97,9 @@ We ran the states bench at ff_cold with the new cell and a fixed cascode-gate le
 
 The figure is 1.43 V at ss_hot and 1.33 V at tt with the drawn cell. A level that drops by about 0.2 V while only one or two cells are on would meet both rows, because the knee matters only with all four on. That needs the enables in pa_bias and a per-state offset on the loop, which is a change to the plan.
 
-**Band.** At 2.5 GHz the driver saturates before the cells do, because the interstage peaks near 2.05 GHz with four cells on, so the cells' output there stays 0.9 to 1.1 dB under its 2.2 GHz value. Attempts, with the band bench:
+**Band.** At 2.5 GHz the driver saturates before the cells do, because the interstage peaks near 2.05 GHz with four cells on, so at +2 dBm of drive the cells' output there stayed 0.9 to 1.1 dB under its 2.2 GHz value. Attempts, with the band bench:
 
 1. Interstage centred on state 4 at 2.2 GHz (2.25 and 2.4 nH halves against 2.65 nH): 1.30 to 1.14 dB at tt with 2.4 nH, for 1.3 dB of state-1 gain at ss_hot.
-2. Drive raised from +2 to +8 dBm: 1.30 to 1.11 dB at tt. The driver is then saturated at 2.5 GHz and the cells still are not.
+2. Drive raised from +2 to +8 dBm with the first interstage: 1.30 to 1.11 dB at tt. The driver was then saturated at 2.5 GHz and the cells still were not.
 3. Driver current from 14.4 to 16 mA a side with the 2.4 nH interstage: 1.17 dB at tt on the schematic, and 0.96 dB at tt and 1.14 dB at ss_hot with the drawn cell.
+4. With that chain, the drive raised to +6 dBm, 10.4 dB past the input P1dB of tt: 0.87 to 0.98 dB over the five corners in single runs (0.98 dB at ss_hot). The states bench runs at the same drive, and its stress figures rose by at most 0.015 V.
