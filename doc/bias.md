@@ -32,3 +32,22 @@ where XR2 sets the gain on vpd and XR3 the vddh term. The replica follower in pa
 ## Benches
 
 benches/vcas_loop.sp loads pa_bias with four enabled cells' followers, replicas and stack halves and with the driver's diode and one side. Each loop is opened on a copy of its amplifier that is biased from the closed one, with a large L and C at the sense input. It prints the phase margin of both loops (project rows vcas_loop_stability and driver_reference_stability, at least 45 degrees), vcas_ref, the references and their Vds, and the time from the end of a 1 us supply ramp until vcas_ref is within 2% of its final value (project row vcas_startup). The whole-amplifier start-up of the core is the locked startup row (benches/startup.sp).
+
+## Results
+
+From the clean-clone CI run at commit 94a5eea (benches vcas_loop and startup, schematic of pa_bias with the cells' and driver's loads). The cells' gm per side spans 0.83 (ss_cold) to 1.20 (ff_hot) times its tt value, just outside the plan's 0.85 at ss_cold, and the driver's drop stays within 7.1% of tt.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| vcas_ref (V) | 1.528 | 1.702 | 1.566 | 1.509 | 1.330 |
+| Cell reference (uA) | 191 | 183 | 134 | 261 | 201 |
+| Driver reference (uA) | 348 | 309 | 312 | 390 | 383 |
+| Smallest reference Vds (V) | 0.46 | 0.30 | 0.32 | 0.60 | 0.64 |
+| Cell gm per side (mS) | 58.3 | 55.7 | 48.2 | 70.1 | 60.4 |
+| Driver DC drop (V) | 0.593 | 0.569 | 0.551 | 0.627 | 0.599 |
+| vcas loop gain at 1 kHz (dB) | 46.6 | 43.3 | 47.2 | 43.7 | 48.8 |
+| vcas loop phase margin (deg) | 86 | 87 | 86 | 87 | 85 |
+| Driver loop phase margin (deg) | 89 | 90 | 88 | 89 | 88 |
+| vcas_ref settling after the ramp (ns) | 394 | 637 | 925 | 112 | 158 |
+| Core start-up, whole amplifier (ns) | 185 | 312 | 523 | 2 | 64 |
+| Generator's own vddh current (uA) | 200 | 199 | 139 | 290 | 201 |

@@ -1,6 +1,6 @@
-# BAMCO datasheet (first cut, schematic)
+# BAMCO datasheet (second cut)
 
-BAMCO is a 2.2 GHz segmented class-AB power amplifier on IHP SG13G2 with four switchable cells behind a series transformer combiner. This sheet gives the figures of the first-cut schematic. Every figure comes from one run of `signoff run signoff/bamco.toml` on the schematic netlists (no layout is extracted yet), at the locked corners, unless a line says otherwise. Figures that miss the specification are marked, and signoff/pending lists them with their reasons.
+BAMCO is a 2.2 GHz segmented class-AB power amplifier on IHP SG13G2 with four switchable cells behind a series transformer combiner. Every figure on this sheet comes from the clean-clone run of `bash .ci/run` at commit 94a5eea (`signoff run signoff/bamco.toml`), with the drawn pa_cell simulated from its extraction inside the whole amplifier and the other blocks from their schematics, at the locked corners, unless a line says otherwise. Figures that miss the specification are marked, and signoff/pending lists them with their reasons. The Python model is not built yet, so the sheet has no model figures, no noise floor and no band sweep beyond the three band frequencies.
 
 ## Pins and supplies
 
@@ -11,7 +11,7 @@ BAMCO is a 2.2 GHz segmented class-AB power amplifier on IHP SG13G2 with four sw
 | en1 .. en4 | in | 0 / vdd | Segment enables, high is on |
 | vdd | supply | 1.4 to 1.6 V | Bias, driver, enable logic |
 | vddpa | supply | equal to vdd | Centre taps of the primaries (cell drain supply) |
-| vddh | supply | 2.85 to 3.15 V, at least vdd + 1.45 V | Switch-gate rail, no DC load; up before RF or any enable |
+| vddh | supply | 2.85 to 3.15 V, at least vdd + 1.45 V | Switch gates, the cascode-gate loop and the cells' vcas followers; up before RF or any enable |
 | vss | ground | 0 V | |
 
 ## Corners
@@ -28,49 +28,90 @@ BAMCO is a 2.2 GHz segmented class-AB power amplifier on IHP SG13G2 with four sw
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| Output P1dB (dBm) | 15.30 | 10.28 | 13.81 | 14.98 | 17.97 | at least 16 (missed) |
-| Drain efficiency at P1dB (%) | 25.5 | 14.1 | 23.7 | 22.1 | 32.5 | at least 20 (missed at ss_hot) |
-| AM-PM at P1dB (deg) | 0.69 | 2.41 | 7.92 | 0.49 | 1.29 | at most 8 (stretch) |
-| Band: 1.8 and 2.5 GHz against 2.2 GHz at +8 dBm drive (dB) | 1.27 | 1.46 | 1.68 | 1.20 | 1.01 | at most 1 (missed) |
-| Largest sg13_lv drain-source, compress run (V) | 1.10 | 0.83 | 0.85 | 1.36 | 1.38 | at most 1.3 (missed at ff) |
-| Largest sg13_hv drain-source, compress run (V) | 3.04 | 2.87 | 2.87 | 3.19 | 3.20 | at most 3.3 |
+| Output P1dB (dBm) | 17.37 | 16.14 | 17.38 | 16.28 | 16.97 | at least 16 |
+| Small-signal gain (dB) | 24.51 | 21.48 | 22.31 | 25.63 | 26.45 |  |
+| Drain efficiency at P1dB (%) | 30.2 | 25.8 | 32.3 | 24.5 | 28.7 | at least 20 |
+| Drain minimum at P1dB (V) | 0.48 | 0.54 | 0.38 | 0.70 | 0.61 |  |
+| AM-PM at P1dB (deg) | 6.18 | 4.58 | 4.86 | 3.76 | 8.41 | at most 8 (stretch, missed at ff_cold) |
+| Largest sg13_lv drain-source, compress run (V) | 1.09 | 1.15 | 1.01 | 1.17 | 1.03 | at most 1.3 |
+| Largest sg13_hv drain-source, compress run (V) | 3.01 | 2.87 | 2.86 | 3.17 | 3.16 | at most 3.3 |
+
+The stretch goal of 19 dBm at tt is missed (17.37 dBm).
 
 ![Compression at tt](plots/compression_tt.png)
 
-## Per state
+## Band
 
-Small-signal gain |S21| at 2.2 GHz from the 100 ohm differential source into 50 ohm (bench smallsig). Rollett K and |delta| are taken over 0.1 to 10 GHz and all four states.
+Saturated output at one fixed drive of +6 dBm available, 10.4 dB past the input P1dB of tt, with all segments on (bench band).
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| Gain, state 1 (dB) | 7.94 | 5.04 | 3.52 | 7.70 | 9.49 | at least 13 (missed) |
-| Gain, state 4 (dB) | 12.07 | 9.07 | 7.23 | 12.48 | 14.05 | at least 13 |
-| Rollett K, lowest | 38.6 | 50.1 | 62.2 | 37.4 | 33.0 | above 1 |
-| Rollett \|delta\|, highest | 0.989 | 0.989 | 0.989 | 0.989 | 0.989 | below 1 |
+| Output at 1.8 GHz (dBm) | 18.61 | 17.39 | 18.21 | 18.77 | 19.02 |  |
+| Output at 2.2 GHz (dBm) | 18.47 | 17.50 | 18.01 | 18.78 | 18.50 |  |
+| Output at 2.5 GHz (dBm) | 17.60 | 16.52 | 17.11 | 17.91 | 17.56 |  |
+| Larger deviation from 2.2 GHz (dB) | 0.87 | 0.98 | 0.90 | 0.87 | 0.95 | at most 1 |
+
+## Per state
+
+Small-signal gain |S21| at 2.2 GHz from the 100 ohm differential source into 50 ohm (bench smallsig). Rollett K and |delta| are taken over 0.1 to 10 GHz and all four states. The state outputs come from one run that steps 1, 2, 3, 4, 3, 2, 1 at the band drive (bench states), each read over the last 10 ns of its 40 ns dwell.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| Gain, state 1 (dB) | 17.99 | 14.31 | 15.72 | 19.15 | 20.57 | at least 13 |
+| Gain, state 2 (dB) | 21.50 | 18.20 | 19.37 | 22.64 | 23.79 | at least 13 |
+| Gain, state 3 (dB) | 23.15 | 20.05 | 21.03 | 24.27 | 25.24 | at least 13 |
+| Gain, state 4 (dB) | 24.14 | 21.15 | 22.00 | 25.22 | 26.06 | at least 13 |
+| S11, state 1 (dB) | -16.0 | -16.2 | -17.6 | -13.0 | -12.9 |  |
+| S11, state 4 (dB) | -15.0 | -14.8 | -15.7 | -12.2 | -12.2 |  |
+| Rollett K, lowest | 12.97 | 16.05 | 13.30 | 6.04 | 5.88 | above 1 |
+| Rollett \|delta\|, highest | 0.9995 | 0.9994 | 0.9994 | 0.9996 | 0.9996 | below 1 |
+| Output, state 1 (dBm) | 8.77 | 7.70 | 8.25 | 9.12 | 9.10 |  |
+| Output, state 2 (dBm) | 13.90 | 12.89 | 13.38 | 14.29 | 14.18 |  |
+| Output, state 3 (dBm) | 16.61 | 15.65 | 16.09 | 16.99 | 16.75 |  |
+| Output, state 4 (dBm) | 18.34 | 17.43 | 17.83 | 18.70 | 18.30 |  |
+| Smallest step over the run (dB) | 1.64 | 1.62 | 1.57 | 1.64 | 1.37 | at least 1 |
+| Largest sg13_lv drain-source, states run (V) | 1.34 | 1.45 | 1.27 | 1.44 | 1.20 | at most 1.3 (missed at tt, ss_hot, ff_hot) |
+| Largest sg13_hv drain-source, states run (V) | 3.07 | 2.91 | 2.94 | 3.22 | 3.24 | at most 3.3 |
+| vcas against vcas_ref when a switch opens, largest (mV) | 4 | 3 | 12 | 15 | 35 |  |
 
 ![Small-signal gain per state at tt](plots/gain_tt.png)
-
-At tt, the output at +8 dBm of drive steps 7.6, 12.5, 14.9 and 16.2 dBm for states 1 to 4 (bench states, one run up and down). The smallest step over the run is 1.29 dB at tt, 0.95 dB at ss_hot, 0.81 dB at ss_cold, 1.36 dB at ff_hot and 1.65 dB at ff_cold, against at least 1 dB. The largest sg13_lv drain-source voltage while stepping is 1.23 V at tt and 1.59 V at ff_cold, and the largest sg13_hv one is 3.10 V at tt and 3.32 V at ff_cold.
 
 ![State steps at tt](plots/states_tt.png)
 
 ## Back-off
 
-One segment is driven to its own P1dB, and four segments are then driven to the same output (bench backoff). The drain efficiency of one segment is 2.55 times that of four at tt, and at least 2.20 times at every corner (limit 1.5). At tt the one-segment P1dB is 5.9 dBm.
+One segment is driven to its own P1dB, and four segments are then driven to the same output (bench backoff).
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| One-segment P1dB (dBm) | 5.15 | 1.43 | 6.54 | 4.19 | 6.35 |  |
+| One-segment efficiency there (%) | 15.7 | 8.5 | 17.3 | 11.7 | 19.7 |  |
+| Four-segment efficiency at that output (%) | 6.1 | 3.2 | 9.2 | 3.9 | 6.9 |  |
+| Ratio | 2.58 | 2.64 | 1.88 | 2.99 | 2.84 | at least 1.5 |
 
 ## Supply and bias
 
-| Figure | Value | Limit |
-|---|---|---|
-| Quiescent power, all on, tt (from a 1.5 us transient) | 94.1 mW (vdd 51.6 mW, vddpa 42.4 mW, vddh below 1 nW) | at most 100 mW |
-| Bias settling after a 1 us supply ramp | 0 ns at tt, ss_hot and both ff corners, 58 ns at ss_cold | at most 2000 ns |
-| Shorting-switch on resistance, off cell | 5.7 ohm at tt, 9.3 ohm at ss_hot | at most 10 ohm (project row) |
-| Driver swing per side at its own 1 dB compression | 0.37 V at tt, 0.28 V at ss_hot | at least 0.45 V (project row, missed) |
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| vcas_ref (V) | 1.528 | 1.702 | 1.566 | 1.509 | 1.330 |  |
+| Cell drain current per side, idle, bench vcas_loop (mA) | 3.78 | 3.93 | 2.40 | 5.71 | 3.57 |  |
+| Reference mirror Vds, smallest (V) | 1.05 | 0.95 | 0.88 | 1.23 | 1.16 | at least 0.15 (project row) |
+| Driver DC drop (V) | 0.593 | 0.569 | 0.551 | 0.627 | 0.599 |  |
+| Cell-gate swing at the driver's 1 dB compression, worst of three frequencies (V) | 0.39 | 0.34 | 0.40 | 0.36 | 0.38 | at least 0.45 (project row, missed) |
+| vcas loop phase margin (deg) | 86 | 87 | 86 | 87 | 85 | at least 45 (project row) |
+| Driver reference loop phase margin (deg) | 89 | 90 | 88 | 89 | 88 | at least 45 (project row) |
+| vcas_ref settling after a 1 us ramp (ns) | 394 | 637 | 925 | 112 | 158 | at most 2000 (project row) |
+| Bias reference settling after a 1 us ramp (ns) | 185 | 312 | 523 | 2 | 64 | at most 2000 |
+| Shorting-switch on resistance, off cell (ohm) | 5.67 | 9.25 | 5.97 | 5.94 | 3.56 | at most 10 (project row) |
+
+Quiescent power with all segments on at tt, from a 1.5 us transient (bench quiescent): 95.3 mW, of which vdd 46.6 mW, vddpa 45.3 mW and vddh 3.3 mW (limit 100 mW). Each cell idles at 3.78 mA per side there.
 
 ## Matching
 
-Ten fixed-seed mismatch samples at tt with +4 dBm of drive (bench mismatch). The largest DC current split between the two halves of a cell is 1.1 to 2.2 %, and the second harmonic at the output is -75 to -54 dBc. The specification sets no limit on either.
+Ten fixed-seed mismatch samples at tt, driven at the input that gives 17.5 dBm on the small-signal gain, near P1dB (bench mismatch). Over the ten samples, the largest DC current split between the two halves of a cell ranges from 0.9 to 3.7 %, and the second harmonic at the output from -69.2 to -57.5 dBc. The specification sets no limit on either. Each half of the common source and of the cascode is one device, so each takes its own mismatch draw.
 
 ## Area
 
-pa_cell is not drawn yet, so no area is given.
+pa_cell as drawn by layout/pa_cell.py is 56,599 um2 (308.0 x 183.7 um), of which the MIM capacitors take about a quarter. The input network, the interstage and the combiner are not drawn. Their inductors are estimates of one- or two-turn spirals in the top metals and are not given an area here.
+
+![pa_cell layout](plots/pa_cell_layout.png)

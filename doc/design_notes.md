@@ -86,6 +86,20 @@ We ran the states bench at ff_cold with the new cell and a fixed cascode-gate le
 
 **The idle shifter's hia node was kicked above vddh.** In the extracted cell hia sat beside swg and lsb (11 and 20 fF), which jump by vddh when a switch closes, and it rose to 3.40 V at ff_cold, over the 3.3 V limit of its pull-down. The layout now stacks the shifter nets on a vss track with vss shields between them and the switch-gate nets, which took each coupling under 3 fF, and the states bench gives 3.24 V at ff_cold.
 
+### Layout
+
+**Latch-up rules (LU.a, LU.b).** With taps only at the row ends some devices sat more than 20 um from one. The script puts a tap between items at least every 16 um, between the ABBA segments too, which keeps the pattern symmetric.
+
+**Rules at the small capacitors and fingers.** The top-plate tongue of the 5.2 um capacitors hung partly off the plate (TM1.a), and the NWell around an ntap in the thick oxide was exactly on its limit (NW.e1). The tongue now stays inside the plate, and NWell and thick oxide reach 0.3 um past the row. Trials with resized devices found two more, which the script now handles: source and drain bars that did not fit on a 0.6 um finger (M2.b), and the two plate pads of a 2 by 3 um capacitor overlapping.
+
+**KLayout crashed when PCells were made in parallel,** because the kit's PCell library preprocesses into shared files. The script makes them one at a time.
+
+**The first compact floorplan coupled vcas onto outp.** With the capacitor column standing on the row above the cascodes, the plates' nets came down into the drain channel, and the track order put vcas beside outp for its whole length. LVS still matched, but outp rose to 302 fF against 273 fF on outn. The column now stands one row higher.
+
+**A shield track floated.** The vss spine stopped at the last vss track, so the shield above hib was a net of its own with 19 fF to hib. The spine now reaches every shield track.
+
+**The switch-gate driver coupled its own gate and drain.** Its riser columns ran drain, source, gate, so a gate column sat beside a drain column (lsa to swd 6.9 fF). The columns now run drain, source, gate, source, with the source bar between gate and drain (3.0 fF).
+
 ### The states stress and the band
 
 **sg13_lv midpoints in the states run (vds_lv_switching).** In state 1 the lone cell is 13 dB past its own P1dB at the states drive, and its drain swings from 0.2 to 2.8 V into about 270 ohm. The midpoint is charged to 0.2 V (tt) to 0.35 V (ss_hot) under vcas while the common source turns off, so the row needs vcas under about 1.5 V at tt and ss_hot, while P1dB at ss_hot needs 1.7 V. Attempts, with the states bench:
@@ -95,7 +109,7 @@ We ran the states bench at ff_cold with the new cell and a fixed cascode-gate le
 3. The replica's cascode on the gate line, which removed a slow rise of vcas under RF (tt 1.345 to 1.327 V).
 4. Recalibrating the level with a PTAT term (doc/bias.md). Lower levels at tt and ss_hot cost P1dB there, which is the headline row, so the level stays set for P1dB.
 
-The figure is 1.43 V at ss_hot and 1.33 V at tt with the drawn cell. A level that drops by about 0.2 V while only one or two cells are on would meet both rows, because the knee matters only with all four on. That needs the enables in pa_bias and a per-state offset on the loop, which is a change to the plan.
+The figure is 1.45 V at ss_hot and 1.34 V at tt with the drawn cell at the +6 dBm drive that the band row needs (1.43 and 1.33 V at +2 dBm). A level that drops by about 0.2 V while only one or two cells are on would meet both rows, because the knee matters only with all four on. That needs the enables in pa_bias and a per-state offset on the loop, which is a change to the plan.
 
 **Band.** At 2.5 GHz the driver saturates before the cells do, because the interstage peaks near 2.05 GHz with four cells on, so at +2 dBm of drive the cells' output there stayed 0.9 to 1.1 dB under its 2.2 GHz value. Attempts, with the band bench:
 
