@@ -50,6 +50,8 @@ The table is spec/table.md of `signoff run signoff/bamco.toml` in the clean-clon
 | Phase margin of the loop that sets the driver's V/R reference current | at least 45 deg | 87.758 deg | ff_cold | met |
 | Time from the end of a supply ramp until vcas_ref is within 2% of its final value | at most 2000 ns | 924.6 ns | ss_cold | met |
 
+The same commit run whole with pa_cell from its schematic netlist, outside CI, misses the band row (1.21 dB at ss_hot) and gives every other row the same status. doc/datasheet.md compares the two runs row by row.
+
 `signoff run signoff/pa_cell.toml` on the drawn cell ended SIGNOFF PASS in the same run: no DRC error, an LVS match, 56,599 um2, the switch's on resistance at most 9.25 ohm (ss_hot) on the extraction, and both of its faults caught.
 
 ## Running it

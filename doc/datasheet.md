@@ -110,6 +110,39 @@ Quiescent power with all segments on at tt, from a 1.5 us transient (bench quies
 
 Ten fixed-seed mismatch samples at tt, driven at the input that gives 17.5 dBm on the small-signal gain, near P1dB (bench mismatch). Over the ten samples, the largest DC current split between the two halves of a cell ranges from 0.9 to 3.7 %, and the second harmonic at the output from -69.2 to -57.5 dBc. The specification sets no limit on either. Each half of the common source and of the cascode is one device, so each takes its own mismatch draw.
 
+## Schematic and drawn cell
+
+The same commit was also run whole with pa_cell from its schematic netlist, outside CI: `signoff run` on a copy of signoff/bamco.toml without the pa_cell layout entry, in the clone of the CI run (11.7 minutes of wall time, 75 core-minutes). The table gives the worst corner of each row in both runs. The band row is met only with the drawn cell. Its wiring adds about 270 fF to each drain, which moves the primary tank down; we have not separated that from the other wiring loads. Every other locked row has the same status in both runs.
+
+| Row | Limit | Schematic, worst | Drawn cell extracted, worst |
+|---|---|---|---|
+| Output P1dB, all segments on, 2.2 GHz, 50 ohm | at least 16 dBm | 16.162 dBm at ss_hot (met) | 16.141 dBm at ss_hot (met) |
+| Drain efficiency at P1dB, all segments on | at least 20 % | 25.223 % at ff_hot (met) | 24.543 % at ff_hot (met) |
+| Largest drain-source voltage of any sg13_lv device over the compression run | at most 1.3 V | 1.2242 V at ff_hot (met) | 1.1689 V at ff_hot (met) |
+| Largest drain-source voltage of any sg13_hv device or off switch over the compression run | at most 3.3 V | 3.166 V at ff_hot (met) | 3.1654 V at ff_hot (met) |
+| Largest drain-source voltage of any sg13_lv device while the states are stepped up and down | at most 1.3 V | 1.484 V at ff_hot (missed) | 1.4471 V at ss_hot (missed) |
+| Largest drain-source voltage of any sg13_hv device or off switch while the states are stepped up and down | at most 3.3 V | 3.2721 V at ff_cold (met) | 3.2352 V at ff_cold (met) |
+| Output P1dB at typical, stretch goal | at least 19 dBm | 17.446 dBm at tt (missed) | 17.373 dBm at tt (missed) |
+| AM-PM at P1dB, all segments on, stretch goal | at most 8 deg | 10.04 deg at ff_cold (missed) | 8.4083 deg at ff_cold (missed) |
+| Drain efficiency of one segment at its P1dB over that of four segments at the same output | at least 1.5 | 2.0107 at ss_cold (met) | 1.8799 at ss_cold (met) |
+| Saturated output at fixed drive at 1.8 and 2.5 GHz against 2.2 GHz, all segments on | at most 1 dB | 1.2098 dB at ss_hot (missed) | 0.97736 dB at ss_hot (met) |
+| Small-signal gain at 2.2 GHz, lowest over states 1 to 4 | at least 13 dB | 14.825 dB at ss_hot (met) | 14.308 dB at ss_hot (met) |
+| Rollett K, lowest over 0.1 to 10 GHz and states 1 to 4 (must exceed 1) | at least 1 | 3.9403 at ff_hot (met) | 5.881 at ff_cold (met) |
+| Rollett delta magnitude, highest over 0.1 to 10 GHz and states 1 to 4 (must stay below 1) | at most 1 | 0.99962 at ff_hot (met) | 0.99962 at ff_hot (met) |
+| Quiescent supply power, all segments on, from a transient | at most 100 mW | 95.287 mW at tt (met) | 95.287 mW at tt (met) |
+| Time from the end of a supply ramp until the bias reference is within 5% of its final value | at most 2000 ns | 508.69 ns at ss_cold (met) | 522.73 ns at ss_cold (met) |
+| Smallest output step between adjacent states, stepping up and down in one run, typical corner | at least 1 dB | 1.6049 dB at tt (met) | 1.6411 dB at tt (met) |
+| Smallest output step between adjacent states, stepping up and down in one run | at least 1 dB | 1.3074 dB at ff_cold (met) | 1.3745 dB at ff_cold (met) |
+| Largest DC current split between the two halves of a cell, mismatch samples (reported; the specification sets no limit) | no limit | 3.1939 % at tt sample 1 (measured) | 1.8642 % at tt sample 1 (measured) |
+| Second harmonic at the output near P1dB, mismatch samples (reported; the specification sets no limit) | no limit | -85.442 dBc at tt sample 1 (measured) | -65.111 dBc at tt sample 1 (measured) |
+| Largest per-state output power difference between the model and the transistors | at most 1 dB | not measured | not measured |
+| Driver output swing per side at its own 1 dB compression, loaded by the four cells | at least 0.45 V | 0.33158 V at ff_hot (missed) | 0.34484 V at ss_hot (missed) |
+| Differential on resistance of the shorting switch of an off cell, vddh = vdd + 1.45 V at ss | at most 10 ohm | 9.2688 ohm at ss_hot (met) | 9.2482 ohm at ss_hot (met) |
+| Smallest drain-source voltage of a cell's reference mirror output, all segments on | at least 0.15 V | 0.87972 V at ss_cold (met) | 0.87972 V at ss_cold (met) |
+| Phase margin of the cascode-gate loop that drives the cells' vcas followers | at least 45 deg | 84.894 deg at ff_cold (met) | 84.894 deg at ff_cold (met) |
+| Phase margin of the loop that sets the driver's V/R reference current | at least 45 deg | 87.758 deg at ff_cold (met) | 87.758 deg at ff_cold (met) |
+| Time from the end of a supply ramp until vcas_ref is within 2% of its final value | at most 2000 ns | 924.6 ns at ss_cold (met) | 924.6 ns at ss_cold (met) |
+
 ## Area
 
 pa_cell as drawn by layout/pa_cell.py is 56,599 um2 (308.0 x 183.7 um), of which the MIM capacitors take about a quarter. The input network, the interstage and the combiner are not drawn. Their inductors are estimates of one- or two-turn spirals in the top metals and are not given an area here.

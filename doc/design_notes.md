@@ -117,3 +117,5 @@ The figure is 1.45 V at ss_hot and 1.34 V at tt with the drawn cell at the +6 dB
 2. Drive raised from +2 to +8 dBm with the first interstage: 1.30 to 1.11 dB at tt. The driver was then saturated at 2.5 GHz and the cells still were not.
 3. Driver current from 14.4 to 16 mA a side with the 2.4 nH interstage: 1.17 dB at tt on the schematic, and 0.96 dB at tt and 1.14 dB at ss_hot with the drawn cell.
 4. With that chain, the drive raised to +6 dBm, 10.4 dB past the input P1dB of tt: 0.87 to 0.98 dB over the five corners in single runs (0.98 dB at ss_hot). The states bench runs at the same drive, and its stress figures rose by at most 0.015 V.
+
+The band row is met with the drawn cell only. On pa_cell's schematic netlist the same drive gives 1.03 to 1.21 dB over the corners (whole run at 94a5eea, outside CI). The drawn cell adds about 270 fF to each drain, which moves the primary tank down, and we have not separated that from its other wiring loads.
