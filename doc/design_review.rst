@@ -104,7 +104,7 @@ The plan was reviewed again against the first cut's figures, with trial changes 
    * - 19. High-Q networks fail the band row.
      - blocks band
      - Input loaded Q near 2.3, interstage Q near 3.
-     - Row ``band`` and the driver bench at three frequencies. Fixed with the band drive at +6 dBm, 10.4 dB past the input P1dB of tt: at most 0.98 dB (ss_hot). At +2 dBm it was 1.14 dB there.
+     - Row ``band`` and the driver bench at three frequencies. Fixed with the drawn cell and the band drive at +6 dBm, 10.4 dB past the input P1dB of tt: at most 0.98 dB (ss_hot). At +2 dBm it was 1.14 dB there. With pa_cell's schematic netlist it is 1.21 dB at ss_hot (whole run outside CI, listed in signoff/pending).
    * - 20. In state 1 the driver's Cgd with an inductive load gives a negative input conductance.
      - risks rollett_k, rollett_delta
      - Cross-coupled neutralization, 174 fF, set at ff_cold.
