@@ -100,6 +100,6 @@ CPU time of each bench at tt with the extracted pa_cell, measured with `/usr/bin
 | startup | operating point and a 3 us transient from a supply ramp | 7 |
 | vcas_loop | operating point, two loop-gain AC runs and a 3 us start-up transient of pa_bias | 4 |
 | cell | operating point and AC of one cell | 6 |
-| mismatch | fixed-seed samples of one 40 ns transient (tt only), about 50 s each | 500 for ten |
+| mismatch | fixed-seed samples of one 40 ns transient (tt only), about 50 s each (two samples measured) | about 500 for ten |
 
 `bash .ci/run` on a clean clone of commit 94a5eea with an empty HOME took 23.1 minutes of wall time and 116 core-minutes (user CPU) on this 8-core machine, nearly all of it in the spec check of `signoff run signoff/bamco.toml` (1281 s). A 40 ns whole-amplifier transient takes about 30 s of CPU with the extracted cell.
