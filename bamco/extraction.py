@@ -44,7 +44,7 @@ def parse_mos(line):
 def merge(text):
     """The netlist with parallel fingers merged, and the number of MOS lines before and after.
 
-    Magic writes every finger as its own transistor, 664 of them in pa_cell, which made a 40 ns
+    Magic writes every finger as its own transistor, over 600 of them in pa_cell, which made a 40 ns
     whole-amplifier transient ten times slower. Fingers that share nodes, model and length are
     one device whose widths, junction areas and perimeters add. Parasitic capacitors and passive
     devices are kept as they are.
