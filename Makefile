@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build tables combiner probes layout extracted test signoff plots clean crossings
+.PHONY: all setup build tables combiner probes layout extracted test signoff plots records clean crossings
 
 all: build
 
@@ -47,6 +47,13 @@ plots:
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib || $(PYTHON) -m pip install --quiet --no-cache-dir --user matplotlib
 	$(PYTHON) -m bamco.plots
 	$(PYTHON) layout/pa_cell.py --png doc/plots/pa_cell_layout.png
+
+# model records too long for CI: the 1.6 to 2.7 GHz sweep and the state transfer, from a model
+# fitted by the model bench at tt (its run folder is build/model)
+records: setup build
+	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib || $(PYTHON) -m pip install --quiet --no-cache-dir --user matplotlib
+	signoff sim signoff/bamco.toml model --corner tt --out build/model
+	$(PYTHON) -m bamco.model records build/model/spec/model/tt/model.json doc/plots > doc/model_records.md
 
 # crossings of the ranges outside the locked corners, run outside CI (make -j crossings);
 # each run's figures land in build/crossings/CORNER-BENCH.log, recorded in doc/crossings.md

@@ -12,7 +12,8 @@ Rip inp 0 50
 Rin inn 0 50
 
 Xbias vdd vddh 0 iref_drv iref1 iref2 iref3 iref4 vcas_gate vcas_ref pa_bias
-Xdrvload iref_drv iref_drv 0 0 sg13_hv_nmos w=15u l=0.45u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.36u
+* the driver's bias diode
+Xdrvload iref_drv iref_drv 0 0 sg13_hv_nmos w=13.4u l=0.45u ng=2 ad=2.55p as=4.56p pd=14.16u ps=28.16u
 Xcell inp inn gp gn gbias outp outn en_cell iref1 vcas_gate vdd vddh 0 pa_cell
 * the interstage inductor that closes the gate bias path
 Xind gp gn gbias 0 pa_shunt_inductor

@@ -14,7 +14,7 @@ op
 let drop = v(vdd) - (v(xdut.drv_p) + v(xdut.drv_n)) / 2
 echo "drop_v = $&drop"
 
-* Per frequency, five levels of 30 ns, -16 to +5 dB around the input that would put 0.55 V on each cell
+* Per frequency, five levels of 20 ns, -16 to +5 dB around the input that would put 0.55 V on each cell
 * gate on the small-signal gain. The post script reads the runs in this order.
 foreach freq 2.2g 1.8g 2.5g
   alterparam amp = 0
@@ -30,7 +30,7 @@ foreach freq 2.2g 1.8g 2.5g
     let amplitude = sqrt(800 * 10^((pin - 30) / 10))
     alterparam amp = $&amplitude
     reset
-    tran 10p 30n 0 10p
+    tran 10p 20n 0 10p
     write driver.raw v(src_p) v(src_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.g1_p) v(xdut.g1_n) v(rf_out)
     destroy all
   end

@@ -119,3 +119,19 @@ The figure is 1.45 V at ss_hot and 1.34 V at tt with the drawn cell at the +6 dB
 4. With that chain, the drive raised to +6 dBm, 10.4 dB past the input P1dB of tt: 0.87 to 0.98 dB over the five corners in single runs (0.98 dB at ss_hot). The states bench runs at the same drive, and its stress figures rose by at most 0.015 V.
 
 The band row is met with the drawn cell only. On pa_cell's schematic netlist the same drive gives 1.03 to 1.21 dB over the corners (whole run at 94a5eea, outside CI). The drawn cell adds about 270 fF to each drain, which moves the primary tank down, and we have not separated that from its other wiring loads.
+
+## Model
+
+The model (bamco/model.py) and its bench are described in doc/model.md. These notes keep what went wrong on the way, from single runs of `signoff sim signoff/bamco.toml model` outside CI.
+
+**The whole amplifier had not settled at 14 ns.** With every run 14 ns long, the model read 0.48 dB (tt) and 0.71 dB (ss_hot) above the transistors in state 4, although it predicted the gate swing within 0.2%. In the whole amplifier the output was still rising by 0.04 dB/ns at 14 ns, while a cell driven from a clean source had settled. The cause is a memory in the gate bias. As the driver compresses, its drain common mode steps down, the 3.8 pF coupling caps carry the step onto the cell gates (0.445 to 0.371 V at ss_hot), and the gates recover through XRg and the replica node vb over some 20 ns. The whole-amplifier runs of the model bench now last 24 ns, and the error fell to 0.08 to 0.16 dB. The compress, band and states benches read their last 9 ns of 40 ns and are not affected. A stiffer vb would shorten the recovery, which is a change to pa_cell that we have not made.
+
+**One Rapp curve did not fit a cell.** A cell's current is linear up to about 0.75 V of gate swing, then turns sharply and keeps rising slowly. The best Rapp curve through five levels was 2% high at 1.4 V, worth 0.2 dB at the fixed drive. The cell curve is now Rapp's, corrected by its log residual at each level and interpolated between levels, so it passes through every level.
+
+**The first sweep ran the wrong way.** With the cell as a current source fitted at 2.2 GHz, the model's saturated output at +6 dBm fell by 1.4 dB at 1.8 GHz and rose by 0.6 dB at 2.5 GHz, while the band bench shows the opposite at tt (18.61, 18.47 and 17.60 dBm). A saturated cell holds its drain voltage, not its current, and its own 0.6 pF of output capacitance takes more current at 2.5 GHz. The sweep now moves the 2.2 GHz figure by the ratio that the cell's own current source, beside its measured output admittance, gives between two frequencies, with a drain-voltage knee shared by the four states. Putting the output admittance into the 2.2 GHz figure as well made it worse (0.28 dB at ss_hot against 0.08), because the port is close to resonance there and the transient's load differs from the exact Z-parameters by up to 0.15 dB (network_check_db). So the CI figure keeps the terminal current as measured.
+
+**alter did not survive reset.** The first whole-amplifier deck switched cells off with `alter`, and every state gave the output of state 4. ngspice's `reset` restores the netlist's values, so the enables are now parameters that `alterparam` sets.
+
+**.noise saved nothing.** The fixture's .save lines left the noise analysis with no vector to keep. The deck saves onoise_spectrum before each noise run.
+
+**The first planted interstage fault was not caught.** With the interstage coil entered as 4.2 nH a half, its digits swapped, the lowest small-signal gain over the states was 15.9 dB at ss_hot (14.3 dB without the fault), 18.6 dB at tt and 19.9 dB at ff_cold, so the gain row held at all three corners that we ran. The fault that stands is the coil entered ten times too small.
