@@ -24,12 +24,12 @@ R_SOURCE = 100.0                # differential source of the fixture
 R_LOAD = 50.0
 STRAP_CAP = 30e-15              # each drain strap of bamco_pa, per side
 
-# one fixed drive near the all-on input P1dB of every corner
-DRIVE_DBM = 3.0
+# One fixed drive near the all-on input P1dB, which lies between -8.5 dBm (ff_cold) and -4.3 dBm
+# (ss_hot), and the band bench's saturating drive for the records. The driver runs at both.
+DRIVE_DBM = -5.0
+SATURATING_DBM = 6.0
 # gate drive levels of the cell fit, differential EMF behind 40 ohm a side (V)
 CELL_LEVELS = (0.1, 0.75, 1.1, 1.45, 2.0)
-# the driver's compression knee, fixed because one large-signal level is run
-DRIVER_SMOOTHNESS = 2.0
 
 # Each run starts from its operating point. The blocks settle within 10 ns of the RF onset, but
 # in the whole amplifier the driver's drain common mode steps down as it compresses, the coupling
@@ -440,16 +440,24 @@ def fit_knee(points):
     return unpack(theta)
 
 
-def fit_one_level(gain, x, y, smoothness=DRIVER_SMOOTHNESS):
-    """Rapp curve through a known small-signal gain and one compressed level."""
-    x, y = _checked_points([x], [y], 1)
+def fit_driver(gain, x, y):
+    """Rapp curve through a known small-signal gain and compressed levels: for each knee exponent
+    every level gives its own saturation, and the exponent whose saturations agree best is kept."""
+    x, y = _checked_points(x, y, 1)
     if not (math.isfinite(gain) and gain > 0):
         raise ModelError(f"small-signal gain must be positive, got {gain!r}")
-    ratio = gain * x[0] / y[0]
-    if ratio <= 1:
-        return Rapp(float(gain), math.inf, smoothness)
-    saturation = gain * x[0] / (ratio ** (2 * smoothness) - 1) ** (1 / (2 * smoothness))
-    return Rapp(float(gain), float(saturation), smoothness)
+    ratio = gain * x / y
+    if np.all(ratio <= 1):
+        return Rapp(float(gain), math.inf, 2.0)
+    if np.any(ratio <= 1):
+        raise ModelError("the driver expands at one level and compresses at another")
+    best = None
+    for smoothness in (np.arange(0.3, 10.001, 0.01) if x.size > 1 else [2.0]):
+        saturation = gain * x / (ratio ** (2 * smoothness) - 1) ** (1 / (2 * smoothness))
+        spread = float(np.ptp(np.log(saturation)))
+        if best is None or spread < best[0]:
+            best = (spread, float(np.exp(np.mean(np.log(saturation)))), float(round(smoothness, 2)))
+    return Rapp(float(gain), best[1], best[2])
 
 
 def fit_phase(x, phase_deg, degree=2):
@@ -774,7 +782,7 @@ def simulate_cells(corner, net, values, off_admittance, on_admittance):
     return curves
 
 
-def simulate_driver(corner, net, values, state, off_admittance, emf):
+def simulate_driver(corner, net, values, state, off_admittance, emfs):
     include = corner.folder / f"load_driver{state}.inc"
     include.write_text(load_include(net, values, off_admittance,
                                     [state if cell <= state else 0 for cell in range(1, CELLS + 1)]))
@@ -782,8 +790,8 @@ def simulate_driver(corner, net, values, state, off_admittance, emf):
                          for cell in range(1, CELLS + 1))
     include.write_text(include.read_text() + enables + "\n")
     deck = write_deck(corner, "driver.sp", f"driver{state}.sp", _tran(
-        {"LOAD": include, "RAW": f"driver{state}.raw", "LEVELS": _levels([emf])}, DRIVER_STOP))
-    plots, _ = run_deck(corner, deck, f"driver{state}.raw", 2)
+        {"LOAD": include, "RAW": f"driver{state}.raw", "LEVELS": _levels(emfs)}, DRIVER_STOP))
+    plots, _ = run_deck(corner, deck, f"driver{state}.raw", 1 + len(emfs))
     ac = plots[0]
     freq = np.real(ac["frequency"])
     gains = (ac["v(g1_p)"] - ac["v(g1_n)"]) / (ac["v(src_p)"] - ac["v(src_n)"])
@@ -792,9 +800,9 @@ def simulate_driver(corner, net, values, state, off_admittance, emf):
         raise ModelError(f"driver{state}.raw has no single point at {F0:g} Hz")
     small = complex(gains[centre[0]])
     sweep = [[float(f), float(g.real), float(g.imag)] for f, g in zip(freq, gains)]
-    gate = abs(phasor(plots[1], "v(g1_p)", "v(g1_n)"))
-    source = abs(phasor(plots[1], "v(src_p)", "v(src_n)"))
-    return small, source, gate, sweep
+    gates = [abs(phasor(plot, "v(g1_p)", "v(g1_n)")) for plot in plots[1:]]
+    sources = [abs(phasor(plot, "v(src_p)", "v(src_n)")) for plot in plots[1:]]
+    return small, sources, gates, sweep
 
 
 BOLTZMANN = 1.380649e-23
@@ -862,7 +870,7 @@ def simulate_amplifier(corner, emf):
     return results
 
 
-def fit_corner(corner, emf):
+def fit_corner(corner):
     values = read_params(ROOT / "circuits" / "pa_combiner_values.sp")
     net = network_from_params(values, corner.cap)
     off, on = simulate_switch(corner, net, values)
@@ -870,10 +878,11 @@ def fit_corner(corner, emf):
     curves = simulate_cells(corner, net, values, off, on)
     for state in STATES:
         gates, currents, own, phases, _, supply = curves[state]
-        small, source, gate, sweep = simulate_driver(corner, net, values, state, fit.off_admittance, emf)
+        small, sources, driver_gates, sweep = simulate_driver(
+            corner, net, values, state, fit.off_admittance, [amplitude_of(DRIVE_DBM), amplitude_of(SATURATING_DBM)])
         fit.states[state] = StateFit(
             state=state,
-            driver=fit_one_level(abs(small), source, gate),
+            driver=fit_driver(abs(small), sources, driver_gates),
             driver_phase_deg=math.degrees(np.angle(small)),
             cell=fit_curve(gates, currents),
             own=fit_curve(gates, own),
@@ -891,7 +900,7 @@ def bench(argv=None):
     corner = Corner.from_environment()
     print(f"rppd_noise_ratio = {check_rppd_noise(corner):.4g}")
     emf = amplitude_of(DRIVE_DBM)
-    fit, curves = fit_corner(corner, emf)
+    fit, curves = fit_corner(corner)
     amplifier = simulate_amplifier(corner, emf)
 
     # the scaled loads of the cell fit against the Z-parameters, at each level that the cells ran
@@ -937,7 +946,6 @@ def compression_point(fit, state, drives):
 
 
 SWEEP = np.linspace(1.6e9, 2.7e9, 23)
-SATURATING_DBM = 6.0            # the band bench's fixed drive
 BACKOFF_DRIVES = np.arange(-20.0, 6.01, 1.0)
 COMPRESSION_DRIVES = np.arange(-25.0, 8.01, 0.25)
 BAND_EDGES = (1.8e9, 2.5e9)
@@ -950,7 +958,7 @@ def record_tables(fit):
              "## Per state at 2.2 GHz",
              "",
              "| State | Small-signal gain (dB) | Output P1dB (dBm) | Drain efficiency at P1dB (%) "
-             "| Output at +3 dBm (dBm) | Drain efficiency at +3 dBm (%) | Output at +6 dBm, 1.8 / 2.2 / 2.5 GHz (dBm) "
+             "| Output at -5 dBm (dBm) | Drain efficiency at -5 dBm (%) | Output at +6 dBm, 1.8 / 2.2 / 2.5 GHz (dBm) "
              "| Band deviation (dB) | Output noise (dBm/Hz) |",
              "|---|---|---|---|---|---|---|---|---|"]
     for state in sorted(fit.states):
@@ -1008,13 +1016,13 @@ def record_plots(fit, folder):
     figure.tight_layout()
     figure.savefig(folder / f"model_compression_{fit.corner}.png", dpi=90)
 
-    figure, (state_axes, backoff_axes) = pyplot.subplots(1, 2, figsize=(8, 3.2))
+    figure, (state_axes, backoff_axes) = pyplot.subplots(1, 2, figsize=(9, 3.3))
     states = sorted(fit.states)
     state_axes.plot(states, [fit.pout_dbm(s, DRIVE_DBM) for s in states], "o-", label="output power (dBm)")
     right = state_axes.twinx()
     right.plot(states, [fit.efficiency_pct(s, DRIVE_DBM) for s in states], "s--", color="tab:green",
                label="drain efficiency (%)")
-    state_axes.set_xlabel("cells on, +3 dBm drive")
+    state_axes.set_xlabel("cells on, -5 dBm drive")
     state_axes.set_ylabel("output power (dBm)")
     right.set_ylabel("drain efficiency (%)")
     state_axes.set_xticks(states)
@@ -1034,6 +1042,7 @@ def record_plots(fit, folder):
     backoff_axes.legend(fontsize=8)
     figure.suptitle(f"State transfer and back-off at 2.2 GHz ({note})", fontsize=9)
     figure.tight_layout()
+    figure.subplots_adjust(wspace=0.5)
     figure.savefig(folder / f"model_state_transfer_{fit.corner}.png", dpi=90)
 
 

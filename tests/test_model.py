@@ -140,12 +140,26 @@ def test_knee_fit_rejects_bad_points():
                         (0.1, 120.0, 0.003), (0.5, 120.0, 0.01)])
 
 
-def test_one_level_fit_is_exact_at_its_level():
-    rapp = model.fit_one_level(2.0, 1.2, 1.3)
+def test_driver_fit_is_exact_at_one_level():
+    rapp = model.fit_driver(2.0, [1.2], [1.3])
     assert rapp(1.2) == pytest.approx(1.3, rel=1e-9)
     assert rapp(0.01) == pytest.approx(0.02, rel=1e-3)
     # no compression at the level: linear
-    assert math.isinf(model.fit_one_level(2.0, 0.5, 1.0).saturation)
+    assert math.isinf(model.fit_driver(2.0, [0.5], [1.0]).saturation)
+
+
+def test_driver_fit_recovers_a_known_curve_from_two_levels_in_either_order():
+    known = model.Rapp(1.9, 1.4, 3.0)
+    x = [0.5, 2.0]
+    for order in (slice(None), slice(None, None, -1)):
+        fitted = model.fit_driver(1.9, np.array(x)[order], known(np.array(x))[order])
+        assert fitted.smoothness == pytest.approx(3.0, abs=0.02)
+        assert fitted.saturation == pytest.approx(1.4, rel=0.01)
+
+
+def test_driver_that_expands_and_compresses_fails():
+    with pytest.raises(model.ModelError):
+        model.fit_driver(2.0, [0.5, 2.0], [1.1, 3.0])
 
 
 def test_phase_fit_follows_the_levels_in_any_order():
