@@ -35,8 +35,8 @@ CELL_LEVELS = (0.1, 0.75, 1.1, 1.45, 2.0)
 # in the whole amplifier the driver's drain common mode steps down as it compresses, the coupling
 # caps carry that step onto the cell gates, and the gate bias recovers through vb over some 20 ns.
 CELL_STOP = 10e-9
-DRIVER_STOP = 10e-9
-AMPLIFIER_STOP = 24e-9
+DRIVER_STOP = 7e-9
+AMPLIFIER_STOP = 20e-9
 TRAN_STEP = 10e-12
 PERIODS = 8
 
@@ -534,11 +534,8 @@ def write_deck(corner, template, name, replacements):
     return path
 
 
-def run_deck(corner, deck, raw, count):
-    """ngspice in batch mode; any error, or a raw file without `count` plots, fails the model."""
-    raw = corner.folder / raw
-    if raw.exists():
-        raw.unlink()
+def run_ngspice(corner, deck):
+    """ngspice in batch mode, its log returned; a non-zero exit or any error line fails the model."""
     log = deck.with_suffix(".log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=handle,
@@ -549,6 +546,15 @@ def run_deck(corner, deck, raw, count):
     for line in text.splitlines():
         if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line:
             raise ModelError(f"{deck.name}: {line.strip()}")
+    return text
+
+
+def run_deck(corner, deck, raw, count):
+    """run_ngspice, and a raw file without `count` plots fails the model too."""
+    raw = corner.folder / raw
+    if raw.exists():
+        raw.unlink()
+    text = run_ngspice(corner, deck)
     try:
         plots = read_raw(raw)
     except (OSError, RawFileError) as error:
@@ -812,13 +818,7 @@ RPPD_NOISE_RANGE = (0.8, 1.25)
 def check_rppd_noise(corner):
     """Noise power of the driver's rppd feed against 4 k T R, which must hold within 20%."""
     deck = write_deck(corner, "rppd_noise.sp", "rppd_noise.sp", {})
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise ModelError(f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
+    text = run_ngspice(corner, deck)
     figures = {}
     for name in ("rppd_ohm", "rppd_noise"):
         match = re.search(rf"^{name} = (\S+)", text, re.MULTILINE)
@@ -852,6 +852,9 @@ def simulate_amplifier(corner, emf):
                    "destroy all", ""]
     deck = write_deck(corner, "amp.sp", "amp.sp", {"STATES": "\n".join(blocks)})
     plots, log = run_deck(corner, deck, "amp.raw", len(STATES))
+    # KLU gives wrong .noise results, so the noise floor stands only on Sparse
+    if "KLU" in log or "Using SPARSE" not in log:
+        raise ModelError("amp.sp did not run on ngspice's Sparse solver, so its .noise is not trusted")
     results = {}
     for state, plot in zip(STATES, plots):
         match = re.search(rf"^noise_state{state} = (\S+)", log, re.MULTILINE)

@@ -1,14 +1,9 @@
 import math
-import os
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bamco import model
-
-CASES = Path(__file__).parent / "cases"
 
 
 def ideal_network(turns_squared=4.0):
@@ -330,8 +325,6 @@ def corner_in(folder):
     return model.Corner("tt", 1.5, "typ", 27.0, header, header, folder)
 
 
-@pytest.mark.skipif(not any((Path(p) / "ngspice").exists() for p in os.environ.get("PATH", "").split(":")),
-                    reason="ngspice is not installed")
 def test_failed_simulation_fails(tmp_path):
     corner = corner_in(tmp_path)
     deck = tmp_path / "broken.sp"
@@ -341,8 +334,6 @@ def test_failed_simulation_fails(tmp_path):
         model.run_deck(corner, deck, "broken.raw", 1)
 
 
-@pytest.mark.skipif(not any((Path(p) / "ngspice").exists() for p in os.environ.get("PATH", "").split(":")),
-                    reason="ngspice is not installed")
 def test_a_raw_file_with_too_few_runs_fails(tmp_path):
     corner = corner_in(tmp_path)
     deck = tmp_path / "one.sp"
@@ -352,3 +343,9 @@ def test_a_raw_file_with_too_few_runs_fails(tmp_path):
     assert len(plots) == 1
     with pytest.raises(model.ModelError):
         model.run_deck(corner, deck, "one.raw", 2)
+
+
+def test_rppd_check_without_the_kit_fails(tmp_path):
+    # an empty header has no rppd model, so ngspice cannot run the check
+    with pytest.raises(model.ModelError):
+        model.check_rppd_noise(corner_in(tmp_path))

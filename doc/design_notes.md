@@ -130,8 +130,16 @@ The model (bamco/model.py) and its bench are described in doc/model.md. These no
 
 **The first sweep ran the wrong way.** With the cell as a current source fitted at 2.2 GHz, the model's saturated output at +6 dBm fell by 1.4 dB at 1.8 GHz and rose by 0.6 dB at 2.5 GHz, while the band bench shows the opposite at tt (18.61, 18.47 and 17.60 dBm). A saturated cell holds its drain voltage, not its current, and its own 0.6 pF of output capacitance takes more current at 2.5 GHz. The sweep now moves the 2.2 GHz figure by the ratio that the cell's own current source, beside its measured output admittance, gives between two frequencies, with a drain-voltage knee shared by the four states. Putting the output admittance into the 2.2 GHz figure as well made it worse (0.28 dB at ss_hot against 0.08), because the port is close to resonance there and the transient's load differs from the exact Z-parameters by up to 0.15 dB (network_check_db). So the CI figure keeps the terminal current as measured.
 
+**The first fixed drive was far past P1dB.** The model was first compared at +3 dBm, taken as near P1dB from the driver's swing alone. The all-on input P1dB is -4.3 dBm at ss_hot and lower elsewhere, so +3 dBm sat 7 dB and more into compression, where a cell's current hardly depends on its drive and the comparison tests little. The fixed drive is now -5 dBm, and the driver is fitted at -5 and +6 dBm, which the records need. Agreement at -5 dBm was 0.12 to 0.15 dB at tt, ss_hot and ff_cold, against 0.06 to 0.08 dB at +3 dBm.
+
 **alter did not survive reset.** The first whole-amplifier deck switched cells off with `alter`, and every state gave the output of state 4. ngspice's `reset` restores the netlist's values, so the enables are now parameters that `alterparam` sets.
 
 **.noise saved nothing.** The fixture's .save lines left the noise analysis with no vector to keep. The deck saves onoise_spectrum before each noise run.
 
 **The first planted interstage fault was not caught.** With the interstage coil entered as 4.2 nH a half, its digits swapped, the lowest small-signal gain over the states was 15.9 dB at ss_hot (14.3 dB without the fault), 18.6 dB at tt and 19.9 dB at ff_cold, so the gain row held at all three corners that we ran. The fault that stands is the coil entered ten times too small.
+
+**The planted interstage fault moves the model.** With tests/faults/interstage_inductor_tenfold.patch applied to a copy, the model bench at tt (outside CI, with the model as committed) fitted a state-4 gate swing of 0.058 V at -5 dBm against 0.861 V without the fault, and predicted -4.98 dBm of output against 17.73 dBm. The transistors gave -5.10 dBm, so the model followed the fault (0.13 dB apart, against 0.15 dB without it). In CI the fault is caught by the gain row, whose lowest state falls to -1.3 dB at ff_cold, the corner with the most gain.
+
+## Run time
+
+**ss_cold ran 2.5 times slower than the other corners.** In the CI run at d2b4a53 the states bench took 678 s at ss_cold against 219 to 282 s elsewhere, and the whole run used 128.5 core-minutes against a budget of 130. A 10 ns whole-amplifier transient with no RF took the same 1008 steps and 2014 iterations at ss_cold and tt, but its matrix solves took 5.5 s against 0.9 s. The node was found by comparing operating points with and without a shunt to ground. It is nor1 inside each cell's enable NOR, which sits between two off pMOS while the cell is on and at -40 C is held by leakage alone. `rshunt=1e12` in the [spice] options ties every node to ground through 1 Tohm, which moved nor1 from 0.72 to 0.001 V and every other node by less than 1 uV. With it, compress at ss_cold took 162 s of CPU instead of 415 s, for a P1dB of 17.376 dBm against 17.374 dBm.

@@ -1,12 +1,12 @@
 # BAMCO model
 
-The model in bamco/model.py predicts BAMCO's output power per state from three curves and one network solve. Its parameters are fitted, at the corner of the run, from block decks that the model bench simulates itself, and the bench then runs the whole amplifier in each state at the same drive and prints the largest difference as model.pout_error_db (the specification's model_agreement row, at most 1 dB).
+The model in bamco/model.py predicts BAMCO's output power per state from three curves and one network solve. Its parameters are fitted, at the corner of the run, from block decks that the model bench simulates itself. The bench then runs the whole amplifier in each state at one fixed drive of -5 dBm and prints the largest difference as model.pout_error_db (the specification's model_agreement row, at most 1 dB). The all-on input P1dB lies between -8.5 dBm (ff_cold) and -4.3 dBm (ss_hot), so -5 dBm is within about 3.5 dB of it at every corner, and the lower states are further into compression there.
 
 ## The chain
 
 A drive of P dBm available from the 100 ohm differential source is an EMF of amplitude e = sqrt(800 P). Each state s then goes through the chain below.
 
-1. Driver and its networks: the differential gate amplitude of an on cell is x = A_s e / (1 + (A_s e / S_s)^4)^(1/4), Rapp's curve with a knee exponent of 2. A_s is the small-signal gain from the EMF to the gates, read from an AC run, and S_s follows from one transient at the model's fixed drive of +3 dBm, so the curve passes exactly through that level.
+1. Driver and its networks: the differential gate amplitude of an on cell is x = A_s e / (1 + (A_s e / S_s)^(2 p_s))^(1/(2 p_s)), Rapp's curve. A_s is the small-signal gain from the EMF to the gates, read from an AC run. S_s and p_s follow from two transients, one at the model's fixed drive of -5 dBm and one at the band bench's +6 dBm, so the curve passes through both.
 2. Cell: the differential current I at the cell's drain terminals is a curve in x, fitted per state into the load that the state presents (below).
 3. Combiner: with every on cell driving I into its primary, the output power comes from the Z-parameters of the series combiner.
 
@@ -18,8 +18,8 @@ For the combiner, each transformer has Z11 = R_P + j w L_P, Z22 = R_S + j w L_S 
 |---|---|---|
 | switch.sp | One cell with its bias, an AC test current across its drains, disabled and then enabled | Off admittance (the switch resistance and capacitance), on admittance |
 | cells.sp | Four cells on one pa_bias, each driven at its gates through 40 ohm a side and the driver-to-cell wire, cell N into the load of state N, five drive levels of 10 ns | Per state: drain current against gate amplitude, the cell's own current with its admittance's share added back, AM-PM, DC current from vddpa |
-| driver.sp, one per state | Input match, driver, wires, interstage and the four cells of the state, the on cells into their state's load and the off cells into their own primaries, AC from 1.6 to 2.7 GHz and one 10 ns transient at +3 dBm | Per state: small-signal gain to the gates over frequency, and the compressed gate swing at +3 dBm |
-| amp.sp | The whole amplifier (benches/fixture.sp) in states 4, 3, 2 and 1, .noise at 2.2 GHz and one 24 ns transient at +3 dBm each | The transistor figures that the model is compared with, and the noise floor |
+| driver.sp, one per state | Input match, driver, wires, interstage and the four cells of the state, the on cells into their state's load and the off cells into their own primaries, AC from 1.6 to 2.7 GHz and 10 ns transients at -5 and +6 dBm | Per state: small-signal gain to the gates over frequency, and the compressed gate swing at both drives |
+| amp.sp | The whole amplifier (benches/fixture.sp) in states 4, 3, 2 and 1, .noise at 2.2 GHz and one 24 ns transient at -5 dBm each | The transistor figures that the model is compared with, and the noise floor |
 | rppd_noise.sp | The driver's rppd feed resistor with .noise | A check that rppd makes 4kTR of noise (model.rppd_noise_ratio), without which the noise floor would leave out the poly resistors |
 
 The load that a cell sees depends on the state. With n cells on in phase, the loop current is common to every secondary, so from one cell's secondary the rest of the loop looks 1/n as large: the load, the bond wires and the output cap scale by 1/n, and the 4 - n off transformers, with their shorted primaries, by (4 - n)/n. The cell deck builds that scaled network behind one real transformer, so one cell sees exactly what each on cell of the state sees. The bench prints model.network_check_db, the largest difference between the power in the scaled network and the Z-parameter solve for the same current. It stays near 0.15 dB, mostly the integration error of the transient in the resonant combiner, which the whole-amplifier run shares.
