@@ -22,7 +22,6 @@ CELLS = 4
 STATES = (4, 3, 2, 1)
 R_SOURCE = 100.0                # differential source of the fixture
 R_LOAD = 50.0
-STRAP_CAP = 30e-15              # each drain strap of bamco_pa, per side
 
 # One fixed drive near the all-on input P1dB, which lies between -8.5 dBm (ff_cold) and -4.3 dBm
 # (ss_hot), and the band bench's saturating drive for the records. The driver runs at both.
@@ -442,15 +441,16 @@ def fit_knee(points):
 
 def fit_driver(gain, x, y):
     """Rapp curve through a known small-signal gain and compressed levels: for each knee exponent
-    every level gives its own saturation, and the exponent whose saturations agree best is kept."""
+    every level gives its own saturation, and the exponent whose saturations agree best is kept.
+    Rapp's curve cannot expand, so a level at or above the small-signal gain is left out."""
     x, y = _checked_points(x, y, 1)
     if not (math.isfinite(gain) and gain > 0):
         raise ModelError(f"small-signal gain must be positive, got {gain!r}")
     ratio = gain * x / y
-    if np.all(ratio <= 1):
+    compressed = ratio > 1
+    if not np.any(compressed):
         return Rapp(float(gain), math.inf, 2.0)
-    if np.any(ratio <= 1):
-        raise ModelError("the driver expands at one level and compresses at another")
+    x, ratio = x[compressed], ratio[compressed]
     best = None
     for smoothness in (np.arange(0.3, 10.001, 0.01) if x.size > 1 else [2.0]):
         saturation = gain * x / (ratio ** (2 * smoothness) - 1) ** (1 / (2 * smoothness))

@@ -152,9 +152,11 @@ def test_driver_fit_recovers_a_known_curve_from_two_levels_in_either_order():
         assert fitted.saturation == pytest.approx(1.4, rel=0.01)
 
 
-def test_driver_that_expands_and_compresses_fails():
-    with pytest.raises(model.ModelError):
-        model.fit_driver(2.0, [0.5, 2.0], [1.1, 3.0])
+def test_driver_fit_leaves_out_an_expanded_level():
+    # 1.1 V from 0.5 V is above the small-signal gain of 2, so only the 2 V level sets the knee
+    fitted = model.fit_driver(2.0, [0.5, 2.0], [1.1, 3.0])
+    assert fitted(2.0) == pytest.approx(3.0, rel=1e-9)
+    assert fitted.smoothness == 2.0
 
 
 def test_phase_fit_follows_the_levels_in_any_order():

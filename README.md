@@ -19,7 +19,7 @@ pa_cell is drawn (layout/pa_cell.py) and every whole-amplifier bench simulates i
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/bamco.toml` in the clean-clone run of `bash .ci/run` at commit 94a5eea, worst case over the five locked corners. pa_cell is simulated from its extraction inside the whole amplifier, and pa_bias, pa_driver and the passive blocks from their schematics. signoff's status column reads "on the schematic" for these rows although pa_cell in them is its extraction; its notes list pa_bias and pa_driver as the blocks simulated from their netlists. The run ended SIGNOFF OPEN: every row that fails is listed in signoff/pending. doc/datasheet.md gives the figures corner by corner.
+The table is spec/table.md of `signoff run signoff/bamco.toml` in the clean-clone run of `bash .ci/run` at commit eddd273, worst case over the five locked corners. pa_cell is simulated from its extraction inside the whole amplifier, and pa_bias, pa_driver and the passive blocks from their schematics. signoff's status column reads "on the schematic" for these rows although pa_cell in them is its extraction; its notes list pa_bias and pa_driver as the blocks simulated from their netlists. The model row compares the model with those same transistor runs. The run ended SIGNOFF OPEN: every row that fails is listed in signoff/pending. doc/datasheet.md gives the figures corner by corner and per state.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -30,29 +30,29 @@ The table is spec/table.md of `signoff run signoff/bamco.toml` in the clean-clon
 | Largest drain-source voltage of any sg13_lv device while the states are stepped up and down | at most 1.3 V | 1.4471 V | ss_hot | missed |
 | Largest drain-source voltage of any sg13_hv device or off switch while the states are stepped up and down | at most 3.3 V | 3.2352 V | ff_cold | met |
 | Output P1dB at typical, stretch goal | at least 19 dBm | 17.373 dBm | tt | missed (stretch) |
-| AM-PM at P1dB, all segments on, stretch goal | at most 8 deg | 8.4083 deg | ff_cold | missed (stretch) |
+| AM-PM at P1dB, all segments on, stretch goal | at most 8 deg | 8.4081 deg | ff_cold | missed (stretch) |
 | Drain efficiency of one segment at its P1dB over that of four segments at the same output | at least 1.5 | 1.8799 | ss_cold | met |
-| Saturated output at fixed drive at 1.8 and 2.5 GHz against 2.2 GHz, all segments on | at most 1 dB | 0.97736 dB | ss_hot | met |
+| Saturated output at fixed drive at 1.8 and 2.5 GHz against 2.2 GHz, all segments on | at most 1 dB | 0.97854 dB | ss_hot | met |
 | Small-signal gain at 2.2 GHz, lowest over states 1 to 4 | at least 13 dB | 14.308 dB | ss_hot | met |
 | Rollett K, lowest over 0.1 to 10 GHz and states 1 to 4 (must exceed 1) | at least 1 | 5.881 | ff_cold | met |
 | Rollett delta magnitude, highest over 0.1 to 10 GHz and states 1 to 4 (must stay below 1) | at most 1 | 0.99962 | ff_hot | met |
 | Quiescent supply power, all segments on, from a transient | at most 100 mW | 95.287 mW | tt | met |
-| Time from the end of a supply ramp until the bias reference is within 5% of its final value | at most 2000 ns | 522.73 ns | ss_cold | met |
+| Time from the end of a supply ramp until the bias reference is within 5% of its final value | at most 2000 ns | 522.74 ns | ss_cold | met |
 | Smallest output step between adjacent states, stepping up and down in one run, typical corner | at least 1 dB | 1.6411 dB | tt | met |
-| Smallest output step between adjacent states, stepping up and down in one run | at least 1 dB | 1.3745 dB | ff_cold | met |
-| Largest DC current split between the two halves of a cell, mismatch samples (reported; the specification sets no limit) | no limit | 1.8642 % | tt sample 1 | measured (stretch) |
-| Second harmonic at the output near P1dB, mismatch samples (reported; the specification sets no limit) | no limit | -65.111 dBc | tt sample 1 | measured (stretch) |
-| Largest per-state output power difference between the model and the transistors | at most 1 dB | not measured |  | not measured |
-| Driver output swing per side at its own 1 dB compression, loaded by the four cells | at least 0.45 V | 0.34484 V | ss_hot | missed |
+| Smallest output step between adjacent states, stepping up and down in one run | at least 1 dB | 1.3744 dB | ff_cold | met |
+| Largest DC current split between the two halves of a cell, mismatch samples (reported; the specification sets no limit) | no limit | 1.8654 % | tt sample 1 | measured (stretch) |
+| Second harmonic at the output near P1dB, mismatch samples (reported; the specification sets no limit) | no limit | -64.858 dBc | tt sample 1 | measured (stretch) |
+| Largest per-state output power difference between the model and the transistors | at most 1 dB | 0.3362 dB | ss_cold | met |
+| Driver output swing per side at its own 1 dB compression, loaded by the four cells | at least 0.45 V | 0.32919 V | ss_hot | missed |
 | Differential on resistance of the shorting switch of an off cell, vddh = vdd + 1.45 V at ss | at most 10 ohm | 9.2482 ohm | ss_hot | met |
 | Smallest drain-source voltage of a cell's reference mirror output, all segments on | at least 0.15 V | 0.87972 V | ss_cold | met |
 | Phase margin of the cascode-gate loop that drives the cells' vcas followers | at least 45 deg | 84.894 deg | ff_cold | met |
 | Phase margin of the loop that sets the driver's V/R reference current | at least 45 deg | 87.758 deg | ff_cold | met |
 | Time from the end of a supply ramp until vcas_ref is within 2% of its final value | at most 2000 ns | 924.6 ns | ss_cold | met |
 
-The same commit run whole with pa_cell from its schematic netlist, outside CI, misses the band row (1.21 dB at ss_hot) and gives every other row the same status. doc/datasheet.md compares the two runs row by row.
+The same circuits, run whole at commit 94a5eea with pa_cell from its schematic netlist outside CI, missed the band row (1.21 dB at ss_hot) and gave every other row then present the same status. doc/datasheet.md compares the two runs row by row.
 
-`signoff run signoff/pa_cell.toml` on the drawn cell ended SIGNOFF PASS in the same run: no DRC error, an LVS match, 56,599 um2, the switch's on resistance at most 9.25 ohm (ss_hot) on the extraction, and both of its faults caught.
+`signoff run signoff/pa_cell.toml` on the drawn cell ended SIGNOFF PASS in the same run: no DRC error, an LVS match, 56,599 um2, the switch's on resistance at most 9.25 ohm (ss_hot) on the extraction, and both of its faults caught. Both faults of bamco.toml were caught too: the driver's neutralization on the wrong side by Rollett K, and the interstage coil ten times too small by the gain row.
 
 ## Running it
 
@@ -86,20 +86,23 @@ Three targets run outside CI. `make -j6 crossings` runs each block's shortest be
 
 ## Run time
 
-CPU time of each bench at tt with the extracted pa_cell, measured with `/usr/bin/time signoff sim signoff/bamco.toml BENCH --corner tt` one at a time (the other corners take about the same):
+CPU time of each bench at tt with the extracted pa_cell at commit eddd273, measured with `/usr/bin/time signoff sim signoff/bamco.toml BENCH --corner tt` one at a time:
 
 | Bench | What it runs | CPU (s) |
 |---|---|---|
-| compress | AC, then six 40 ns transients, all on | 185 |
-| backoff | eight 40 ns transients, one segment and then four | 198 |
-| band | three 40 ns transients at 1.8, 2.2 and 2.5 GHz | 89 |
-| states | one 280 ns transient, states 1, 2, 3, 4, 3, 2, 1 | 217 |
-| driver | operating point, then per frequency an AC and five 30 ns transients, at 1.8, 2.2 and 2.5 GHz | 324 |
-| smallsig | AC, 0.1 to 10 GHz, forward and reverse in four states | 8 |
+| compress | AC, then six 40 ns transients, all on | 117 |
+| backoff | eight 40 ns transients, one segment and then four | 190 |
+| band | three 40 ns transients at 1.8, 2.2 and 2.5 GHz | 95 |
+| states | one 280 ns transient, states 1, 2, 3, 4, 3, 2, 1 | 333 |
+| driver | operating point, then per frequency an AC and five 20 ns transients, at 1.8, 2.2 and 2.5 GHz | 217 |
+| model | block decks (a cell's admittance, four cells at five levels of 10 ns, the driver per state at two levels of 7 ns), then the whole amplifier per state with .noise and a 20 ns transient | 129 |
+| smallsig | AC, 0.1 to 10 GHz, forward and reverse in four states | 9 |
 | quiescent | 1.5 us transient from a supply ramp | 8 |
-| startup | operating point and a 3 us transient from a supply ramp | 7 |
+| startup | operating point and a 3 us transient from a supply ramp | 8 |
 | vcas_loop | operating point, two loop-gain AC runs and a 3 us start-up transient of pa_bias | 4 |
-| cell | operating point and AC of one cell | 6 |
-| mismatch | fixed-seed samples of one 40 ns transient (tt only), about 50 s each (two samples measured) | about 500 for ten |
+| cell | operating point and AC of one cell | 5 |
+| mismatch | one 40 ns transient a sample, ten fixed-seed samples at tt only | 26 for the deck without mismatch |
 
-`bash .ci/run` on a clean clone of commit 94a5eea with an empty HOME took 23.1 minutes of wall time and 116 core-minutes (user CPU) on this 8-core machine, nearly all of it in the spec check of `signoff run signoff/bamco.toml` (1281 s). A 40 ns whole-amplifier transient takes about 30 s of CPU with the extracted cell.
+In the CI run, with eight simulations at a time, the model bench took 138 to 162 s of wall time per corner and the states bench 194 to 273 s.
+
+`bash .ci/run` on a clean clone of commit eddd273 with an empty HOME took 17.0 minutes of wall time and 95 core-minutes (user CPU) on this 8-core machine, nearly all of it in the spec check of `signoff run signoff/bamco.toml` (826 s). The commit before it, without rshunt in the [spice] options, took 22.9 minutes and 128.5 core-minutes (doc/design_notes.md).

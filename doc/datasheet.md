@@ -1,20 +1,34 @@
-# BAMCO datasheet (second cut)
+# BAMCO datasheet
 
-BAMCO is a 2.2 GHz segmented class-AB power amplifier on IHP SG13G2 with four switchable cells behind a series transformer combiner. Every figure on this sheet comes from the clean-clone run of `bash .ci/run` at commit 94a5eea (`signoff run signoff/bamco.toml`), with the drawn pa_cell simulated from its extraction inside the whole amplifier and the other blocks from their schematics, at the locked corners, unless a line says otherwise. Figures that miss the specification are marked, and signoff/pending lists them with their reasons. The Python model is not built yet, so the sheet has no model figures, no noise floor and no band sweep beyond the three band frequencies.
+BAMCO is a 2.2 GHz segmented class-AB power amplifier on IHP SG13G2. An always-on driver feeds four switchable pseudodifferential cascode cells, and a series transformer combiner adds their outputs into 50 ohm. Output power steps with the number of cells that are on (the state, 1 to 4), and the primary of every off cell is shorted so that the combiner keeps its efficiency in back-off.
 
-## Pins and supplies
+Unless a line says otherwise, every figure comes from the clean-clone run of `bash .ci/run` at commit eddd273 (`signoff run signoff/bamco.toml`, the locked corners). Transistor figures simulate the drawn pa_cell from its extraction inside the whole amplifier, with the other blocks from their schematics. Model figures come from the model (doc/model.md), fitted at each corner by the model bench of the same run, or, where a line says so, from `make records` at tt, a run of the same model bench outside CI. Figures that miss the specification are marked, and signoff/pending lists them with their reasons.
+
+## Pins
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | rf_inp, rf_inn | in | 100 ohm differential source | RF input, AC-coupled inside |
 | rf_out | out | 50 ohm | Board side of the output bond wire |
-| en1 .. en4 | in | 0 / vdd | Segment enables, high is on |
+| en1 .. en4 | in | 0 / vdd | Cell enables, high is on; state N has en1 to enN high |
 | vdd | supply | 1.4 to 1.6 V | Bias, driver, enable logic |
 | vddpa | supply | equal to vdd | Centre taps of the primaries (cell drain supply) |
-| vddh | supply | 2.85 to 3.15 V, at least vdd + 1.45 V | Switch gates, the cascode-gate loop and the cells' vcas followers; up before RF or any enable |
+| vddh | supply | 2.85 to 3.15 V, at least vdd + 1.45 V | Switch gates, the cascode-gate loop and the cells' vcas followers |
 | vss | ground | 0 V | |
 
-## Corners
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| vdd, vddpa | 1.4 to 1.6 V, equal |
+| vddh | 2.85 to 3.15 V, at least vdd + 1.45 V |
+| Temperature | -40 to 105 C |
+| Frequency | 2.2 GHz, band edges 1.8 and 2.5 GHz |
+| Source and load | 100 ohm differential, 50 ohm |
+
+vddh must be up before RF and before any enable. With vddh arriving 1 us after the other supplies, the enables and the RF, an sg13_lv device reached 1.31 V (doc/crossings.md, listed in signoff/pending). The bias reference starts on its own from a supply ramp (start-up time below).
+
+The locked corners are:
 
 | Corner | Process | vdd (V) | vddh (V) | Temperature (C) | Passives |
 |---|---|---|---|---|---|
@@ -24,7 +38,38 @@ BAMCO is a 2.2 GHz segmented class-AB power amplifier on IHP SG13G2 with four sw
 | ff_hot | ff | 1.6 | 3.15 | 105 | bcs |
 | ff_cold | ff | 1.6 | 3.15 | -40 | bcs |
 
-## All segments on, 2.2 GHz
+## Per state at the typical corner
+
+The transistor benches measure P1dB with all cells on (compress) and with one (backoff), and the band with all on. The model gives every state. Its P1dB is within 0.06 dB of the transistors with all cells on and 0.9 dB low with one, where the compression is soft and the 1 dB point moves far with a small change in the curve. The model's drive of -5 dBm is near the all-on input P1dB. In back-off, one cell at its own P1dB runs at 2.6 times the drain efficiency of four cells at the same output.
+
+| Figure | Source | State 1 | State 2 | State 3 | State 4 |
+|---|---|---|---|---|---|
+| Small-signal gain at 2.2 GHz (dB) | transistors, smallsig | 17.99 | 21.50 | 23.15 | 24.14 |
+| Small-signal gain at 2.2 GHz (dB) | model, records | 18.43 | 21.85 | 23.51 | 24.52 |
+| Small-signal gain at 1.8 / 2.5 GHz (dB) | transistors, smallsig | 6.0 / 14.4 | 12.0 / 18.8 | 15.1 / 20.7 | 17.1 / 21.6 |
+| Small-signal gain at 1.8 / 2.5 GHz (dB) | model, records | 6.2 / 14.1 | 12.0 / 18.9 | 15.0 / 21.0 | 16.9 / 22.0 |
+| Output P1dB (dBm) | transistors, backoff and compress | 5.15 | | | 17.37 |
+| Output P1dB (dBm) | model, records | 4.29 | 10.91 | 14.76 | 17.31 |
+| Drain efficiency at P1dB (%) | transistors, backoff and compress | 15.7 | | | 30.2 |
+| Drain efficiency at P1dB (%) | model, records | 13.7 | 22.6 | 27.8 | 31.1 |
+| Drain efficiency in back-off, at the one-cell P1dB output (%) | transistors, backoff | 15.7 | | | 6.1 |
+| Output at -5 dBm (dBm) | transistors, model bench | 8.11 | 13.20 | 15.87 | 17.57 |
+| Output at -5 dBm (dBm) | model, model bench | 7.99 | 13.17 | 15.94 | 17.72 |
+| Drain efficiency at -5 dBm (%) | model, records | 18.8 | 27.6 | 31.5 | 32.8 |
+| Output at +6 dBm (dBm) | transistors, states | 8.77 | 13.90 | 16.61 | 18.34 |
+| Output at +6 dBm, 1.8 / 2.2 / 2.5 GHz (dBm) | transistors, band | | | | 18.61 / 18.47 / 17.60 |
+| Output at +6 dBm, 1.8 / 2.2 / 2.5 GHz (dBm) | model, records | 7.10 / 8.69 / 7.65 | 12.75 / 13.94 / 13.03 | 15.99 / 16.73 / 16.02 | 18.10 / 18.50 / 18.01 |
+| Band deviation (dB) | transistors, band | | | | 0.87 |
+| Band deviation (dB) | model, records | 1.59 | 1.20 | 0.74 | 0.48 |
+| Output noise (dBm/Hz) | transistors, .noise in the model bench | -150.3 | -147.2 | -145.6 | -144.7 |
+| Rollett K, lowest over 0.1 to 10 GHz (at GHz) | transistors, smallsig raw | 120.8 (2.24) | 43.7 (2.24) | 22.9 (2.24) | 13.0 (2.00) |
+| Rollett \|delta\|, highest over 0.1 to 10 GHz (at GHz) | transistors, smallsig raw | 0.9995 (0.10) | 0.9995 (0.10) | 0.9995 (0.10) | 0.9995 (0.10) |
+
+![Compression and efficiency per state at tt, model](plots/model_compression_tt.png)
+
+![State transfer and back-off at tt, model](plots/model_state_transfer_tt.png)
+
+## All cells on, every corner
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
@@ -32,17 +77,17 @@ BAMCO is a 2.2 GHz segmented class-AB power amplifier on IHP SG13G2 with four sw
 | Small-signal gain (dB) | 24.51 | 21.48 | 22.31 | 25.63 | 26.45 |  |
 | Drain efficiency at P1dB (%) | 30.2 | 25.8 | 32.3 | 24.5 | 28.7 | at least 20 |
 | Drain minimum at P1dB (V) | 0.48 | 0.54 | 0.38 | 0.70 | 0.61 |  |
-| AM-PM at P1dB (deg) | 6.18 | 4.58 | 4.86 | 3.76 | 8.41 | at most 8 (stretch, missed at ff_cold) |
+| AM-PM at P1dB (deg) | 6.18 | 4.57 | 4.87 | 3.76 | 8.41 | at most 8 (stretch) |
 | Largest sg13_lv drain-source, compress run (V) | 1.09 | 1.15 | 1.01 | 1.17 | 1.03 | at most 1.3 |
 | Largest sg13_hv drain-source, compress run (V) | 3.01 | 2.87 | 2.86 | 3.17 | 3.16 | at most 3.3 |
 
 The stretch goal of 19 dBm at tt is missed (17.37 dBm).
 
-![Compression at tt](plots/compression_tt.png)
+![Compression at tt, transistors](plots/compression_tt.png)
 
 ## Band
 
-Saturated output at one fixed drive of +6 dBm available, 10.4 dB past the input P1dB of tt, with all segments on (bench band).
+Saturated output at one fixed drive of +6 dBm available, about 10 dB past the input P1dB of tt, with all cells on (bench band).
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
@@ -51,9 +96,13 @@ Saturated output at one fixed drive of +6 dBm available, 10.4 dB past the input 
 | Output at 2.5 GHz (dBm) | 17.60 | 16.52 | 17.11 | 17.91 | 17.56 |  |
 | Larger deviation from 2.2 GHz (dB) | 0.87 | 0.98 | 0.90 | 0.87 | 0.95 | at most 1 |
 
-## Per state
+The model's sweep from 1.6 to 2.7 GHz (`make records` at tt) moves its 2.2 GHz figure by the ratio that the driver's small-signal sweep, the cell's own output admittance and a shared drain-voltage knee give. At tt it reads 18.10 / 18.50 / 18.01 dBm at 1.8, 2.2 and 2.5 GHz with all cells on, against 18.61 / 18.47 / 17.60 dBm from the band bench. It gives about half of the drop at 2.5 GHz and reads 0.4 dB low at 1.8 GHz, where the transistors gain 0.14 dB, so its band figures are rough, within about 0.5 dB of the transistors with all cells on. Its figures for states 1 to 3 are in doc/model_records.md.
 
-Small-signal gain |S21| at 2.2 GHz from the 100 ohm differential source into 50 ohm (bench smallsig). Rollett K and |delta| are taken over 0.1 to 10 GHz and all four states. The state outputs come from one run that steps 1, 2, 3, 4, 3, 2, 1 at the band drive (bench states), each read over the last 10 ns of its 40 ns dwell.
+![Gain and saturated output from 1.6 to 2.7 GHz at tt, model](plots/model_sweep_tt.png)
+
+## States, every corner
+
+Small-signal gain |S21| at 2.2 GHz from the 100 ohm differential source into 50 ohm (bench smallsig). Rollett K and |delta| are taken over 0.1 to 10 GHz and all four states. The state outputs come from one run that steps 1, 2, 3, 4, 3, 2, 1 at +6 dBm (bench states), each read over the last 10 ns of its 40 ns dwell.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
@@ -68,19 +117,19 @@ Small-signal gain |S21| at 2.2 GHz from the 100 ohm differential source into 50 
 | Output, state 1 (dBm) | 8.77 | 7.70 | 8.25 | 9.12 | 9.10 |  |
 | Output, state 2 (dBm) | 13.90 | 12.89 | 13.38 | 14.29 | 14.18 |  |
 | Output, state 3 (dBm) | 16.61 | 15.65 | 16.09 | 16.99 | 16.75 |  |
-| Output, state 4 (dBm) | 18.34 | 17.43 | 17.83 | 18.70 | 18.30 |  |
+| Output, state 4 (dBm) | 18.34 | 17.42 | 17.83 | 18.69 | 18.30 |  |
 | Smallest step over the run (dB) | 1.64 | 1.62 | 1.57 | 1.64 | 1.37 | at least 1 |
-| Largest sg13_lv drain-source, states run (V) | 1.34 | 1.45 | 1.27 | 1.44 | 1.20 | at most 1.3 (missed at tt, ss_hot, ff_hot) |
+| Largest sg13_lv drain-source, states run (V) | 1.34 | 1.45 | 1.27 | 1.44 | 1.20 | at most 1.3 |
 | Largest sg13_hv drain-source, states run (V) | 3.07 | 2.91 | 2.94 | 3.22 | 3.24 | at most 3.3 |
-| vcas against vcas_ref when a switch opens, largest (mV) | 4 | 3 | 12 | 15 | 35 |  |
+| vcas against vcas_ref when a switch opens, largest (mV) | 4 | 3 | 16 | 15 | 35 |  |
 
-![Small-signal gain per state at tt](plots/gain_tt.png)
+![Small-signal gain per state at tt, transistors](plots/gain_tt.png)
 
-![State steps at tt](plots/states_tt.png)
+![State steps at tt, transistors](plots/states_tt.png)
 
 ## Back-off
 
-One segment is driven to its own P1dB, and four segments are then driven to the same output (bench backoff).
+One cell is driven to its own P1dB, and four cells are then driven to the same output (bench backoff).
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
@@ -89,30 +138,64 @@ One segment is driven to its own P1dB, and four segments are then driven to the 
 | Four-segment efficiency at that output (%) | 6.1 | 3.2 | 9.2 | 3.9 | 6.9 |  |
 | Ratio | 2.58 | 2.64 | 1.88 | 2.99 | 2.84 | at least 1.5 |
 
-## Supply and bias
+## Stress
+
+The largest drain-source voltage of every device of each class, over the compression run and over the states run, at the worst corner. The margin is the limit less that figure.
+
+| Device class | Limit (V) | Compression run, worst (V) | Margin (V) | States run, worst (V) | Margin (V) |
+|---|---|---|---|---|---|
+| sg13_lv | 1.3 | 1.17 (ff_hot) | +0.13 | 1.45 (ss_hot) | -0.15 |
+| sg13_hv and the off switch | 3.3 | 3.17 (ff_hot) | +0.13 | 3.24 (ff_cold) | +0.06 |
+
+## Supply, bias and start-up
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
 | vcas_ref (V) | 1.528 | 1.702 | 1.566 | 1.509 | 1.330 |  |
-| Cell drain current per side, idle, bench vcas_loop (mA) | 3.78 | 3.93 | 2.40 | 5.71 | 3.57 |  |
+| Cell drain current per side, idle (mA) | 3.78 | 3.93 | 2.40 | 5.71 | 3.57 |  |
 | Reference mirror Vds, smallest (V) | 1.05 | 0.95 | 0.88 | 1.23 | 1.16 | at least 0.15 (project row) |
 | Driver DC drop (V) | 0.593 | 0.569 | 0.551 | 0.627 | 0.599 |  |
-| Cell-gate swing at the driver's 1 dB compression, worst of three frequencies (V) | 0.39 | 0.34 | 0.40 | 0.36 | 0.38 | at least 0.45 (project row, missed) |
+| Cell-gate swing at the driver's 1 dB compression, worst of three frequencies (V) | 0.38 | 0.33 | 0.37 | 0.35 | 0.37 | at least 0.45 (project row) |
 | vcas loop phase margin (deg) | 86 | 87 | 86 | 87 | 85 | at least 45 (project row) |
 | Driver reference loop phase margin (deg) | 89 | 90 | 88 | 89 | 88 | at least 45 (project row) |
 | vcas_ref settling after a 1 us ramp (ns) | 394 | 637 | 925 | 112 | 158 | at most 2000 (project row) |
-| Bias reference settling after a 1 us ramp (ns) | 185 | 312 | 523 | 2 | 64 | at most 2000 |
+| Bias reference settling after a 1 us ramp (ns) | 185 | 312 | 523 | 2 | 63 | at most 2000 |
 | Shorting-switch on resistance, off cell (ohm) | 5.67 | 9.25 | 5.97 | 5.94 | 3.56 | at most 10 (project row) |
 
 Quiescent power with all segments on at tt, from a 1.5 us transient (bench quiescent): 95.3 mW, of which vdd 46.6 mW, vddpa 45.3 mW and vddh 3.3 mW (limit 100 mW). Each cell idles at 3.78 mA per side there.
 
+## Model against transistors
+
+Output power per state at -5 dBm, from the model and from the whole amplifier (bench model). The row model_agreement holds the largest difference to 1 dB at every corner.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| State 4, model / transistors (dBm) | 17.72 / 17.57 | 15.71 / 15.78 | 17.33 / 17.22 | 17.59 / 17.59 | 17.84 / 17.83 |
+| State 3, model / transistors (dBm) | 15.94 / 15.87 | 13.90 / 14.01 | 15.78 / 15.44 | 15.96 / 15.99 | 16.31 / 16.31 |
+| State 2, model / transistors (dBm) | 13.17 / 13.20 | 11.15 / 11.24 | 12.87 / 12.69 | 13.31 / 13.41 | 13.76 / 13.80 |
+| State 1, model / transistors (dBm) | 7.99 / 8.11 | 6.01 / 6.02 | 7.52 / 7.53 | 8.21 / 8.37 | 8.65 / 8.75 |
+| Gate swing of state 4, model / transistors (V) | 0.859 / 0.863 | 0.689 / 0.691 | 0.891 / 0.899 | 0.775 / 0.774 | 1.000 / 1.005 |
+| Largest difference (dB), limit 1 | 0.153 | 0.109 | 0.336 | 0.162 | 0.104 |
+| Scaled loads against the Z-parameters (dB) | 0.136 | 0.154 | 0.145 | 0.130 | 0.123 |
+
+## Noise floor
+
+Output noise density at rf_out at 2.2 GHz into 50 ohm, from .noise of the whole amplifier with no RF (bench model). It is a small-signal estimate at the quiescent point, because ngspice has no periodic noise analysis, and it says nothing about the noise of a compressed amplifier. The driver's rppd feed resistor gives 4kTR of noise in the same run (model.rppd_noise_ratio 1.000), so the poly resistors are in the figure.
+
+| State | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| 1 | -150.3 | -152.9 | -154.0 | -147.6 | -148.5 |
+| 2 | -147.2 | -149.4 | -150.8 | -144.4 | -145.7 |
+| 3 | -145.6 | -147.7 | -149.2 | -142.9 | -144.3 |
+| 4 | -144.7 | -146.7 | -148.3 | -142.0 | -143.6 |
+
 ## Matching
 
-Ten fixed-seed mismatch samples at tt, driven at the input that gives 17.5 dBm on the small-signal gain, near P1dB (bench mismatch). Over the ten samples, the largest DC current split between the two halves of a cell ranges from 0.9 to 3.7 %, and the second harmonic at the output from -69.2 to -57.5 dBc. The specification sets no limit on either. Each half of the common source and of the cascode is one device, so each takes its own mismatch draw.
+Ten fixed-seed mismatch samples at tt, driven at the input that gives 17.5 dBm on the small-signal gain, near P1dB (bench mismatch). Over the ten samples, the largest DC current split between the two halves of a cell ranges from 0.9 to 3.7 %, and the second harmonic at the output from -69.2 to -57.6 dBc. The specification sets no limit on either. Each half of the common source and of the cascode is one device, so each takes its own mismatch draw.
 
 ## Schematic and drawn cell
 
-The same commit was also run whole with pa_cell from its schematic netlist, outside CI: `signoff run` on a copy of signoff/bamco.toml without the pa_cell layout entry, in the clone of the CI run (11.7 minutes of wall time, 75 core-minutes). The table gives the worst corner of each row in both runs. The band row is met only with the drawn cell. Its wiring adds about 270 fF to each drain, which moves the primary tank down; we have not separated that from the other wiring loads. Every other locked row has the same status in both runs.
+Commit 94a5eea has the same circuits as eddd273, but its driver bench ran 30 ns levels, and it had neither the model bench nor rshunt. It was run whole with pa_cell from its schematic netlist, outside CI: `signoff run` on a copy of signoff/bamco.toml without the pa_cell layout entry (11.7 minutes of wall time, 75 core-minutes). The table gives the worst corner of each row in that run and in the CI run at 94a5eea with the drawn cell. The band row is met only with the drawn cell. Its wiring adds about 270 fF to each drain, which moves the primary tank down, and we have not separated that from the other wiring loads. Every other locked row had the same status in both runs. The model row did not exist then.
 
 | Row | Limit | Schematic, worst | Drawn cell extracted, worst |
 |---|---|---|---|
@@ -145,6 +228,30 @@ The same commit was also run whole with pa_cell from its schematic netlist, outs
 
 ## Area
 
-pa_cell as drawn by layout/pa_cell.py is 56,599 um2 (308.0 x 183.7 um), of which the MIM capacitors take about a quarter. The input network, the interstage and the combiner are not drawn. Their inductors are estimates of one- or two-turn spirals in the top metals and are not given an area here.
+pa_cell as drawn by layout/pa_cell.py is 56,599 um2 (308.0 x 183.7 um), of which the MIM capacitors take about a quarter. The networks and the combiner are not drawn. `python3 -m bamco.area` estimates each coil as a square spiral of 10 um TopMetal2 lines at 2 um spacing, sized by the modified Wheeler expression of Mohan and others ("Simple Accurate Expressions for Planar Spiral Inductances", the modified Wheeler expression and its table I), with a 20 um keep-out ring. Each combiner secondary is a single turn stacked under its primary, so the primary sets the area. pa_bias and pa_driver are neither drawn nor estimated.
+
+| Item | Count | Inductance (nH) | Turns | Area (um2) |
+|---|---|---|---|---|
+| pa_cell, drawn | 4 | | | 226,396 |
+| input match coil | 1 | 5.25 | 3 | 116,740 |
+| interstage coils | 4 | 7.20 | 3 | 704,433 |
+| combiner transformers | 4 | 4.31 | 2 | 927,707 |
+| combiner MIM capacitors | 5 |  |  | 2,835 |
+| total, before routing and pads | | | | 1,978,111 |
 
 ![pa_cell layout](plots/pa_cell_layout.png)
+
+## Not met
+
+These stand in signoff/pending with their reasons and recorded attempts (doc/design_notes.md).
+
+| Item | Best figure | Limit |
+|---|---|---|
+| Largest sg13_lv drain-source voltage, states run | 1.45 V at ss_hot | at most 1.3 V |
+| Cell-gate swing at the driver's 1 dB compression (project row) | 0.33 V at ss_hot | at least 0.45 V |
+| P1dB at the crossings of the ranges, outside CI (doc/crossings.md) | 15.50 dBm at ss_hot_bcs, 15.84 at ff_cold_wcs, 14.65 at ff_hot_low | at least 16 dBm |
+| Smallest state step at the crossings, outside CI | 0.88 dB at ff_cold_wcs | at least 1 dB |
+| Largest sg13_lv drain-source voltage with vddh arriving late, outside CI | 1.31 V | at most 1.3 V |
+| Band with pa_cell's schematic netlist, outside CI at 94a5eea | 1.21 dB at ss_hot | at most 1 dB |
+| P1dB at tt, stretch goal | 17.37 dBm | at least 19 dBm |
+| AM-PM at P1dB, stretch goal | 8.4 deg at ff_cold | at most 8 deg |
