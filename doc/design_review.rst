@@ -33,7 +33,7 @@ The plan was reviewed before design work started. The reviewers had no part in i
      - Row ``band`` (bench ``band``) at every corner. ``python3 -m bamco.combiner`` and its tests, and bench ``combiner`` at the cap corners.
    * - CI time. Five corners, the model bench, ten mismatch samples and faults that rerun compress add up to about 200 core-minutes.
      - misses the CI aim
-     - The fault is aimed at an AC bench. Drive levels are placed around the predicted compression point. The solver runs with the default reltol.
+     - The fault is aimed at an AC bench. Drive levels are placed around the predicted compression point. The solver runs with the default reltol. With the model bench in, ss_cold ran 2.5 times slower than the other corners until rshunt in the [spice] options held the enable NOR's inner node. The CI run at eddd273 took 95 core-minutes.
      - CPU per bench and CI wall time are recorded in README.md.
    * - A probed net is not labelled. Under a layout fault, signoff reaches only labelled nets. A maximum printed with its sign can also meet a max row by being negative.
      - blocks the faults check, risks vds_hv
