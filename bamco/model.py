@@ -197,8 +197,7 @@ def port_impedance(net, state, off_admittance, on_admittance, freq=F0):
 
 def cell_load(net, state, off_admittance, freq=F0):
     """Impedance that each on cell drives in a state, tune cap included."""
-    voltages, _ = solve_ports(net, freq, state_ports(state, 1.0, off_admittance))
-    return complex(voltages[0])
+    return port_impedance(net, state, off_admittance, 0j, freq)
 
 
 # Netlists of the state loads for the block benches
@@ -214,17 +213,11 @@ def _on_load_lines(net, state, off_admittance, values, name):
     omega = 2 * math.pi * F0
     lines = [f".subckt {name} a b vddpa vss",
              "* own transformer, as in pa_combiner",
-             f"RPA a pa {values['comb_rp_half']:.6g}",
-             f"LPA pa vddpa {values['comb_lp_half']:.6g}",
-             f"LPB vddpa pb {values['comb_lp_half']:.6g}",
-             f"RPB pb b {values['comb_rp_half']:.6g}",
+             *_primary_lines(values),
              f"RS vss s0r {values['comb_rs']:.6g}",
              f"LS s0r s1 {values['comb_ls']:.6g}",
-             f"KP LPA LPB {values['comb_k_half']:.6g}",
              f"KA LPA LS {values['comb_k_half_sec']:.6g}",
-             f"KB LPB LS {values['comb_k_half_sec']:.6g}",
-             (f"XCT a b cap_cmim w={values['comb_ctune_w']:.6g} l={values['comb_ctune_l']:.6g} "
-              f"m={int(values['comb_ctune_m'])}")]
+             f"KB LPB LS {values['comb_k_half_sec']:.6g}"]
     node = "s1"
     if off:
         scale = off / on
@@ -251,23 +244,27 @@ def _on_load_lines(net, state, off_admittance, values, name):
     return lines
 
 
-def _off_load_lines(values, name):
-    return [f".subckt {name} a b vddpa vss",
-            "* an off cell's own primary and tune cap",
-            f"RPA a pa {values['comb_rp_half']:.6g}",
+def _primary_lines(values):
+    """A centre-tapped primary and its tune cap, as in pa_combiner."""
+    return [f"RPA a pa {values['comb_rp_half']:.6g}",
             f"LPA pa vddpa {values['comb_lp_half']:.6g}",
             f"LPB vddpa pb {values['comb_lp_half']:.6g}",
             f"RPB pb b {values['comb_rp_half']:.6g}",
             f"KP LPA LPB {values['comb_k_half']:.6g}",
             (f"XCT a b cap_cmim w={values['comb_ctune_w']:.6g} l={values['comb_ctune_l']:.6g} "
-             f"m={int(values['comb_ctune_m'])}"),
-            f".ends {name}"]
+             f"m={int(values['comb_ctune_m'])}")]
+
+
+def _off_load_lines(values, name):
+    return [f".subckt {name} a b vddpa vss", "* an off cell's own primary and tune cap",
+            *_primary_lines(values), f".ends {name}"]
 
 
 def load_include(net, values, off_admittance, states):
     """Subcircuits model_load1 to model_load4: states[cell - 1] is the state whose on load the
     cell drives, or 0 for an off cell's own primary."""
-    lines = ["* Written by bamco.model", *_off_load_lines(values, "model_off_load")]
+    lines = ["* Written by bamco.model: the combiner's lumped estimate (pa_combiner), seen from one cell",
+             *_off_load_lines(values, "model_off_load")]
     for state in sorted(set(states) - {0}):
         lines += _on_load_lines(net, state, off_admittance, values, f"model_on_state{state}")
     for cell, state in enumerate(states, start=1):
@@ -607,16 +604,18 @@ class Fit:
     def gate(self, state, emf):
         return float(self.states[state].driver(emf))
 
-    def cell_current(self, state, gate):
+    def _on_curve(self, state, curve, gate):
         """Below its lowest level the cell is taken as linear; past its top level it is not known."""
-        fit = self.states[state]
-        low, high = fit.gate_range
+        low, high = self.states[state].gate_range
         if not 0 < gate <= 1.1 * high:
             raise ModelError(f"state {state}: gate amplitude {gate:.3f} V lies outside the cell fit "
                              f"(up to {high:.3f} V)")
         if gate < low:
-            return float(fit.cell(low)) * gate / low
-        return float(fit.cell(gate))
+            return float(curve(low)) * gate / low
+        return float(curve(gate))
+
+    def cell_current(self, state, gate):
+        return self._on_curve(state, self.states[state].cell, gate)
 
     def off_at(self, freq):
         """The off cell's conductance, with its susceptance scaled as a capacitance."""
@@ -647,14 +646,7 @@ class Fit:
 
     def own_current(self, state, gate, freq):
         """The cell's own current at 2.2 GHz, moved along the shared knee to the load at freq."""
-        fit = self.states[state]
-        if not 0 < gate <= 1.1 * fit.gate_range[1]:
-            raise ModelError(f"state {state}: gate amplitude {gate:.3f} V lies outside the cell fit")
-        low = fit.gate_range[0]
-        if gate < low:
-            current = float(fit.own(low)) * gate / low
-        else:
-            current = float(fit.own(gate))
+        current = self._on_curve(state, self.states[state].own, gate)
         return current * float(self.knee(gate, self.impedance(state, freq)) / self.knee(gate, self.impedance(state, F0)))
 
     def pout_dbm(self, state, drive_dbm, freq=F0):
