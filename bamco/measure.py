@@ -86,6 +86,20 @@ def mean_over(t, x, t0, t1):
     return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2.0) / (t1 - t0))
 
 
+def moving_average(t, x, span):
+    """x averaged over the span before each sample (from the record's start for the first ones)."""
+    t, x = _waveform(t, x)
+    if not span > 0:
+        raise MeasureError("the span must be positive")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (x[1:] + x[:-1]) / 2.0)))
+    begin = np.maximum(t - span, t[0])
+    width = t - begin
+    averaged = np.array(x, dtype=float)
+    inside = width > 0
+    averaged[inside] = (area[inside] - np.interp(begin[inside], t, area)) / width[inside]
+    return averaged
+
+
 def crossing_time(t, y, level, after, falling):
     """First time after t = after that y crosses level in the given direction, interpolated."""
     t, y = _waveform(t, y)

@@ -585,6 +585,7 @@ class StateFit:
     supply: Table = None         # cell DC current from vddpa (A) against gate amplitude
     driver_sweep: list = None    # [frequency, gain real, gain imag], small signal, 1.6 to 2.7 GHz
     noise_dbm_hz: float = float("nan")
+    vcas: float = float("nan")   # cascode-gate level of the state that the cell curve ran at (V)
 
 
 @dataclass
@@ -712,7 +713,7 @@ class Fit:
                     load=complex(*values["load"]),
                     supply=Table(list(values["supply"]["levels"]), list(values["supply"]["values"])),
                     driver_sweep=[list(map(float, row)) for row in values["driver_sweep"]],
-                    noise_dbm_hz=float(values["noise_dbm_hz"]))
+                    noise_dbm_hz=float(values["noise_dbm_hz"]), vcas=float(values["vcas"]))
         except (KeyError, TypeError, ValueError) as error:
             raise ModelError(f"model parameters are incomplete: {error}") from None
         if sorted(fit.states) != sorted(STATES):
@@ -763,7 +764,7 @@ def simulate_cells(corner, net, values, off_admittance, on_admittance):
     plots, _ = run_deck(corner, deck, "cells.raw", len(CELL_LEVELS))
     curves = {}
     for state in STATES:
-        gates, currents, own, phases, pout, supply = [], [], [], [], [], []
+        gates, currents, own, phases, pout, supply, vcas = [], [], [], [], [], [], []
         for plot in plots:
             gate = phasor(plot, f"v(g{state}_p)", f"v(g{state}_n)")
             drain = phasor(plot, f"v(out{state}_p)", f"v(out{state}_n)")
@@ -776,7 +777,8 @@ def simulate_cells(corner, net, values, off_admittance, on_admittance):
             pout.append(state * rl ** 2 / (2 * R_LOAD / state))
             start, end = plot["time"][-1] - PERIODS / F0, plot["time"][-1]
             supply.append(-measure.mean_over(plot["time"], plot[f"i(vpa{state})"], start, end))
-        curves[state] = tuple(np.array(values) for values in (gates, currents, own, phases, pout, supply))
+            vcas.append(measure.mean_over(plot["time"], plot[f"v(xcell{state}.vcas)"], start, end))
+        curves[state] = tuple(np.array(values) for values in (gates, currents, own, phases, pout, supply, vcas))
     return curves
 
 
@@ -872,7 +874,7 @@ def fit_corner(corner):
     fit = Fit(corner.name, corner.cap, off, on, corner.vdd)
     curves = simulate_cells(corner, net, values, off, on)
     for state in STATES:
-        gates, currents, own, phases, _, supply = curves[state]
+        gates, currents, own, phases, _, supply, vcas = curves[state]
         small, sources, driver_gates, sweep = simulate_driver(
             corner, net, values, state, fit.off_admittance, [amplitude_of(DRIVE_DBM), amplitude_of(SATURATING_DBM)])
         fit.states[state] = StateFit(
@@ -885,7 +887,8 @@ def fit_corner(corner):
             gate_range=(float(gates.min()), float(gates.max())),
             load=cell_load(net, state, fit.off_admittance),
             supply=fit_table(gates, supply),
-            driver_sweep=sweep)
+            driver_sweep=sweep,
+            vcas=float(vcas[0]))
     fit.knee = fit_knee([(gate, fit.impedance(state), current) for state in STATES
                          for gate, current in zip(curves[state][0], curves[state][2])])
     return fit, curves
@@ -915,6 +918,7 @@ def bench(argv=None):
         print(f"state{state}_gate_model_v = {fit.gate(state, emf):.4g}")
         print(f"state{state}_gate_transistor_v = {amplifier[state]['gate']:.4g}")
         print(f"state{state}_noise_dbm_hz = {amplifier[state]['noise_dbm_hz']:.4g}")
+        print(f"state{state}_vcas_v = {fit.states[state].vcas:.4g}")
     (corner.folder / "model.json").write_text(json.dumps(fit.to_json(), indent=1) + "\n")
     print(f"pout_error_db = {worst_error_db(predicted, simulated):.4g}")
     return 0

@@ -1,6 +1,7 @@
 """Datasheet plots from the tt runs of the last `signoff run signoff/bamco.toml`."""
 
 import argparse
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,15 @@ from bamco.rawfile import read_raw
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "bamco" / "spec"
 PLOTS = ROOT / "doc" / "plots"
-SOURCE_NOTE = "extracted pa_cell, tt, signoff run"
+
+
+def source_note():
+    """The run that the plots come from, named by the commit that is checked out."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
+    if not commit:
+        raise RuntimeError("can't name the run: git rev-parse failed")
+    return f"extracted pa_cell, tt, signoff run at {commit}"
 
 
 def raw(bench, name):
@@ -21,7 +30,7 @@ def raw(bench, name):
     return read_raw(path)
 
 
-def compression(pyplot):
+def compression(pyplot, note):
     plots = raw("compress", "compress.raw")
     pin, pout, _, efficiency = post.drive_levels(plots)
     figure, left = pyplot.subplots(figsize=(5, 3.4))
@@ -34,12 +43,12 @@ def compression(pyplot):
     right.set_ylabel("drain efficiency (%)")
     left.legend(loc="upper left", fontsize=8)
     right.legend(loc="lower right", fontsize=8)
-    left.set_title(f"All segments on, 2.2 GHz ({SOURCE_NOTE})", fontsize=9)
+    left.set_title(f"All segments on, 2.2 GHz, drive swept\n({note})", fontsize=9)
     left.grid(True, alpha=0.3)
     return figure
 
 
-def gain(pyplot):
+def gain(pyplot, note):
     plots = raw("smallsig", "smallsig.raw")
     figure, axes = pyplot.subplots(figsize=(5, 3.4))
     for state in range(1, 5):
@@ -50,24 +59,32 @@ def gain(pyplot):
     axes.set_ylim(-30, 20)
     axes.legend(fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
-    axes.set_title(f"Small-signal gain per state ({SOURCE_NOTE})", fontsize=9)
+    axes.set_title(f"Small-signal gain per state\n({note})", fontsize=9)
     return figure
 
 
-def states(pyplot):
+def states(pyplot, note):
     plot = raw("states", "states.raw")[0]
     time, output = plot["time"], plot["v(rf_out)"]
+    drive = post.source_tone(plot)[1]
     ends = np.arange(4e-9, time[-1], 1e-9)
     level = [measure.dbm(abs(measure.fourier(time[time <= end + 1e-13], output[time <= end + 1e-13],
                                              post.F0, 4)), post.R_LOAD) for end in ends]
-    figure, axes = pyplot.subplots(figsize=(5, 3.4))
-    axes.plot(ends * 1e9, level)
-    for index in range(1, len(post.STATE_SEQUENCE)):
-        axes.axvline(index * post.DWELL * 1e9, color="grey", lw=0.5)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("output power, 4-period window (dBm)")
-    axes.set_title(f"States 1, 2, 3, 4, 3, 2, 1 at +2 dBm drive ({SOURCE_NOTE})", fontsize=9)
-    axes.grid(True, alpha=0.3)
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(5, 5), sharex=True)
+    upper.plot(ends * 1e9, level)
+    upper.set_ylabel("output, 4-period window (dBm)")
+    upper.set_title(f"States 1, 2, 3, 4, 3, 2, 1 at {drive:+.0f} dBm drive\n({note})", fontsize=9)
+    for cell in range(1, 5):
+        vcas = measure.moving_average(time, plot[f"v(xdut.xcell{cell}.vcas)"], post.VCAS_SPAN)
+        lower.plot(time * 1e9, vcas, lw=0.8, label=f"cell {cell}")
+    lower.set_ylim(1.0, None)
+    lower.set_ylabel("vcas, 2-period mean (V)")
+    lower.set_xlabel("time (ns)")
+    lower.legend(fontsize=7, ncol=4, loc="lower center")
+    for axes in (upper, lower):
+        for index in range(1, len(post.STATE_SEQUENCE)):
+            axes.axvline(index * post.DWELL * 1e9, color="grey", lw=0.5)
+        axes.grid(True, alpha=0.3)
     return figure
 
 
@@ -81,8 +98,9 @@ def main():
     matplotlib.use("Agg")
     from matplotlib import pyplot
     PLOTS.mkdir(parents=True, exist_ok=True)
+    note = source_note()
     for name, draw in FIGURES.items():
-        figure = draw(pyplot)
+        figure = draw(pyplot, note)
         figure.tight_layout()
         figure.savefig(PLOTS / f"{name}.png", dpi=90)
         pyplot.close(figure)

@@ -273,7 +273,6 @@ def states():
         inside = time <= end + 1e-13
         output = measure.fourier(time[inside], plot["v(rf_out)"][inside], F0, STATE_PERIODS)
         levels.append(measure.dbm(abs(output), R_LOAD))
-        print(f"dwell {index + 1}, state {state}: {levels[-1]:.2f} dBm")
     steps, smallest = measure.step_min_db(levels)
     emit("step_min_db", smallest)
     for state in (1, 2, 3, 4):
@@ -288,7 +287,127 @@ def states():
     emit("vcas_gap_max_mv", 1000 * gap)
     print(f"largest vcas gap at the switch edge in cell {index + 2}")
 
+    low, high = (float(run["v(xdut.vcas_ref)"][0]) for run in load_plots(folder, "levels.raw", count=2))
+    emit("vcas_low_v", low)
+    emit("vcas_high_v", high)
+    level = np.where(plot["v(xdut.high_p)"] > 0.5 * plot["v(vddh)"], high, low)
+
+    text = netlist(folder)
+    deviations = []
+    for index, state in enumerate(STATE_SEQUENCE):
+        stress_lv = dwell_stress(plot, text, index)
+        deviation = dwell_vcas_deviation(plot, level, index, state)
+        deviations += [value for _, value in deviation]
+        cells = ", ".join(f"cell {cell} {1000 * value:+.1f}" for cell, value in deviation)
+        print(f"dwell {index + 1}, state {state}: {levels[index]:.2f} dBm, sg13_lv {stress_lv:.3f} V, "
+              f"vcas against its level (mV) {cells}")
+    deviation, _ = measure.max_magnitude(deviations)
+    emit("vcas_dwell_max_mv", 1000 * deviation)
+
+    leads_low, leads_off = [], []
+    for index in range(STATE_SEQUENCE.index(4) + 1, len(STATE_SEQUENCE)):
+        low, closed, off = step_down_order(plot, level, index)
+        leaving = STATE_SEQUENCE[index - 1]
+        print(f"step down to state {STATE_SEQUENCE[index]}: remaining vcas within 30 mV of the level "
+              f"at {low * 1e9:.2f} ns, cell {leaving} switch gate past vdd + 1.2 V at {closed * 1e9:.2f} ns, "
+              f"its vcas under 1.0 V at {off * 1e9:.2f} ns")
+        leads_low.append(closed - low)
+        leads_off.append(off - closed)
+    emit("low_lead_min_ns", 1e9 * min(leads_low))
+    emit("bias_off_lead_min_ns", 1e9 * min(leads_off))
+
     emit_stress([plot], folder)
+
+
+# vcas carries the drains' 2f0 common mode, so it is judged averaged over two periods of f0, from
+# VCAS_SETTLE after its own switch opens or the level steps.
+VCAS_SPAN = 2 / F0
+VCAS_SETTLE = 5e-9
+VCAS_BAND = 0.03
+SWITCH_CLOSED = 1.2
+BIAS_OFF = 1.0
+
+
+def dwell_stress(plot, text, index):
+    """Largest sg13_lv drain-source voltage within one dwell."""
+    time = plot["time"]
+    inside = (time >= index * DWELL) & (time <= (index + 1) * DWELL)
+    vectors = {name: values[inside] for name, values in plot.vectors.items()}
+    return stress.vds_max(text, top_instances(text), vectors, stress.LV_MODELS)[0]
+
+
+def smoothed(plot, name):
+    return measure.moving_average(plot["time"], plot[name], VCAS_SPAN)
+
+
+def level_edges(plot):
+    """Times at which the select's high_p crosses half of vddh."""
+    time, high = plot["time"], plot["v(xdut.high_p)"]
+    half = 0.5 * plot["v(vddh)"]
+    above = high > half
+    return time[1:][above[1:] != above[:-1]]
+
+
+def dwell_vcas_deviation(plot, level, index, state):
+    """Each on cell's largest departure from the level that the loop sets for the state (level, a
+    waveform) over the dwell, leaving out VCAS_SETTLE after each level step and, for a joining cell,
+    the time until its switch has opened."""
+    time = plot["time"]
+    start, end = index * DWELL, (index + 1) * DWELL
+    judged = (time >= start) & (time <= end)
+    for edge in level_edges(plot):
+        judged &= ~((time >= edge) & (time < edge + VCAS_SETTLE))
+    joining = state if 0 < index <= STATE_SEQUENCE.index(4) else None
+    found = []
+    for cell in range(1, state + 1):
+        inside = judged
+        if cell == joining:
+            inside = judged & (time >= switch_open_time(plot, cell, start) + VCAS_SETTLE)
+        if np.count_nonzero(inside) < 2:
+            raise BenchError(f"dwell {index + 1}: cell {cell} has no settled window")
+        error = smoothed(plot, f"v(xdut.xcell{cell}.vcas)")[inside] - level[inside]
+        extremes = [float(np.max(error)), float(np.min(error))]
+        found.append((cell, extremes[measure.max_magnitude(extremes)[1]]))
+    return found
+
+
+def switch_open_time(plot, cell, after):
+    time = plot["time"]
+    level = 0.5 * float(np.interp(after, time, plot["v(vddh)"]))
+    return measure.crossing_time(time, plot[f"v(xdut.xcell{cell}.swg)"], level, after, falling=True)
+
+
+def step_down_order(plot, levels, index):
+    """From the enable edge of a step down: when the remaining cells' vcas is within VCAS_BAND of the
+    level of the new state, when the leaving switch gate passes vdd + SWITCH_CLOSED and when the
+    leaving vcas falls below BIAS_OFF (s)."""
+    time = plot["time"]
+    start, end = index * DWELL, (index + 1) * DWELL
+    leaving = STATE_SEQUENCE[index - 1]
+    level = float(np.interp(end, time, levels))
+    inside = time <= end
+    low = 0.0
+    for cell in range(1, leaving):
+        vcas = smoothed(plot, f"v(xdut.xcell{cell}.vcas)")
+        after = (time >= start) & inside
+        outside = np.flatnonzero(np.abs(vcas[after] - level) > VCAS_BAND)
+        if outside.size == 0:
+            continue
+        if outside[-1] >= np.count_nonzero(after) - 2:
+            print(f"cell {cell} never comes within {1000 * VCAS_BAND:.0f} mV of the level in the dwell")
+            low = DWELL
+            continue
+        low = max(low, measure.settle_time(time[inside], vcas[inside], level, VCAS_BAND / level, start))
+    closed_level = float(np.interp(start, time, plot["v(vdd)"])) + SWITCH_CLOSED
+    closed = measure.crossing_time(time, plot[f"v(xdut.xcell{leaving}.swg)"], closed_level, start,
+                                   falling=False) - start
+    vcas = plot[f"v(xdut.xcell{leaving}.vcas)"]
+    if index == len(STATE_SEQUENCE) - 1 and np.all(vcas[time >= closed + start] > BIAS_OFF):
+        # the run ends one dwell after the last step, and at ss_cold the bias takes about as long
+        print(f"cell {leaving} vcas is still over {BIAS_OFF:g} V at the end of the run")
+        return low, closed, float(time[-1]) - start
+    off = measure.crossing_time(time, vcas, BIAS_OFF, start, falling=True) - start
+    return low, closed, off
 
 
 def vddh_late():
@@ -369,6 +488,8 @@ def winding_half_resistance(folder):
 # quiescent
 
 QUIESCENT_WINDOW = (1.3e-6, 1.5e-6)
+# state 1 from 1.5 us: the loop has settled to the low level by 2.1 us
+QUIESCENT_STATE1_WINDOW = (2.1e-6, 2.3e-6)
 
 
 def quiescent():
@@ -389,6 +510,14 @@ def quiescent():
     vds, index = measure.min_value(headroom)
     emit("mirror_vds_min_v", vds)
     print(f"smallest reference-mirror Vds in cell {index + 1}")
+
+    start, end = QUIESCENT_STATE1_WINDOW
+    if time[-1] < end:
+        raise BenchError(f"the run ends at {time[-1] * 1e6:.2f} us, before the state-1 window does")
+    current_p, current_n = half_currents(plot, winding_half_resistance(folder), start, end)[0]
+    emit("cell1_s1_p_ma", 1000 * current_p)
+    emit("cell1_s1_n_ma", 1000 * current_n)
+    emit("vcas_ref_s1_v", measure.mean_over(time, plot["v(xdut.vcas_ref)"], start, end))
 
 
 # driver

@@ -7,7 +7,7 @@ from bamco import stress
 from bamco.post import top_instances
 
 ROOT = Path(__file__).resolve().parent.parent
-CIRCUITS = ["pa_bias", "pa_input_match", "pa_driver", "pa_interstage", "pa_cell", "pa_combiner", "bamco_pa"]
+CIRCUITS = ["pa_bias", "pa_select", "pa_input_match", "pa_driver", "pa_interstage", "pa_cell", "pa_combiner", "bamco_pa"]
 FIXTURE = ROOT / "benches" / "fixture.sp"
 PROBES = ROOT / "benches" / "probes.inc"
 

@@ -1,5 +1,6 @@
 * BAMCO compression at 2.2 GHz, all segments on
 .include $ROOT/benches/fixture.sp
+.option klu
 
 .include $ROOT/benches/all_on.sp
 

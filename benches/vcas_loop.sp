@@ -6,7 +6,7 @@ Vdd vdd 0 dc {vdd} pwl(0 0 {supply_ramp} {vdd})
 Vh vddh 0 dc {vddh} pwl(0 0 {supply_ramp} {vddh})
 Vh_open vddh_open 0 dc {vddh} pwl(0 0 {supply_ramp} {vddh})
 
-Xbias vdd vddh 0 iref_drv iref1 iref2 iref3 iref4 vcas_gate vcas_ref pa_bias
+Xbias vdd vddh 0 iref_drv iref1 iref2 iref3 iref4 vcas_gate vcas_ref 0 vddh pa_bias
 
 * references into their loads
 Vi1 iref1 load1 0
@@ -14,27 +14,44 @@ Vi2 iref2 load2 0
 Vi3 iref3 load3 0
 Vi4 iref4 load4 0
 Vid iref_drv load_drv 0
-Xcell1 load1 vcas_gate vdd vddh 0 cell_load gm_test=1
-Xcell2 load2 vcas_gate vdd vddh 0 cell_load
-Xcell3 load3 vcas_gate vdd vddh 0 cell_load
-Xcell4 load4 vcas_gate vdd vddh 0 cell_load
 Xdriver load_drv vdd 0 driver_load
+
+* enabled cells
+* Drains sit at vdd, as through the primary's centre tap, and gates on gbias, as through the
+* interstage coil. Each cell's vddh comes through a source of its own, which then carries just
+* its vcas follower's current.
+Vh1 vddh vddh1 0
+Vh2 vddh vddh2 0
+Vh3 vddh vddh3 0
+Vh4 vddh vddh4 0
+Vdp vdd out1_p 0
+Vgm gb1 g1_p dc 0 ac 1
+Xcell1 0 0 g1_p gb1 gb1 out1_p vdd vdd load1 vcas_gate 0 open1 vdd vddh1 0 pa_cell
+Xcell2 0 0 gb2 gb2 gb2 vdd vdd vdd load2 vcas_gate 0 open2 vdd vddh2 0 pa_cell
+Xcell3 0 0 gb3 gb3 gb3 vdd vdd vdd load3 vcas_gate 0 open3 vdd vddh3 0 pa_cell
+Xcell4 0 0 gb4 gb4 gb4 vdd vdd vdd load4 vcas_gate 0 open4 vdd vddh4 0 pa_cell
 
 * open loops
 * Each amplifier is copied and biased from the closed one, and its loop is opened where it senses.
 * A large L holds the DC level there and a large C injects the AC. The vcas copy runs from its own
 * vddh source so that the closed loop's supply current stays its own.
-Xcascode_open vdd vddh_open 0 xbias.ngate xbias.vd gate_open sense_open pa_bias_cascode_amp
+Xcascode_open vdd vddh_open 0 xbias.ngate xbias.vpd gate_open sense_open 0 pa_bias_cascode_amp
 XMvfp_open vrfd_open 0 vddh_open vddh_open sg13_hv_pmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMvf_open vrfd_open gate_open ref_open 0 sg13_hv_nmos w=80u l=0.45u ng=8 ad=15.2p as=18.2p pd=83.2u ps=103.8u
 XRvs_open ref_open 0 0 rppd w=1u l=104u
-Xfollow1 gate_open vddh_open 0 follower_load
-Xfollow2 gate_open vddh_open 0 follower_load
-Xfollow3 gate_open vddh_open 0 follower_load
-Xfollow4 gate_open vddh_open 0 follower_load
 Lcascode ref_open sense_open 1k
 Ccascode sense_open inject_cascode 1
 Vinject_cascode inject_cascode 0 dc 0 ac 1
+
+* gate-line load of the open loop
+* Four enabled cells with every gate, source and drain at vss but their vcas: the cascodes and
+* replicas then show their largest gate capacitance.
+Xload1 0 0 0 0 0 0 0 vdd 0 gate_open 0 open_load1 vdd vddh_open 0 pa_cell
+Xload2 0 0 0 0 0 0 0 vdd 0 gate_open 0 open_load2 vdd vddh_open 0 pa_cell
+Xload3 0 0 0 0 0 0 0 vdd 0 gate_open 0 open_load3 vdd vddh_open 0 pa_cell
+Xload4 0 0 0 0 0 0 0 vdd 0 gate_open 0 open_load4 vdd vddh_open 0 pa_cell
+* pa_bias's step capacitor, its far plate held by the select's driver
+XCstep_open gate_open 0 cap_cmim w=36.5u l=36.5u
 
 * The driver copy's divider loads its diode, so it gets a diode of its own.
 XMpd_open vd_open xbias.pgate vdd vdd sg13_hv_pmos w=150u l=1u ng=15 ad=30p as=30p pd=166u ps=166u
@@ -44,46 +61,6 @@ Xdriver_open load_open vdd 0 driver_load
 Ldriver top_driver sense_driver 1k
 Cdriver sense_driver inject_driver 1
 Vinject_driver inject_driver 0 dc 0 ac 1
-
-* enabled cell
-* vcas follower with its sink and bypass, the gated stack replica, and both halves of the common
-* source and cascode with their drains at vdd, as through the primary's centre tap
-.subckt cell_load iref vcas_gate vdd vddh vss gm_test=0
-Xfollow vcas_gate vddh vss vcas follower_core
-XMr2 iref vcas_gate vb vss sg13_hv_nmos w=320u l=0.45u ng=32 ad=60.8p as=63.8p pd=332.2u ps=352.8u
-XMr1 vb vb vss vss sg13_lv_nmos w=50u l=0.13u ng=5 ad=9.5p as=12.5p pd=53.8u ps=74.4u
-XCb vb vss cap_cmim w=26u l=26u
-XRg vb gbias vss rppd w=1u l=1.6u
-Vgm gbias gp dc 0 ac {gm_test}
-XM1p midp gp vss vss sg13_lv_nmos w=800u l=0.13u ng=80 ad=152p as=155p pd=830.4u ps=851u
-XM1n midn gbias vss vss sg13_lv_nmos w=800u l=0.13u ng=80 ad=152p as=155p pd=830.4u ps=851u
-XM2p drain_p vcas midp vss sg13_hv_nmos w=1280u l=0.45u ng=128 ad=243.2p as=246.2p pd=1330.4u ps=1350.8u
-XM2n drain_n vcas midn vss sg13_hv_nmos w=1280u l=0.45u ng=128 ad=243.2p as=246.2p pd=1330.4u ps=1350.8u
-Vdp vdd drain_p 0
-Vdn vdd drain_n 0
-.ends cell_load
-
-* follower of an enabled cell: supply switch on, 5.6 pF on the gate line, 7.5 kohm sink, pull-down
-* off, 8 pF bypass
-.subckt follower_core vcas_gate vddh vss vcas
-XCgl vcas_gate vss cap_cmim w=57.7u l=57.7u
-XCcomp vcas_gate vss cap_cmim w=20u l=20u
-XMfp supply vss vddh vddh sg13_hv_pmos w=40u l=0.45u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
-Vfm supply drain 0
-XMf drain vcas_gate vcas vss sg13_hv_nmos w=320u l=0.45u ng=32 ad=60.8p as=63.8p pd=332.2u ps=352.8u
-XRfs vcas vss vss rppd w=1u l=26u
-XMpd vcas vss vss vss sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-XCcas vcas vss cap_cmim w=73u l=73u
-.ends follower_core
-
-* follower with a cell's cascode and replica gates, for the open loop
-* Their sources and drains sit at vss, which gives the largest gate capacitance.
-.subckt follower_load vcas_gate vddh vss
-Xfollow vcas_gate vddh vss vcas follower_core
-XM2p vss vcas vss vss sg13_hv_nmos w=1280u l=0.45u ng=128 ad=243.2p as=246.2p pd=1330.4u ps=1350.8u
-XM2n vss vcas vss vss sg13_hv_nmos w=1280u l=0.45u ng=128 ad=243.2p as=246.2p pd=1330.4u ps=1350.8u
-XMr2 vss vcas_gate vss vss sg13_hv_nmos w=320u l=0.45u ng=32 ad=60.8p as=63.8p pd=332.2u ps=352.8u
-.ends follower_load
 
 * driver: bias diode with its bypass, and one side with its rppd feed
 .subckt driver_load bias vdd vss
@@ -119,9 +96,9 @@ foreach name vds_iref1_v vds_iref2_v vds_iref3_v vds_iref4_v
     let vds_iref_min_v = $name
   end
 end
-let cell_id_ma = 1e3 * i(v.xcell1.vdp)
+let cell_id_ma = 1e3 * i(vdp)
 let drv_drop_v = v(vdd) - v(xdriver.drain)
-let follower_ua = 1e6 * (i(v.xcell1.xfollow.vfm) + i(v.xcell2.xfollow.vfm) + i(v.xcell3.xfollow.vfm) + i(v.xcell4.xfollow.vfm))
+let follower_ua = 1e6 * (i(vh1) + i(vh2) + i(vh3) + i(vh4))
 let vddh_bias_ua = -1e6 * i(vh) - follower_ua
 let open_offset_mv = 1e3 * (v(ref_open) - v(vcas_ref))
 let start_v = v(xbias.start)
@@ -161,7 +138,7 @@ meas ac phase_at_unity find phase_cascode at=unity_hz
 meas ac low_gain find magnitude_cascode at=1k
 meas ac drv_unity_hz when magnitude_driver=1 fall=1
 meas ac drv_phase_at_unity find phase_driver at=drv_unity_hz
-let gm = abs(i(v.xcell1.vdp))
+let gm = abs(i(vdp))
 meas ac gm_s find gm at=1meg
 let phase_margin_deg = 180 + phase_at_unity
 let unity_mhz = unity_hz / 1e6

@@ -4,7 +4,8 @@
 .include $ROOT/circuits/pa_combiner.sp
 
 .subckt bamco_pa rf_inp rf_inn rf_out en1 en2 en3 en4 vdd vddpa vddh vss
-Xbias vdd vddh vss iref_drv iref1 iref2 iref3 iref4 vcas_gate vcas_ref pa_bias
+Xbias vdd vddh vss iref_drv iref1 iref2 iref3 iref4 vcas_gate vcas_ref high_n high_p pa_bias
+Xselect en1 en2 en3 en4 open1 open2 open3 open4 high_n high_p drop vdd vddh vss pa_select
 Xinput rf_inp rf_inn gd_p gd_n iref_drv vss pa_input_match
 Xdriver gd_p gd_n drv_p drv_n iref_drv vdd vss pa_driver
 
@@ -14,10 +15,10 @@ Xwire2 drv_p drv_n in2_p in2_n vss bamco_wire_in
 Xwire3 drv_p drv_n in3_p in3_n vss bamco_wire_in
 Xwire4 drv_p drv_n in4_p in4_n vss bamco_wire_in
 
-Xcell1 in1_p in1_n g1_p g1_n gb1 out1_p out1_n en1 iref1 vcas_gate vdd vddh vss pa_cell
-Xcell2 in2_p in2_n g2_p g2_n gb2 out2_p out2_n en2 iref2 vcas_gate vdd vddh vss pa_cell
-Xcell3 in3_p in3_n g3_p g3_n gb3 out3_p out3_n en3 iref3 vcas_gate vdd vddh vss pa_cell
-Xcell4 in4_p in4_n g4_p g4_n gb4 out4_p out4_n en4 iref4 vcas_gate vdd vddh vss pa_cell
+Xcell1 in1_p in1_n g1_p g1_n gb1 out1_p out1_n en1 iref1 vcas_gate drop open1 vdd vddh vss pa_cell
+Xcell2 in2_p in2_n g2_p g2_n gb2 out2_p out2_n en2 iref2 vcas_gate drop open2 vdd vddh vss pa_cell
+Xcell3 in3_p in3_n g3_p g3_n gb3 out3_p out3_n en3 iref3 vcas_gate drop open3 vdd vddh vss pa_cell
+Xcell4 in4_p in4_n g4_p g4_n gb4 out4_p out4_n en4 iref4 vcas_gate drop open4 vdd vddh vss pa_cell
 
 Xinter g1_p g1_n gb1 g2_p g2_n gb2 g3_p g3_n gb3 g4_p g4_n gb4 vss pa_interstage
 

@@ -1,5 +1,5 @@
 * pa_bias: constant-gm reference, V/R driver current and the cascode-gate level on vddh
-.subckt pa_bias vdd vddh vss iref_drv iref1 iref2 iref3 iref4 vcas_gate vcas_ref
+.subckt pa_bias vdd vddh vss iref_drv iref1 iref2 iref3 iref4 vcas_gate vcas_ref high_n high_p
 
 * constant-gm core, 40 uA a branch
 * sg13_lv at 4 uA/um and L = 0.13 um, the type and density of the cells' replica diode, so that
@@ -22,6 +22,22 @@ XMo1 iref1 pgate vdd vdd sg13_hv_pmos w=750u l=1u ng=75 ad=144p as=144p pd=788.8
 XMo2 iref2 pgate vdd vdd sg13_hv_pmos w=750u l=1u ng=75 ad=144p as=144p pd=788.8u ps=788.8u
 XMo3 iref3 pgate vdd vdd sg13_hv_pmos w=750u l=1u ng=75 ad=144p as=144p pd=788.8u ps=788.8u
 XMo4 iref4 pgate vdd vdd sg13_hv_pmos w=750u l=1u ng=75 ad=144p as=144p pd=788.8u ps=788.8u
+
+* low-level boost, about 20% more reference while high_p is low
+* At the low cascode-gate level each cell's midpoint sits 0.16 V lower, and the short common source,
+* whose current follows its Vds, loses 15 to 19% over the corners. The boost has a mirror of its
+* own, because branches switched on pgate kicked the core and moved vpd, and with it the level,
+* by 18 mV.
+XMbn pboost ngate vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XMbp pboost pboost vdd vdd sg13_hv_pmos w=150u l=1u ng=15 ad=30p as=30p pd=166u ps=166u
+XMx1 bst1 pboost vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=24p as=24p pd=132.8u ps=132.8u
+XMx2 bst2 pboost vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=24p as=24p pd=132.8u ps=132.8u
+XMx3 bst3 pboost vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=24p as=24p pd=132.8u ps=132.8u
+XMx4 bst4 pboost vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=24p as=24p pd=132.8u ps=132.8u
+XMw1 iref1 high_p bst1 vdd sg13_hv_pmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XMw2 iref2 high_p bst2 vdd sg13_hv_pmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XMw3 iref3 high_p bst3 vdd sg13_hv_pmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XMw4 iref4 high_p bst4 vdd sg13_hv_pmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * start-up
 * We sense a copy of the core current against a 0.3 uA pull-up rather than a gate voltage. With
@@ -48,7 +64,11 @@ XRp vptat vss vss rppd w=2u l=30u
 Xdriver vdd vss pgate vd iref_drv drv_sense drv_sense pa_bias_driver_ref
 
 * cascode-gate level
-Xcascode vdd vddh vss ngate vpd vcas_gate vcas_ref pa_bias_cascode_amp
+* The loop's target falls by vddh / 15 while high_n is at vddh (states 0 to 2). The loop takes
+* about 100 ns, so the gate line itself is stepped by the opposite edge through XCstep, which
+* against the line's 33 pF (four cells' bypass and followers, the replicas) gives vddh / 15 too.
+Xcascode vdd vddh vss ngate vpd vcas_gate vcas_ref high_n pa_bias_cascode_amp
+XCstep vcas_gate high_p cap_cmim w=39.6u l=39.6u
 
 * replica follower, a quarter of a cell's at a quarter of its current
 XMvfp vrfd vss vddh vddh sg13_hv_pmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
@@ -100,14 +120,17 @@ XR7 n6 b vss rppd w=10u l=1.27u
 
 
 * pa_bias_cascode_amp: OTA on vddh that drives the followers' gate line from the sensed level
-.subckt pa_bias_cascode_amp vdd vddh vss ngate vd gate sense
+.subckt pa_bias_cascode_amp vdd vddh vss ngate vd gate sense step
 
 * feedback divider
-* The loop sets sense = 2.22 vd - 0.24 vddh, 1.71 V at ss_hot and 1.33 V at ff_cold. R2 sets the
-* gain on vd and R3 the offset, so the two of them move the window.
+* The loop sets sense = 2.22 vd - 0.24 vddh, 1.71 V at ss_hot and 1.33 V at ff_cold, with step at
+* 0 V (the high level). R2 sets the gain on vd and R3 the offset, so the two of them move the
+* window. R4, 15 times R1, lowers sense by vddh / 15 with step at vddh, the low level. R2 and R4
+* in parallel equal the second cut's R2 of 75.2 um.
 XR1 sense b vss rhigh w=1u l=73.5u
-XR2 b vss vss rhigh w=1u l=75.2u
+XR2 b vss vss rhigh w=1u l=80.7u
 XR3 vddh b vss rhigh w=1u l=308.8u
+XR4 step b vss rhigh w=1u l=1102.5u
 
 * sg13_lv input pair under sg13_hv cascodes, for inputs near 0.8 V
 * The 120 uA tail slews the cells' 22 pF of gate-line bypass at about 5 V/us.

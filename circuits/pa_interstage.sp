@@ -8,8 +8,9 @@
 * voltage step-up because at a fixed loaded Q every step of 1.3 costs the driver 30% more current
 * for the same gate swing. The tank peaks near 2.05 GHz with four cells on and near 2.4 GHz with one,
 * where the off cells' gates fall from about 1.5 to 0.6 pF. That places state 1, the state that sets
-* the gain row, close to 2.2 GHz.
-.param ist_l_half=2.4n ist_k=0.5 ist_r_half=5.0
+* the gain row, close to 2.2 GHz. The halves went from 2.4 to 2.36 nH when the drawn cell's gate
+* wiring grew by about 10 fF a side, which had lowered the tank and cost the band row 0.03 dB.
+.param ist_l_half=2.36n ist_k=0.5 ist_r_half=4.92
 
 .subckt pa_interstage g1p g1n c1 g2p g2n c2 g3p g3n c3 g4p g4n c4 vss
 Xl1 g1p g1n c1 vss pa_shunt_inductor

@@ -133,3 +133,37 @@ The plan was reviewed again against the first cut's figures, with trial changes 
      - risks band, p1db
      - The interstage peaks near 2.05 GHz with four cells on and near 2.4 GHz with one. Centring it at 2.2 GHz in state 4 cost 1.3 to 2.1 dB of state-1 gain at ss_hot.
      - Rows ``band`` and ``gain``. Both are met.
+
+Third review, after the second cut
+----------------------------------
+
+The third review read the second cut's netlists and waveforms and tried an ideal 0.2 V offset of the gate line in states 1 and 2 on a throwaway copy. Five of its cases are about the cascode-gate level by state and are answered below. Cases 29, 30, 31, 34 and 35 (the cells' idle current at the hot corners, the gate bias on RF onset, the driver's bound and the cap on the cells' reference) belong to the next revision and stand in signoff/pending or in the plan. Figures are from the clean-clone CI run named in README.md, extracted pa_cell, worst over the five locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it, and status
+   * - 27. One cascode-gate level cannot serve both the knee and the lone cell: in state 1 the midpoint reached 1.447 V at ss_hot, 1.437 V at ff_hot and 1.339 V at tt.
+     - blocks vds_lv_switching
+     - A low level, vddh / 15 under the high one, with one or two cells on (pa_select, and the loop's target and a step capacitor in pa_bias, doc/bias.md).
+     - Row ``vds_lv_switching``, and the states bench prints each dwell's largest sg13_lv Vds. Fixed: @VDS_LV@
+   * - 28. Kicks on the shared gate line: a follower switching on lifted vcas 40 to 60 mV at ff_hot, three turn-offs crept the line 30 mV at ss_hot.
+     - costs margin on vds_lv_switching
+     - XCcomp re-sized for the line with its step capacitor, and the reference boost on a mirror of its own so that the level steps leave the core alone.
+     - The states bench prints each on cell's vcas against the level of its state (the loop's level from operating points of states 1 and 4), averaged over two periods of f0, from 5 ns after its own step. Fixed: @VCAS_DWELL@
+   * - 32. A step down cannot finish before the leaving cell turns off at ff_hot: the follower pulls down only through 7.5 kohm, and a select read from the switches alone can never lead the closure.
+     - blocks vds_hv_switching
+     - The select reads the leaving enable on a step down and the joining cell's sensed switch on a step up. A pulse from pa_select drives a sink on every cell's vcas. The leaving switch closes about 4 ns later than before, and the leaving bias waits on its own switch gate, sensed high.
+     - The states bench prints, at each step down, when the remaining cells' vcas is within 30 mV of the low level, when the leaving switch gate passes vdd + 1.2 V and when the leaving vcas falls under 1.0 V, with the smallest leads as states.low_lead_min_ns and states.bias_off_lead_min_ns. Fixed: @LEADS@ The run at the ff, 105 C, 1.4 V crossing was not made in this revision.
+   * - 33. The low level cuts the cells' current: 3.93 to 3.52 mA per side at ss_hot, and state-1 gain from 14.31 to 13.40 dB.
+     - risks gain
+     - pa_bias adds about 20% to each cell's reference while the level is low. The loss is 15 to 19% over the corners, so the boost leaves the state-1 idle current within 5% of the state-4 one.
+     - The quiescent bench prints cell 1's idle current in state 4 and, from 1.5 us on, in state 1, and row ``gain`` covers state 1 at every corner. Fixed: @CURRENTS@
+   * - 36. The model would fit states 1 and 2 at the high level, about 0.6 to 1 dB high at -5 dBm.
+     - blocks model_agreement
+     - benches/model/cells.sp takes cells 1 and 2 from a pa_bias held at the low level and cells 3 and 4 from one held high, and the model keeps each state's level. benches/model/driver.sp carries pa_select.
+     - Row ``model_agreement`` at every corner, ss_hot and ss_cold among them. Fixed: @MODEL@

@@ -4,7 +4,7 @@ import pytest
 from bamco import measure
 from bamco.measure import (
     MeasureError, compression, dbm, delta_max, drive_levels, efficiency_pct, fourier,
-    harmonic_dbc, k_min, max_magnitude, mean_over, rollett, s_from_z, settle_time,
+    harmonic_dbc, k_min, max_magnitude, mean_over, moving_average, rollett, s_from_z, settle_time,
     split_pct, step_min_db, worst_split,
 )
 
@@ -353,3 +353,27 @@ def test_min_value_both_orders():
     assert measure.min_value([-0.2, 0.1]) == (pytest.approx(-0.2), 0)
     with pytest.raises(MeasureError):
         measure.min_value([])
+
+
+# Moving average
+
+def test_moving_average_removes_a_tone_and_lags_a_ramp():
+    t = np.linspace(0.0, 10e-9, 10001)
+    period = 1e-9
+    tone = 0.2 + 0.05 * np.sin(2 * np.pi * t / period) + 0.02 * np.cos(4 * np.pi * t / period)
+    averaged = moving_average(t, tone, 2 * period)
+    assert np.allclose(averaged[t >= 2e-9], 0.2, atol=1e-6)
+    ramp = 3e8 * t
+    averaged = moving_average(t, ramp, 2 * period)
+    # a ramp averaged over the span before each sample lags by half the span
+    assert np.allclose(averaged[t >= 2e-9], ramp[t >= 2e-9] - 0.3, atol=1e-6)
+    assert averaged[0] == ramp[0]
+
+
+def test_moving_average_failures():
+    with pytest.raises(MeasureError, match="span"):
+        moving_average([0.0, 1.0], [1.0, 2.0], 0.0)
+    with pytest.raises(MeasureError, match="NaN"):
+        moving_average([0.0, 1.0], [1.0, float("nan")], 0.5)
+    with pytest.raises(MeasureError, match="monotonic"):
+        moving_average([1.0, 0.0], [1.0, 2.0], 0.5)

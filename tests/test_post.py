@@ -229,40 +229,64 @@ def test_stress_figures_worst_over_runs(swap):
 LEVELS_DBM = [10.0, 15.0, 18.0, 20.0, 18.5, 15.0, 10.0]
 
 
-def states_run(down=None, dwells=7, gaps=None):
+def states_run(down=None, dwells=7, gaps=None, close=None, off=None):
     """One run through STATE_SEQUENCE; down maps a cell to dwells (from 0) where it stays off."""
     time = np.arange(round(dwells * post.DWELL / 10e-12) + 1) * 10e-12
     # the sample at a dwell's end still belongs to that dwell
     dwell = np.clip(np.ceil(np.round(time / post.DWELL, 9)) - 1, 0, 6).astype(int)
     state = np.array(post.STATE_SEQUENCE)[dwell]
     rf_out = amplitude(LEVELS_DBM, post.R_LOAD)[dwell] * np.cos(2 * np.pi * F0 * time)
+    # the level is high from cell 3's switch opening until its enable falls
+    high = (time >= 2 * post.DWELL + SWITCH_DELAY) & (time < 5 * post.DWELL)
     vectors = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(rf_out)": rf_out,
                "v(xdut.mid)": 0.4 + 0.1 * rf_out, "v(vddh)": np.full_like(time, VDDH),
-               "v(xdut.vcas_ref)": np.full_like(time, VCAS_REF)}
+               "v(xdut.vcas_ref)": np.full_like(time, VCAS_REF), "v(xdut.high_p)": VDDH * high,
+               "v(xdut.xcell1.vcas)": np.full_like(time, VCAS_REF),
+               "v(xdut.xcell1.swg)": np.zeros_like(time)}
     for cell in (2, 3, 4):
         enable = VDD * (state >= cell)
         if down and cell in down:
             enable[np.isin(dwell, down[cell])] = 0.0
         vectors[f"v(en{cell})"] = enable
         # the switch gate falls SWITCH_DELAY after the enable; vcas rises linearly to its gap
-        rise = (cell - 1) * post.DWELL
+        rise, fall = (cell - 1) * post.DWELL, (8 - cell) * post.DWELL
         since = time - rise
-        # the switch gate falls through vddh/2 at SWITCH_DELAY, after vcas has settled
-        vectors[f"v(xdut.xcell{cell}.swg)"] = VDDH * np.clip(0.5 - (since - SWITCH_DELAY) / 1e-9, 0, 1)
+        # the switch gate falls through vddh/2 at SWITCH_DELAY, after vcas has settled, and rises
+        # over 1 ns from its closing delay after the enable falls
+        closing = np.clip((time - fall - (close or CLOSE_DELAY)[cell]) / 1e-9, 0, 1)
+        opening = np.clip(0.5 - (since - SWITCH_DELAY) / 1e-9, 0, 1)
+        vectors[f"v(xdut.xcell{cell}.swg)"] = VDDH * np.where(time < fall, opening, closing)
         final = VCAS_REF + (gaps or VCAS_GAPS)[cell]
-        vectors[f"v(xdut.xcell{cell}.vcas)"] = final * np.clip(since / (SWITCH_DELAY / 2), 0, 1)
+        leaving = 1 - np.clip((time - fall - (off or OFF_DELAY)[cell]) / 1e-9, 0, 1)
+        vectors[f"v(xdut.xcell{cell}.vcas)"] = final * np.clip(since / (SWITCH_DELAY / 2), 0, 1) * leaving
+    # at the step to state 2 the remaining cells' vcas comes down to the level over LOW_DELAY
+    step = 5 * post.DWELL
+    overshoot = 0.1 * np.clip(1 - (time - step) / LOW_DELAY, 0, 1) * (time >= step)
+    for cell in (1, 2):
+        vectors[f"v(xdut.xcell{cell}.vcas)"] = vectors[f"v(xdut.xcell{cell}.vcas)"] + overshoot
     return plot(vectors)
+
+
+def write_states(folder, run, levels=None):
+    """states.raw and the two operating points of levels.raw (states 1 and 4)."""
+    write_raw(folder / "states.raw", [run])
+    low, high = levels or (VCAS_REF, VCAS_REF)
+    write_raw(folder / "levels.raw", [plot({"v(xdut.vcas_ref)": np.array([value])}, "Operating Point")
+                                      for value in (low, high)])
 
 
 VDDH = 3.0
 VCAS_REF = 1.4
 SWITCH_DELAY = 10e-9
-VCAS_GAPS = {2: 0.01, 3: -0.03, 4: 0.02}
+VCAS_GAPS = {2: 0.01, 3: -0.025, 4: 0.015}
+CLOSE_DELAY = {2: 4e-9, 3: 3e-9, 4: 5e-9}
+OFF_DELAY = {2: 12e-9, 3: 10e-9, 4: 11e-9}
+LOW_DELAY = 2e-9
 
 
 def test_states_levels_and_smallest_step(folder, capsys):
     run = states_run()
-    write_raw(folder / "states.raw", [run])
+    write_states(folder, run)
     post.states()
     found = figures(capsys.readouterr().out)
     # up 5, 3, 2 dB and down 1.5, 3.5, 5 dB; each state reads its first dwell
@@ -272,7 +296,15 @@ def test_states_levels_and_smallest_step(folder, capsys):
         assert found[f"pout_s{state}_dbm"] == pytest.approx(level, abs=0.02)
     for cell in (2, 3, 4):
         assert found[f"vcas_open_c{cell}_v"] == pytest.approx(VCAS_REF + VCAS_GAPS[cell], abs=1e-6)
-    assert found["vcas_gap_max_mv"] == pytest.approx(30.0, abs=1e-3)
+    assert found["vcas_gap_max_mv"] == pytest.approx(25.0, abs=1e-3)
+    # steady gaps, cell 3's -25 mV the largest
+    assert found["vcas_dwell_max_mv"] == pytest.approx(25.0, abs=0.1)
+    # At the step to state 2 cell 2 (10 mV over the level and 0.1 V of overshoot) comes within
+    # 30 mV 1.6 ns after the step, plus half the averaging span. Cell 3's gate passes 2.7 V of
+    # 3.0 V 3.9 ns after it. Cell 4's vcas, 1.415 V, falls under 1.0 V 11.29 ns after its enable,
+    # 5.39 ns after its gate passed 2.7 V.
+    assert found["low_lead_min_ns"] == pytest.approx(3.9 - 1.6 - 1e9 * post.VCAS_SPAN / 2, abs=0.02)
+    assert found["bias_off_lead_min_ns"] == pytest.approx(11.2933 - 5.9, abs=0.02)
     mid = run["v(xdut.mid)"]
     assert found["vds_lv_max_v"] == pytest.approx(np.max(np.abs(mid)), rel=1e-5)
     assert found["vds_hv_max_v"] == pytest.approx(np.max(np.abs(run["v(rf_out)"] - mid)), rel=1e-5)
@@ -283,7 +315,7 @@ def test_states_levels_and_smallest_step(folder, capsys):
     ({2: [5]}, "dwell 6 has 1 enables up, 2 expected"),
 ])
 def test_states_enables_must_follow_the_sequence(folder, down, message):
-    write_raw(folder / "states.raw", [states_run(down)])
+    write_states(folder, states_run(down))
     with pytest.raises(BenchError, match=message):
         post.states()
 
@@ -293,23 +325,87 @@ def test_states_enables_must_follow_the_sequence(folder, down, message):
     ({2: 0.01, 3: 0.02, 4: -0.045}, 4),
 ])
 def test_states_vcas_gap_is_the_largest_magnitude(folder, capsys, gaps, cell):
-    write_raw(folder / "states.raw", [states_run(gaps=gaps)])
+    write_states(folder, states_run(gaps=gaps))
     post.states()
     output = capsys.readouterr().out
     assert f"largest vcas gap at the switch edge in cell {cell}\n" in output
     assert figures(output)["vcas_gap_max_mv"] == pytest.approx(1000 * abs(gaps[cell]), abs=1e-3)
 
 
+@pytest.mark.parametrize("close, off, lead_low, lead_off", [
+    # both smallest leads at the step to state 3
+    ({2: 4e-9, 3: 5e-9, 4: 2e-9}, {2: 12e-9, 3: 12e-9, 4: 3e-9}, 2.9, 3.2933 - 2.9),
+    # the level's at the step to state 2, the bias's at the step to state 1
+    ({2: 4e-9, 3: 5e-9, 4: 6e-9}, {2: 5e-9, 3: 12e-9, 4: 12e-9}, 5.9 - 1.6 - 0.4545, 5.2908 - 4.9),
+])
+def test_states_step_down_order_takes_the_worst(folder, capsys, close, off, lead_low, lead_off):
+    write_states(folder, states_run(close=close, off=off))
+    post.states()
+    found = figures(capsys.readouterr().out)
+    assert found["low_lead_min_ns"] == pytest.approx(lead_low, abs=0.03)
+    assert found["bias_off_lead_min_ns"] == pytest.approx(lead_off, abs=0.03)
+
+
+def test_states_dwell_deviation_takes_the_largest(folder, capsys):
+    run = states_run()
+    inside = (run["time"] > 100e-9) & (run["time"] < 110e-9)
+    run.vectors["v(xdut.xcell1.vcas)"] = run["v(xdut.xcell1.vcas)"] + 0.045 * inside
+    write_states(folder, run)
+    post.states()
+    output = capsys.readouterr().out
+    assert figures(output)["vcas_dwell_max_mv"] == pytest.approx(45.0, abs=0.5)
+    assert "dwell 3, state 3" in output and "cell 1 +45.0" in output
+
+
+def test_states_vcas_is_judged_against_the_level_of_the_state(folder, capsys):
+    # the low level 20 mV under the cells' vcas, the high level at it
+    write_states(folder, states_run(), levels=(VCAS_REF - 0.02, VCAS_REF))
+    post.states()
+    output = capsys.readouterr().out
+    found = figures(output)
+    assert found["vcas_low_v"] == pytest.approx(VCAS_REF - 0.02)
+    assert found["vcas_high_v"] == pytest.approx(VCAS_REF)
+    assert "dwell 1, state 1" in output and "cell 1 +20.0\n" in output
+    assert "dwell 4, state 4: 19.99 dBm, sg13_lv 0.716 V, vcas against its level (mV) cell 1 +0.0," in output
+    # cell 2 sits 10 mV over the high level, 30 mV over the low one
+    assert found["vcas_dwell_max_mv"] == pytest.approx(30.0, abs=0.1)
+
+
+def test_states_without_levels_raises(folder):
+    write_raw(folder / "states.raw", [states_run()])
+    with pytest.raises(BenchError, match="levels.raw"):
+        post.states()
+
+
+def test_states_leaving_cell_that_stays_biased_raises(folder):
+    run = states_run()
+    run.vectors["v(xdut.xcell3.vcas)"] = np.maximum(run["v(xdut.xcell3.vcas)"], 1.2 * (run["time"] > 90e-9))
+    write_states(folder, run)
+    with pytest.raises(MeasureError, match="no falling crossing"):
+        post.states()
+
+
+def test_states_last_leaving_bias_past_the_run_counts_to_its_end(folder, capsys):
+    run = states_run(off={2: 50e-9, 3: 10e-9, 4: 11e-9})
+    write_states(folder, run)
+    post.states()
+    output = capsys.readouterr().out
+    assert "cell 2 vcas is still over 1 V at the end of the run\n" in output
+    # cell 2's gate passes 2.7 V 4.9 ns after the last step, and the run ends 40 ns after it
+    assert figures(output)["bias_off_lead_min_ns"] == pytest.approx(11.2933 - 5.9, abs=0.02)
+    assert "its vcas under 1.0 V at 40.00 ns" in output
+
+
 def test_states_switch_that_never_opens_raises(folder):
     run = states_run()
     run.vectors["v(xdut.xcell3.swg)"] = np.full_like(run["time"], VDDH)
-    write_raw(folder / "states.raw", [run])
+    write_states(folder, run)
     with pytest.raises(MeasureError, match="no falling crossing"):
         post.states()
 
 
 def test_states_short_run_raises(folder):
-    write_raw(folder / "states.raw", [states_run(dwells=6)])
+    write_states(folder, states_run(dwells=6))
     with pytest.raises(BenchError, match="before state 7"):
         post.states()
 
@@ -491,14 +587,22 @@ def test_drain_minimum_missing_cell_raises():
 
 # Quiescent
 
-def quiescent_run(currents, irefs):
-    time = np.linspace(0.0, 1.6e-6, 1601)
+def quiescent_run(currents, irefs, state1=(0.0034, 0.0036)):
+    """All on until 1.6 us, then cell 1 alone with the state-1 currents and a lower vcas_ref."""
+    time = np.linspace(0.0, 2.3e-6, 2301)
+    alone = time > 1.6e-6
     vectors = {"time": time, "v(vdd)": np.full_like(time, VDD),
-               "v(xdut.vcas_ref)": np.full_like(time, 1.42)}
+               "v(xdut.vcas_ref)": np.where(alone, 1.22, 1.42)}
     for cell, ((current_p, current_n), iref) in enumerate(zip(currents, irefs), start=1):
+        if cell == 1:
+            current_p = np.where(alone, state1[0], current_p)
+            current_n = np.where(alone, state1[1], current_n)
+        else:
+            current_p = np.where(alone, 0.0, current_p)
+            current_n = np.where(alone, 0.0, current_n)
         for side, node, current in (("a", "p", current_p), ("b", "n", current_n)):
             vectors[f"v(xdut.xcombiner.p{cell}{side})"] = np.full_like(time, VDD)
-            vectors[f"v(xdut.out{cell}_{node})"] = np.full_like(time, VDD - 2.5 * current)
+            vectors[f"v(xdut.out{cell}_{node})"] = VDD - 2.5 * current
         vectors[f"v(xdut.xcell{cell}.vcas)"] = np.full_like(time, 1.40 + 0.01 * cell)
         vectors[f"v(xdut.iref{cell})"] = np.full_like(time, iref)
     return plot(vectors)
@@ -522,6 +626,17 @@ def test_quiescent_figures(folder, capsys, irefs, cell, vds):
     assert found["vcas_c3_v"] == pytest.approx(1.43, abs=1e-9)
     assert found["mirror_vds_min_v"] == pytest.approx(vds, abs=1e-9)
     assert f"smallest reference-mirror Vds in cell {cell}\n" in output
+    assert found["cell1_s1_p_ma"] == pytest.approx(3.4, abs=1e-6)
+    assert found["cell1_s1_n_ma"] == pytest.approx(3.6, abs=1e-6)
+    assert found["vcas_ref_s1_v"] == pytest.approx(1.22, abs=1e-9)
+
+
+def test_quiescent_without_state_one_raises(folder):
+    run = quiescent_run(CURRENTS, [1.1] * 4)
+    short = plot({name: values[:1700] for name, values in run.vectors.items()})
+    write_raw(folder / "quiescent.raw", [short])
+    with pytest.raises(BenchError, match="state-1 window"):
+        post.quiescent()
 
 
 def test_quiescent_missing_raw_raises(folder):

@@ -9,10 +9,10 @@ Vh vddh 0 {vddh}
 Ven ens 0 {en_level}
 Ren ens en 200
 
-Xbias vdd vddh 0 iref_drv iref1 iref2 iref3 iref4 vcas_gate vcas_ref pa_bias
+Xbias vdd vddh 0 iref_drv iref1 iref2 iref3 iref4 vcas_gate vcas_ref 0 vddh pa_bias
 Xdrvload iref_drv iref_drv 0 0 sg13_hv_nmos w=13.4u l=0.45u ng=2 ad=2.55p as=4.56p pd=14.16u ps=28.16u
 Rin in_p in_n 80
-Xcell in_p in_n g_p g_n gbias out_p out_n en iref1 vcas_gate vdd vddh 0 pa_cell
+Xcell in_p in_n g_p g_n gbias out_p out_n en iref1 vcas_gate 0 open_en vdd vddh 0 pa_cell
 Xind g_p g_n gbias 0 pa_shunt_inductor
 Cstrap_p out_p 0 30f
 Cstrap_n out_n 0 30f

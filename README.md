@@ -54,6 +54,29 @@ The same circuits, run whole at commit 94a5eea with pa_cell from its schematic n
 
 `signoff run signoff/pa_cell.toml` on the drawn cell ended SIGNOFF PASS in the same run: no DRC error, an LVS match, 56,599 um2, the switch's on resistance at most 9.25 ohm (ss_hot) on the extraction, and both of its faults caught. Both faults of bamco.toml were caught too: the driver's neutralization on the wrong side by Rollett K, and the interstage coil ten times too small by the gain row.
 
+## Ports
+
+The top level, bamco_pa, has the pins of the specification: rf_inp and rf_inn (100 ohm differential in), rf_out (50 ohm), en1 to en4 (segment enables, high is on), vdd, vddpa, vddh and vss. Inside it, pa_select and pa_bias set the cascode-gate level of the state and pa_cell, the drawn block, carries these ports, each labelled on metal in its layout:
+
+| pa_cell port | Direction | Function |
+|---|---|---|
+| inp, inn | in | RF from the driver, to the input coupling caps |
+| gp, gn, gbias | inout | common-source gates and their bias, to the interstage coil and its centre tap |
+| outp, outn | inout | drains, to the transformer primary |
+| en | in | segment enable, vdd logic |
+| iref | in | reference current from pa_bias |
+| vcas_gate | in | gate line of the vcas followers, from pa_bias |
+| drop | in | pulse from pa_select that pulls vcas down on a step to the low level |
+| open | out | the switch gate is sensed low, vdd logic, to pa_select |
+| vdd, vddh, vss | supply | |
+
+| pa_select port | Direction | Function |
+|---|---|---|
+| en1 .. en4, open1 .. open4 | in | enables and the cells' sensed switches |
+| high_n, high_p | out | vddh logic to pa_bias, high_p at vddh with three or four cells on |
+| drop | out | to every cell |
+| vdd, vddh, vss | supply | |
+
 ## Running it
 
 The project needs `signoff`, the sign-off tool, on the PATH, together with ngspice 45, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -74,7 +97,7 @@ Three targets run outside CI. `make -j6 crossings` runs each block's shortest be
 
 | Path | Contents |
 |---|---|
-| circuits/ | One block a file: pa_bias, pa_input_match, pa_driver, pa_interstage, pa_cell, pa_combiner (with its generated values), bamco_pa (top level) |
+| circuits/ | One block a file: pa_bias, pa_select, pa_input_match, pa_driver, pa_interstage, pa_cell, pa_combiner (with its generated values), bamco_pa (top level) |
 | layout/ | pa_cell.py, the gdstk script that draws pa_cell |
 | benches/ | ngspice testbenches, their shared fixture and the generated probe list; benches/model holds the decks that the model bench fills in and runs |
 | bamco/ | Python: device tables, combiner analysis, the model, measurements, bench post-processing, the merge of the extracted cell's fingers, the area estimate |

@@ -10,6 +10,7 @@ pa_bias is the always-on bias of BAMCO. A constant-gm core of sg13_lv NMOS sets 
 | iref_drv | current out | 360 uA at tt into the driver's bias diode (pa_driver port `ibias`) |
 | vcas_gate | voltage out | gate line of the four cells' vcas followers |
 | vcas_ref | voltage out | source of the replica follower, equal to each enabled cell's vcas |
+| high_n, high_p | in, vddh logic | level of the state from pa_select: high_p at vddh (high_n at 0) with three or four cells on |
 
 ## Core and references
 
@@ -27,11 +28,21 @@ The amplifier is an OTA on vddh with an sg13_lv input pair under sg13_hv cascode
 
     vcas_ref = 2.22 vpd - 0.24 vddh
 
-where XR2 sets the gain on vpd and XR3 the vddh term. The replica follower in pa_bias is a quarter of a cell's follower at a quarter of its current, so each enabled cell's vcas equals vcas_ref. With the cascode gates at vdd the pair went into triode at the slow corners and the level came out 0.2 V low. The OTA's 1 pF and the cells' 5.6 pF each on the gate line set the dominant pole.
+with high_n at 0 V, where XR2 sets the gain on vpd and XR3 the vddh term. The replica follower in pa_bias is a quarter of a cell's follower at a quarter of its current, so each enabled cell's vcas equals vcas_ref. With the cascode gates at vdd the pair went into triode at the slow corners and the level came out 0.2 V low. The OTA's 1 pF, the step capacitor and the cells' 5.6 pF each on the gate line set the dominant pole.
+
+## Level by state
+
+The level above is the high one, used with three or four cells on. With one or two on (and none) the cells run at a low level, vddh / 15 (0.19 to 0.21 V) under it, because a lone cell far past its own P1dB charges its sg13_lv midpoint to within 0.1 to 0.3 V of vcas. pa_select decides the level from the enables and the cells' sensed switches and drives high_n and high_p.
+
+Both levels come from the same loop. XR4, 15 times XR1, runs from the divider tap to high_n, so with high_n at vddh the loop's target falls by vddh / 15. The loop takes about 100 ns, so the gate line itself is stepped by high_p through XCstep (2.35 pF), which against the line's 33 pF (four cells' bypass and followers, the replicas, the OTA and XCstep itself) also gives vddh / 15. The two steps track each other over vddh and the capacitor corner, and the loop only trims what is left. Each cell's follower pulls vcas up with the line at once. On a step down pa_select's drop pulse turns on a sink in every cell for about a nanosecond, so that vcas follows the line down within 2 ns.
+
+pa_select counts a cell as on while its enable is up and its switch gate is sensed low (the cell's `open` output), and it selects the high level with at least three on. So on a step up the level rises only once the joining cell's switch has opened. On a step down it falls with the leaving enable, and the leaving cell holds its own switch open about 4 ns longer (XRx and XCx in pa_cell), so that the other cells reach the low level first. Its bias goes only after its switch gate is sensed high, which is the third input of its enable NOR.
+
+At the low level each cell's midpoint sits about 0.16 V lower, and the common source, at L = 0.13 um, loses 15 to 19% of its current over the corners. pa_bias therefore adds about 20% to each reference while high_p is low, from a mirror of its own (XMbn, XMbp) with a switch in each branch's drain. The first version switched branches that hung on pgate, and each step kicked the core, moved vpd by 18 mV and the level by 40 mV for some 100 ns.
 
 ## Benches
 
-benches/vcas_loop.sp loads pa_bias with four enabled cells' followers, replicas and stack halves and with the driver's diode and one side. Each loop is opened on a copy of its amplifier that is biased from the closed one, with a large L and C at the sense input. It prints the phase margin of both loops (project rows vcas_loop_stability and driver_reference_stability, at least 45 degrees), vcas_ref, the references and their Vds, and the time from the end of a 1 us supply ramp until vcas_ref is within 2% of its final value (project row vcas_startup). The whole-amplifier start-up of the core is the locked startup row (benches/startup.sp).
+benches/vcas_loop.sp loads pa_bias with four enabled pa_cell instances (their drains at vdd) and with the driver's diode and one side. Each loop is opened on a copy of its amplifier that is biased from the closed one, with a large L and C at the sense input. It prints the phase margin of both loops (project rows vcas_loop_stability and driver_reference_stability, at least 45 degrees), vcas_ref, the references and their Vds, and the time from the end of a 1 us supply ramp until vcas_ref is within 2% of its final value (project row vcas_startup). The whole-amplifier start-up of the core is the locked startup row (benches/startup.sp).
 
 ## Results
 

@@ -122,6 +122,10 @@ Small-signal gain |S21| at 2.2 GHz from the 100 ohm differential source into 50 
 | Largest sg13_lv drain-source, states run (V) | 1.34 | 1.45 | 1.27 | 1.44 | 1.20 | at most 1.3 |
 | Largest sg13_hv drain-source, states run (V) | 3.07 | 2.91 | 2.94 | 3.22 | 3.24 | at most 3.3 |
 | vcas against vcas_ref when a switch opens, largest (mV) | 4 | 3 | 16 | 15 | 35 |  |
+| Low and high cascode-gate level (V) | | | | | | |
+| On cells' vcas against the level of the state, largest (mV) | | | | | | at most 30 (plan) |
+| Step down: the others at the low level, before the leaving switch closes, smallest lead (ns) | | | | | | above 0 (plan) |
+| Step down: leaving switch closed, before its bias goes, smallest lead (ns) | | | | | | above 0 (plan) |
 
 ![Small-signal gain per state at tt, transistors](plots/gain_tt.png)
 
@@ -152,7 +156,8 @@ The largest drain-source voltage of every device of each class, over the compres
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
 | vcas_ref (V) | 1.528 | 1.702 | 1.566 | 1.509 | 1.330 |  |
-| Cell drain current per side, idle (mA) | 3.78 | 3.93 | 2.40 | 5.71 | 3.57 |  |
+| Cell drain current per side, idle, state 4 (mA) | 3.78 | 3.93 | 2.40 | 5.71 | 3.57 |  |
+| Cell drain current per side, idle, state 1 (mA) | | | | | | |
 | Reference mirror Vds, smallest (V) | 1.05 | 0.95 | 0.88 | 1.23 | 1.16 | at least 0.15 (project row) |
 | Driver DC drop (V) | 0.593 | 0.569 | 0.551 | 0.627 | 0.599 |  |
 | Cell-gate swing at the driver's 1 dB compression, worst of three frequencies (V) | 0.38 | 0.33 | 0.37 | 0.35 | 0.37 | at least 0.45 (project row) |
@@ -177,6 +182,7 @@ Output power per state at -5 dBm, from the model and from the whole amplifier (b
 | Gate swing of state 4, model / transistors (V) | 0.859 / 0.863 | 0.689 / 0.691 | 0.891 / 0.899 | 0.775 / 0.774 | 1.000 / 1.005 |
 | Largest difference (dB), limit 1 | 0.153 | 0.109 | 0.336 | 0.162 | 0.104 |
 | Scaled loads against the Z-parameters (dB) | 0.136 | 0.154 | 0.145 | 0.130 | 0.123 |
+| Cascode-gate level of the cell curve, state 1 / state 4 (V) | | | | | |
 
 ## Noise floor
 

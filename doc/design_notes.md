@@ -111,6 +111,24 @@ We ran the states bench at ff_cold with the new cell and a fixed cascode-gate le
 
 The figure is 1.45 V at ss_hot and 1.34 V at tt with the drawn cell at the +6 dBm drive that the band row needs (1.43 and 1.33 V at +2 dBm). A level that drops by about 0.2 V while only one or two cells are on would meet both rows, because the knee matters only with all four on. That needs the enables in pa_bias and a per-state offset on the loop, which is a change to the plan.
 
+The level by state then went in (doc/bias.md), and the notes below record what failed on the way. Unless a note says otherwise the figures come from single runs of the states bench at tt, on pa_cell's schematic, or from the same deck without RF (`tran 100p 280n`), which runs in half a minute.
+
+**The gate line stepped the wrong way.** The step capacitor first hung on high_n, which falls when the level should rise, so state 3 ran at 1.185 V instead of 1.53 V and the smallest step was 0.37 dB. It now hangs on high_p. At 36.5 um it stepped the line by 0.17 V against the loop's 0.20 V, because the line carries about 33 pF and not the 27 pF estimated from the capacitors alone. At 39.6 um the step is 0.197 V.
+
+**The select lost the race with the leaving switch.** With a two-level decode and a 4 um output stage, high_n rose 2.8 ns after the leaving enable fell, while that cell's switch gate passed vdd + 1.2 V at 3.1 ns. The decode is now one complex gate on the cells' `off` signals, the outputs are taken from the shifter node that falls first, and the leaving cell holds its switch open about 4 ns longer. That delay was first an rhigh and cap_cmim stage with two inverters. It is now the switch NAND's own pull-ups, cut to 1 um, into XCshort, which delays only the closing edge and saves four transistors a cell.
+
+**The first pull-down pulse was too long, the second too weak.** A five-inverter pulse of 2.3 ns took vcas 0.13 V under the low level. A differentiated high_n with a slow edge peaked at 0.8 V and hardly turned the sinks on. With a 24 um driver on high_n, 1 pF and 1.6 kohm the sinks bring vcas to the level in about 2 ns without undershoot at tt. The same change took 16 logic devices out of pa_select.
+
+**The sense of the switch gate was slow at ss_hot, then loaded the switch gate.** With a 0.5 by 2 um sink, `open` rose 13 ns after the switch gate had fallen (extracted cell), so state 3 ran at the low level through most of its dwell. A 1 by 0.5 um sink was fast enough, but in an off cell it drew its current through the switch's 1 kohm gate feed, and the off switch went from 9.2 to 10.7 ohm at ss_hot (`signoff run signoff/pa_cell.toml`). The sink is now gated by shortb, so it is on only while the switch is told to open, and the sensing pMOS is 8 um. `open` then rises as the switch gate passes about 1.2 V at tt.
+
+**The boost of the references moved the level.** The first boost branches hung on the core's pgate with their sources switched. Each step kicked pgate, vpd moved by 18 mV and the level by up to 40 mV above its target for some 100 ns at ff_hot. The boost now has its own mirror, with the switches in the branches' drains, and the line stays within about 15 mV of its target at tt, ss_hot and ff_hot without RF. At 11% the boost left the state-1 idle current 9% under the state-4 one at tt (3.45 against 3.78 mA); at 20% it is within 5% at the five corners.
+
+**XCcomp over-cancelled.** With the new line and its step capacitor, each enable kicked the line 20 mV down at tt and each disable 12 to 20 mV up. At 16.5 um square XCcomp leaves about 5 mV either way at tt and 14 mV at ss_hot.
+
+**The redrawn cell cost the band row 0.03 dB.** With the new devices in its rows the drawn cell's gate wiring grew by about 10 fF a side (gp and gn, and 8 fF more between them), and the band deviation at ss_hot went from 0.979 to 1.009 dB (band bench, extracted cell). On the schematic the band was the same before and after (1.210 dB), and removing the step capacitor, the reference boost, the drop sink or the XCcomp and XChib changes one at a time left it at 1.008 to 1.010 dB. The interstage halves went from 2.4 to 2.36 nH, which gives 0.973 dB at ss_hot and 14.46 dB of state-1 gain there (2.38 nH gave 0.994 dB).
+
+**The level hardware costs run time.** The new blocks added 92 transistors to the 204 of the whole amplifier, and a states run of 60 ns took 132 s instead of 76 s on the schematic at the same number of iterations. Replacing the pulse generator by a differentiator and sharing devices took 16 of them out again.
+
 **Band.** At 2.5 GHz the driver saturates before the cells do, because the interstage peaks near 2.05 GHz with four cells on, so at +2 dBm of drive the cells' output there stayed 0.9 to 1.1 dB under its 2.2 GHz value. Attempts, with the band bench:
 
 1. Interstage centred on state 4 at 2.2 GHz (2.25 and 2.4 nH halves against 2.65 nH): 1.30 to 1.14 dB at tt with 2.4 nH, for 1.3 dB of state-1 gain at ss_hot.

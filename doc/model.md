@@ -17,14 +17,14 @@ For the combiner, each transformer has Z11 = R_P + j w L_P, Z22 = R_S + j w L_S 
 | Block deck | What it runs | What the model takes from it |
 |---|---|---|
 | switch.sp | One cell with its bias, an AC test current across its drains, disabled and then enabled | Off admittance (the switch resistance and capacitance), on admittance |
-| cells.sp | Four cells on one pa_bias, each driven at its gates through 40 ohm a side and the driver-to-cell wire, cell N into the load of state N, five drive levels of 10 ns | Per state: drain current against gate amplitude, the cell's own current with its admittance's share added back, AM-PM, DC current from vddpa |
-| driver.sp, one per state | Input match, driver, wires, interstage and the four cells of the state, the on cells into their state's load and the off cells into their own primaries, AC from 1.6 to 2.7 GHz and 7 ns transients at -5 and +6 dBm | Per state: small-signal gain to the gates over frequency, and the compressed gate swing at both drives |
+| cells.sp | Four cells, cells 1 and 2 on a pa_bias held at the low cascode-gate level and cells 3 and 4 on one held at the high level, as in the states they stand for, each driven at its gates through 40 ohm a side and the driver-to-cell wire, cell N into the load of state N, five drive levels of 10 ns | Per state: drain current against gate amplitude, the cell's own current with its admittance's share added back, AM-PM, DC current from vddpa |
+| driver.sp, one per state | Input match, driver, wires, interstage and the four cells of the state with pa_bias and pa_select, so that the level follows the state, the on cells into their state's load and the off cells into their own primaries, AC from 1.6 to 2.7 GHz and 7 ns transients at -5 and +6 dBm | Per state: small-signal gain to the gates over frequency, and the compressed gate swing at both drives |
 | amp.sp | The whole amplifier (benches/fixture.sp) in states 4, 3, 2 and 1, .noise at 2.2 GHz and one 20 ns transient at -5 dBm each | The transistor figures that the model is compared with, and the noise floor |
 | rppd_noise.sp | The driver's rppd feed resistor with .noise | A check that rppd makes 4kTR of noise (model.rppd_noise_ratio), without which the noise floor would leave out the poly resistors |
 
 The load that a cell sees depends on the state. With n cells on in phase, the loop current is common to every secondary, so from one cell's secondary the rest of the loop looks 1/n as large: the load, the bond wires and the output cap scale by 1/n, and the 4 - n off transformers, with their shorted primaries, by (4 - n)/n. The cell deck builds that scaled network behind one real transformer, so one cell sees exactly what each on cell of the state sees. The bench prints model.network_check_db, the largest difference between the power in the scaled network and the Z-parameter solve for the same current. It stays near 0.15 dB, mostly the integration error of the transient in the resonant combiner, which the whole-amplifier run shares.
 
-The cell curve is Rapp's, fitted by least log error with its gain from the lowest level, then corrected by its log residual at each level and interpolated between levels, so that it passes through every level. Below the lowest level the cell is taken as linear, and a gate swing more than 10% past the highest level stops the model.
+The cell curve is Rapp's, fitted by least log error with its gain from the lowest level, then corrected by its log residual at each level and interpolated between levels, so that it passes through every level. Below the lowest level the cell is taken as linear, and a gate swing more than 10% past the highest level stops the model. Each state keeps the cascode-gate level that its cell ran at (the bench prints it as stateN_vcas_v), because states 1 and 2 run about 0.2 V lower than states 3 and 4 and their curves differ in the knee.
 
 ## Agreement
 
