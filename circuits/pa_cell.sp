@@ -36,7 +36,9 @@ XRsw swd swg vss rppd w=1u l=3.4u
 * the switch is told to open: a standing sink drew its current through XRsw and lifted the off
 * switch's resistance from 9.2 to 10.7 ohm at ss_hot.
 XMse cs vdd swg vddh sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMsk cs shortb vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* cascode on the sink: swg overshoots to 3.6 V at ff_cold as the switch opens, and cs follows it
+XMsc cs vdd csk vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMsk csk shortb vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMon open cs vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMop open cs vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 

@@ -119,7 +119,7 @@ The level by state then went in (doc/bias.md), and the notes below record what f
 
 **The first pull-down pulse was too long, the second too weak.** A five-inverter pulse of 2.3 ns took vcas 0.13 V under the low level. A differentiated high_n with a slow edge peaked at 0.8 V and hardly turned the sinks on. With a 24 um driver on high_n, 1 pF and 1.6 kohm the sinks bring vcas to the level in about 2 ns without undershoot at tt. The same change took 16 logic devices out of pa_select.
 
-**The sense of the switch gate was slow at ss_hot, then loaded the switch gate.** With a 0.5 by 2 um sink, `open` rose 13 ns after the switch gate had fallen (extracted cell), so state 3 ran at the low level through most of its dwell. A 1 by 0.5 um sink was fast enough, but in an off cell it drew its current through the switch's 1 kohm gate feed, and the off switch went from 9.2 to 10.7 ohm at ss_hot (`signoff run signoff/pa_cell.toml`). The sink is now gated by shortb, so it is on only while the switch is told to open, and the sensing pMOS is 8 um. `open` then rises as the switch gate passes about 1.2 V at tt.
+**The sense of the switch gate was slow at ss_hot, then loaded the switch gate.** With a 0.5 by 2 um sink, `open` rose 13 ns after the switch gate had fallen (extracted cell), so state 3 ran at the low level through most of its dwell. A 1 by 0.5 um sink was fast enough, but in an off cell it drew its current through the switch's 1 kohm gate feed, and the off switch went from 9.2 to 10.7 ohm at ss_hot (`signoff run signoff/pa_cell.toml`). The sink is now gated by shortb, so it is on only while the switch is told to open, and the sensing pMOS is 8 um. `open` then rises as the switch gate passes about 1.2 V at tt. The CI run at 32e14b6 then failed vds_hv_switching at 3.46 V (ff_cold): as a switch opens its gate overshoots to 3.6 V, the sensing pMOS carries it onto cs, and the sink held all of it. A cascode with its gate at vdd (XMsc) now takes it, and the worst sg13_hv device of the states run is the idle shifter's pull-down again, at 3.26 V.
 
 **The boost of the references moved the level.** The first boost branches hung on the core's pgate with their sources switched. Each step kicked pgate, vpd moved by 18 mV and the level by up to 40 mV above its target for some 100 ns at ff_hot. The boost now has its own mirror, with the switches in the branches' drains, and the line stays within about 15 mV of its target at tt, ss_hot and ff_hot without RF. At 11% the boost left the state-1 idle current 9% under the state-4 one at tt (3.45 against 3.78 mA); at 20% it is within 5% at the five corners.
 
