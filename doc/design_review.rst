@@ -84,7 +84,7 @@ The plan was reviewed again against the first cut's figures, with trial changes 
    * - 14. The sg13_lv midpoint follows the drain up to the cascode gate at ff_cold.
      - blocks vds_lv, vds_lv_switching
      - vcas follows process and temperature (doc/bias.md). The first cut's rise came partly from kicks on the shared gate line, which the cells' local bypass and charge cancellation removed (doc/design_notes.md). A 3 kohm bleed does not hold it, because the primary's current charges the midpoint while the common source turns off.
-     - Rows ``vds_lv`` and ``vds_lv_switching``. ``vds_lv`` is fixed (at most 1.17 V). ``vds_lv_switching`` is still open and listed: 1.45 V at ss_hot, set by the single saturated cell of state 1.
+     - Rows ``vds_lv`` and ``vds_lv_switching``. ``vds_lv`` is fixed (at most 1.17 V). ``vds_lv_switching`` was 1.45 V at ss_hot in the second cut, set by the single saturated cell of state 1, and is fixed by the level by state (third review, case 27).
    * - 15. Switch-gate overshoot lifts the switch-gate driver above vddh.
      - blocks vds_hv_switching
      - Series rppd of 1 kohm between the driver and the switch gate (about 1.6 ns with the gate's 1.6 pF).
@@ -104,7 +104,7 @@ The plan was reviewed again against the first cut's figures, with trial changes 
    * - 19. High-Q networks fail the band row.
      - blocks band
      - Input loaded Q near 2.3, interstage Q near 3.
-     - Row ``band`` and the driver bench at three frequencies. Fixed with the drawn cell and the band drive at +6 dBm, 10.4 dB past the input P1dB of tt: at most 0.98 dB (ss_hot). At +2 dBm it was 1.14 dB there. With pa_cell's schematic netlist it is 1.21 dB at ss_hot (whole run outside CI, listed in signoff/pending).
+     - Row ``band`` and the driver bench at three frequencies. Fixed with the drawn cell and the band drive at +6 dBm, 10.4 dB past the input P1dB of tt: at most 0.98 dB (ss_hot), and 0.97 dB after the interstage went to 2.36 nH for the redrawn cell. At +2 dBm it was 1.14 dB there. With pa_cell's schematic netlist it is 1.21 dB at ss_hot (whole run outside CI, listed in signoff/pending).
    * - 20. In state 1 the driver's Cgd with an inductive load gives a negative input conductance.
      - risks rollett_k, rollett_delta
      - Cross-coupled neutralization, 174 fF, set at ff_cold.
@@ -116,7 +116,7 @@ The plan was reviewed again against the first cut's figures, with trial changes 
    * - 22. A threshold-tracking vcas_ref cannot span ff_cold and the slow corners.
      - blocks vds_lv, or gain and p1db
      - The level is a diode's Vgs plus 2.5 times the core's PTAT drop, amplified by 2.22 with a vddh term (doc/bias.md). It gives 1.33 V at ff_cold, 1.53 V at tt and 1.70 V at ss_hot.
-     - vcas_ref at every corner (bench ``quiescent``), rows ``vds_lv`` and ``vds_lv_switching``, and the crossings (doc/crossings.md). ``vds_lv`` is met. The states run is still open (case 14).
+     - vcas_ref at every corner (bench ``quiescent``), rows ``vds_lv`` and ``vds_lv_switching``, and the crossings (doc/crossings.md). ``vds_lv`` is met, and ``vds_lv_switching`` with the level by state (case 27).
    * - 23. With a loaded Q of 3 or less the interstage is limited by current.
      - blocks p1db
      - Driver at 16 mA a side, no step-up in the interstage (a step-up of 1.3 costs 30% more driver current for the same gate swing).
@@ -150,20 +150,20 @@ The third review read the second cut's netlists and waveforms and tried an ideal
    * - 27. One cascode-gate level cannot serve both the knee and the lone cell: in state 1 the midpoint reached 1.447 V at ss_hot, 1.437 V at ff_hot and 1.339 V at tt.
      - blocks vds_lv_switching
      - A low level, vddh / 15 under the high one, with one or two cells on (pa_select, and the loop's target and a step capacitor in pa_bias, doc/bias.md).
-     - Row ``vds_lv_switching``, and the states bench prints each dwell's largest sg13_lv Vds. Fixed: @VDS_LV@
+     - Row ``vds_lv_switching``, and the states bench prints each dwell's largest sg13_lv Vds. Fixed: the largest sg13_lv Vds of the states run is 1.181 V at tt, 1.232 V at ss_hot, 1.132 V at ss_cold, 1.254 V at ff_hot, 1.109 V at ff_cold, against 1.3 V.
    * - 28. Kicks on the shared gate line: a follower switching on lifted vcas 40 to 60 mV at ff_hot, three turn-offs crept the line 30 mV at ss_hot.
      - costs margin on vds_lv_switching
      - XCcomp re-sized for the line with its step capacitor, and the reference boost on a mirror of its own so that the level steps leave the core alone.
-     - The states bench prints each on cell's vcas against the level of its state (the loop's level from operating points of states 1 and 4), averaged over two periods of f0, from 5 ns after its own step. Fixed: @VCAS_DWELL@
+     - The states bench prints each on cell's vcas against the level of its state (the loop's level from operating points of states 1 and 4), averaged over two periods of f0, from 5 ns after its own step. Fixed: at most 20.7 mV (ss_hot), against 30 mV.
    * - 32. A step down cannot finish before the leaving cell turns off at ff_hot: the follower pulls down only through 7.5 kohm, and a select read from the switches alone can never lead the closure.
      - blocks vds_hv_switching
      - The select reads the leaving enable on a step down and the joining cell's sensed switch on a step up. A pulse from pa_select drives a sink on every cell's vcas. The leaving switch closes about 4 ns later than before, and the leaving bias waits on its own switch gate, sensed high.
-     - The states bench prints, at each step down, when the remaining cells' vcas is within 30 mV of the low level, when the leaving switch gate passes vdd + 1.2 V and when the leaving vcas falls under 1.0 V, with the smallest leads as states.low_lead_min_ns and states.bias_off_lead_min_ns. Fixed: @LEADS@ The run at the ff, 105 C, 1.4 V crossing was not made in this revision.
+     - The states bench prints, at each step down, when the remaining cells' vcas is within 30 mV of the low level, when the leaving switch gate passes vdd + 1.2 V and when the leaving vcas falls under 1.0 V, with the smallest leads as states.low_lead_min_ns and states.bias_off_lead_min_ns. Fixed: the remaining cells reach the low level at least 3.2 ns (ff_cold) before the leaving switch gate passes vdd + 1.2 V, and the leaving vcas falls under 1.0 V at least 6.9 ns (ff_cold) after it. Row ``vds_hv_switching`` is met at 3.255 V. The states run at the ff, 105 C, 1.4 V crossing (`signoff sim crossings/crossings.toml states --corner ff_hot_low` at cfcde13, outside CI) gives leads of 9.1 and 12.3 ns, sg13_lv at most 1.273 V and sg13_hv at most 2.945 V.
    * - 33. The low level cuts the cells' current: 3.93 to 3.52 mA per side at ss_hot, and state-1 gain from 14.31 to 13.40 dB.
      - risks gain
      - pa_bias adds about 20% to each cell's reference while the level is low. The loss is 15 to 19% over the corners, so the boost leaves the state-1 idle current within 5% of the state-4 one.
-     - The quiescent bench prints cell 1's idle current in state 4 and, from 1.5 us on, in state 1, and row ``gain`` covers state 1 at every corner. Fixed: @CURRENTS@
+     - The quiescent bench prints cell 1's idle current in state 4 and, from 1.5 us on, in state 1, and row ``gain`` covers state 1 at every corner. Fixed: state 1 against state 4, per side: 3.81 against 3.78 mA at tt, 4.05 against 3.93 mA at ss_hot, 2.36 against 2.40 mA at ss_cold, 5.97 against 5.71 mA at ff_hot, 3.58 against 3.57 mA at ff_cold. State-1 gain: 17.98 dB at tt, 14.46 dB at ss_hot, 15.55 dB at ss_cold, 19.32 dB at ff_hot, 20.57 dB at ff_cold.
    * - 36. The model would fit states 1 and 2 at the high level, about 0.6 to 1 dB high at -5 dBm.
      - blocks model_agreement
      - benches/model/cells.sp takes cells 1 and 2 from a pa_bias held at the low level and cells 3 and 4 from one held high, and the model keeps each state's level. benches/model/driver.sp carries pa_select.
-     - Row ``model_agreement`` at every corner, ss_hot and ss_cold among them. Fixed: @MODEL@
+     - Row ``model_agreement`` at every corner, ss_hot and ss_cold among them. Fixed: 0.17 dB at tt, 0.20 dB at ss_hot, 0.34 dB at ss_cold, 0.15 dB at ff_hot, 0.08 dB at ff_cold, against 1 dB.

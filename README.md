@@ -19,40 +19,40 @@ pa_cell is drawn (layout/pa_cell.py) and every whole-amplifier bench simulates i
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/bamco.toml` in the clean-clone run of `bash .ci/run` at commit eddd273, worst case over the five locked corners. pa_cell is simulated from its extraction inside the whole amplifier, and pa_bias, pa_select, pa_driver and the passive blocks from their schematics. signoff's status column reads "on the schematic" for these rows although pa_cell in them is its extraction; its notes list pa_bias, pa_select and pa_driver as the blocks simulated from their netlists. The model row compares the model with those same transistor runs. The run ended SIGNOFF OPEN: every row that fails is listed in signoff/pending. doc/datasheet.md gives the figures corner by corner and per state.
+The table is spec/table.md of `signoff run signoff/bamco.toml` in the clean-clone run of `bash .ci/run` at commit cfcde13, worst case over the five locked corners. pa_cell is simulated from its extraction inside the whole amplifier, and pa_bias, pa_select, pa_driver and the passive blocks from their schematics. signoff's status column reads "on the schematic" for these rows although pa_cell in them is its extraction; its notes list pa_bias, pa_select and pa_driver as the blocks simulated from their netlists. The model row compares the model with those same transistor runs. The run ended SIGNOFF OPEN: every row that fails is listed in signoff/pending. doc/datasheet.md gives the figures corner by corner and per state.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Output P1dB, all segments on, 2.2 GHz, 50 ohm | at least 16 dBm | 16.141 dBm | ss_hot | met |
-| Drain efficiency at P1dB, all segments on | at least 20 % | 24.543 % | ff_hot | met |
-| Largest drain-source voltage of any sg13_lv device over the compression run | at most 1.3 V | 1.1689 V | ff_hot | met |
-| Largest drain-source voltage of any sg13_hv device or off switch over the compression run | at most 3.3 V | 3.1654 V | ff_hot | met |
-| Largest drain-source voltage of any sg13_lv device while the states are stepped up and down | at most 1.3 V | 1.4471 V | ss_hot | missed |
-| Largest drain-source voltage of any sg13_hv device or off switch while the states are stepped up and down | at most 3.3 V | 3.2352 V | ff_cold | met |
-| Output P1dB at typical, stretch goal | at least 19 dBm | 17.373 dBm | tt | missed (stretch) |
-| AM-PM at P1dB, all segments on, stretch goal | at most 8 deg | 8.4081 deg | ff_cold | missed (stretch) |
-| Drain efficiency of one segment at its P1dB over that of four segments at the same output | at least 1.5 | 1.8799 | ss_cold | met |
-| Saturated output at fixed drive at 1.8 and 2.5 GHz against 2.2 GHz, all segments on | at most 1 dB | 0.97854 dB | ss_hot | met |
-| Small-signal gain at 2.2 GHz, lowest over states 1 to 4 | at least 13 dB | 14.308 dB | ss_hot | met |
-| Rollett K, lowest over 0.1 to 10 GHz and states 1 to 4 (must exceed 1) | at least 1 | 5.881 | ff_cold | met |
+| Output P1dB, all segments on, 2.2 GHz, 50 ohm | at least 16 dBm | 16.139 dBm | ss_hot | met |
+| Drain efficiency at P1dB, all segments on | at least 20 % | 24.537 % | ff_hot | met |
+| Largest drain-source voltage of any sg13_lv device over the compression run | at most 1.3 V | 1.1694 V | ff_hot | met |
+| Largest drain-source voltage of any sg13_hv device or off switch over the compression run | at most 3.3 V | 3.1651 V | ff_hot | met |
+| Largest drain-source voltage of any sg13_lv device while the states are stepped up and down | at most 1.3 V | 1.2542 V | ff_hot | met |
+| Largest drain-source voltage of any sg13_hv device or off switch while the states are stepped up and down | at most 3.3 V | 3.255 V | ff_cold | met |
+| Output P1dB at typical, stretch goal | at least 19 dBm | 17.372 dBm | tt | missed (stretch) |
+| AM-PM at P1dB, all segments on, stretch goal | at most 8 deg | 8.376 deg | ff_cold | missed (stretch) |
+| Drain efficiency of one segment at its P1dB over that of four segments at the same output | at least 1.5 | 2.1792 | ss_cold | met |
+| Saturated output at fixed drive at 1.8 and 2.5 GHz against 2.2 GHz, all segments on | at most 1 dB | 0.97358 dB | ss_hot | met |
+| Small-signal gain at 2.2 GHz, lowest over states 1 to 4 | at least 13 dB | 14.458 dB | ss_hot | met |
+| Rollett K, lowest over 0.1 to 10 GHz and states 1 to 4 (must exceed 1) | at least 1 | 5.9658 | ff_cold | met |
 | Rollett delta magnitude, highest over 0.1 to 10 GHz and states 1 to 4 (must stay below 1) | at most 1 | 0.99962 | ff_hot | met |
-| Quiescent supply power, all segments on, from a transient | at most 100 mW | 95.287 mW | tt | met |
-| Time from the end of a supply ramp until the bias reference is within 5% of its final value | at most 2000 ns | 522.74 ns | ss_cold | met |
-| Smallest output step between adjacent states, stepping up and down in one run, typical corner | at least 1 dB | 1.6411 dB | tt | met |
-| Smallest output step between adjacent states, stepping up and down in one run | at least 1 dB | 1.3744 dB | ff_cold | met |
-| Largest DC current split between the two halves of a cell, mismatch samples (reported; the specification sets no limit) | no limit | 1.8654 % | tt sample 1 | measured (stretch) |
-| Second harmonic at the output near P1dB, mismatch samples (reported; the specification sets no limit) | no limit | -64.858 dBc | tt sample 1 | measured (stretch) |
-| Largest per-state output power difference between the model and the transistors | at most 1 dB | 0.3362 dB | ss_cold | met |
-| Driver output swing per side at its own 1 dB compression, loaded by the four cells | at least 0.45 V | 0.32919 V | ss_hot | missed |
+| Quiescent supply power, all segments on, from a transient | at most 100 mW | 95.371 mW | tt | met |
+| Time from the end of a supply ramp until the bias reference is within 5% of its final value | at most 2000 ns | 452.82 ns | ss_cold | met |
+| Smallest output step between adjacent states, stepping up and down in one run, typical corner | at least 1 dB | 1.7771 dB | tt | met |
+| Smallest output step between adjacent states, stepping up and down in one run | at least 1 dB | 1.3766 dB | ss_cold | met |
+| Largest DC current split between the two halves of a cell, mismatch samples (reported; the specification sets no limit) | no limit | 2.1378 % | tt sample 1 | measured (stretch) |
+| Second harmonic at the output near P1dB, mismatch samples (reported; the specification sets no limit) | no limit | -62.395 dBc | tt sample 1 | measured (stretch) |
+| Largest per-state output power difference between the model and the transistors | at most 1 dB | 0.3447 dB | ss_cold | met |
+| Driver output swing per side at its own 1 dB compression, loaded by the four cells | at least 0.45 V | 0.32673 V | ss_hot | missed |
 | Differential on resistance of the shorting switch of an off cell, vddh = vdd + 1.45 V at ss | at most 10 ohm | 9.2482 ohm | ss_hot | met |
-| Smallest drain-source voltage of a cell's reference mirror output, all segments on | at least 0.15 V | 0.87972 V | ss_cold | met |
-| Phase margin of the cascode-gate loop that drives the cells' vcas followers | at least 45 deg | 84.894 deg | ff_cold | met |
-| Phase margin of the loop that sets the driver's V/R reference current | at least 45 deg | 87.758 deg | ff_cold | met |
-| Time from the end of a supply ramp until vcas_ref is within 2% of its final value | at most 2000 ns | 924.6 ns | ss_cold | met |
+| Smallest drain-source voltage of a cell's reference mirror output, all segments on | at least 0.15 V | 0.87973 V | ss_cold | met |
+| Phase margin of the cascode-gate loop that drives the cells' vcas followers | at least 45 deg | 81.238 deg | ff_cold | met |
+| Phase margin of the loop that sets the driver's V/R reference current | at least 45 deg | 87.762 deg | ff_cold | met |
+| Time from the end of a supply ramp until vcas_ref is within 2% of its final value | at most 2000 ns | 901.14 ns | ss_cold | met |
 
-The same circuits, run whole at commit 94a5eea with pa_cell from its schematic netlist outside CI, missed the band row (1.21 dB at ss_hot) and gave every other row then present the same status. doc/datasheet.md compares the two runs row by row.
+The second cut's circuits, run whole at commit 94a5eea with pa_cell from its schematic netlist outside CI, missed the band row (1.21 dB at ss_hot) and gave every other row then present the same status as its drawn cell. doc/datasheet.md keeps that comparison, which was not run again for the level by state.
 
-`signoff run signoff/pa_cell.toml` on the drawn cell ended SIGNOFF PASS in the same run: no DRC error, an LVS match, 56,599 um2, the switch's on resistance at most 9.25 ohm (ss_hot) on the extraction, and both of its faults caught. Both faults of bamco.toml were caught too: the driver's neutralization on the wrong side by Rollett K, and the interstage coil ten times too small by the gain row.
+`signoff run signoff/pa_cell.toml` on the drawn cell ended SIGNOFF PASS in the same run: no DRC error, an LVS match, 62,273 um2, the switch's on resistance at most 9.28 ohm (ss_hot) on the extraction, and both of its faults caught. Both faults of bamco.toml were caught too: the driver's neutralization on the wrong side by Rollett K, and the interstage coil ten times too small by the gain row.
 
 ## Ports
 
@@ -76,6 +76,8 @@ The top level, bamco_pa, has the pins of the specification: rf_inp and rf_inn (1
 | high_n, high_p | out | vddh logic to pa_bias, high_p at vddh with three or four cells on |
 | drop | out | to every cell |
 | vdd, vddh, vss | supply | |
+
+pa_bias takes high_n and high_p from pa_select in addition to its ports of the second cut (doc/bias.md lists them all).
 
 ## Running it
 
@@ -109,23 +111,23 @@ Three targets run outside CI. `make -j6 crossings` runs each block's shortest be
 
 ## Run time
 
-CPU time of each bench at tt with the extracted pa_cell at commit eddd273, measured with `/usr/bin/time signoff sim signoff/bamco.toml BENCH --corner tt` one at a time:
+`bash .ci/run` on a clean clone of commit cfcde13 with an empty HOME took 35.8 minutes of wall time and 215 core-minutes (user CPU) on this 8-core machine, nearly all of it in `signoff run signoff/bamco.toml`, against the plan's 130 core-minutes (listed in signoff/pending). The second cut, at eddd273, took 17.0 minutes and 95 core-minutes.
+
+The level by state added about 90 transistors (pa_select, four more devices in each cell and the reference boost) to the 204 of every whole-amplifier run. With the same number of iterations each run costs more: the compress bench at tt on the schematic took 369 s of CPU against 292 s for the second cut, both measured while other runs shared the machine. The transient benches now use KLU, which took 14% off a 60 ns states run. With eight runs at a time the CI run spent about twice the CPU per bench that a run alone takes.
+
+CPU time of each bench at tt with the extracted pa_cell at the second cut (eddd273), measured with `/usr/bin/time signoff sim signoff/bamco.toml BENCH --corner tt` one at a time. They were not measured again, and the whole-amplifier benches now take about a quarter more:
 
 | Bench | What it runs | CPU (s) |
 |---|---|---|
 | compress | AC, then six 40 ns transients, all on | 117 |
 | backoff | eight 40 ns transients, one segment and then four | 190 |
 | band | three 40 ns transients at 1.8, 2.2 and 2.5 GHz | 95 |
-| states | one 280 ns transient, states 1, 2, 3, 4, 3, 2, 1 | 333 |
+| states | operating points of states 1 and 4, then one 280 ns transient, states 1, 2, 3, 4, 3, 2, 1 | 333 |
 | driver | operating point, then per frequency an AC and five 20 ns transients, at 1.8, 2.2 and 2.5 GHz | 217 |
 | model | block decks (a cell's admittance, four cells at five levels of 10 ns, the driver per state at two levels of 7 ns), then the whole amplifier per state with .noise and a 20 ns transient | 129 |
 | smallsig | AC, 0.1 to 10 GHz, forward and reverse in four states | 9 |
-| quiescent | 1.5 us transient from a supply ramp | 8 |
+| quiescent | 2.3 us transient from a supply ramp, all on and then state 1 | 8 |
 | startup | operating point and a 3 us transient from a supply ramp | 8 |
-| vcas_loop | operating point, two loop-gain AC runs and a 3 us start-up transient of pa_bias | 4 |
+| vcas_loop | operating point, two loop-gain AC runs and a 3 us start-up transient of pa_bias with four pa_cells (28 s now) | 4 |
 | cell | operating point and AC of one cell | 5 |
 | mismatch | one 40 ns transient a sample, ten fixed-seed samples at tt only | 26 for the deck without mismatch |
-
-In the CI run, with eight simulations at a time, the model bench took 138 to 162 s of wall time per corner and the states bench 194 to 273 s.
-
-`bash .ci/run` on a clean clone of commit eddd273 with an empty HOME took 17.0 minutes of wall time and 95 core-minutes (user CPU) on this 8-core machine, nearly all of it in the spec check of `signoff run signoff/bamco.toml` (826 s). The commit before it, without rshunt in the [spice] options, took 22.9 minutes and 128.5 core-minutes (doc/design_notes.md).

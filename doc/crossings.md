@@ -33,6 +33,10 @@ Three crossings miss P1dB, and in each the gain curve compresses softly before t
 
 The quiescent row holds at tt alone, so the figures at the crossings are for information. They show that the cells' current, not the driver's, grows at the hot corners.
 
+## States at the level by state
+
+The runs above are of the second cut, with one cascode-gate level. With the level by state only the states bench was run again, at ff_hot_low, the crossing that the third design review named for the order of a step down: `signoff sim crossings/crossings.toml states --corner ff_hot_low` at cfcde13 gave a smallest step of 1.83 dB, sg13_lv at most 1.273 V and sg13_hv at most 2.945 V, the remaining cells at the low level at least 9.1 ns before the leaving switch gate passed vdd + 1.2 V, and the leaving bias under 1.0 V at least 12.3 ns after it. Each on cell's vcas stayed within 19 mV of the level of its state. The other crossings were not run again.
+
 ## vddh arriving late
 
 Bench benches/vddh_late.sp, at tt: vdd, vddpa and the enables of cells 1 and 2 ramp up in 100 ns with the RF drive of the states bench on, and vddh starts its own 100 ns ramp 1 us later. Until vddh is up no follower has a supply, so every cascode gate stays at 0 V, no cell conducts and no switch closes.

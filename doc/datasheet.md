@@ -2,7 +2,7 @@
 
 BAMCO is a 2.2 GHz segmented class-AB power amplifier on IHP SG13G2. An always-on driver feeds four switchable pseudodifferential cascode cells, and a series transformer combiner adds their outputs into 50 ohm. Output power steps with the number of cells that are on (the state, 1 to 4), and the primary of every off cell is shorted so that the combiner keeps its efficiency in back-off.
 
-Unless a line says otherwise, every figure comes from the clean-clone run of `bash .ci/run` at commit eddd273 (`signoff run signoff/bamco.toml`, the locked corners). Transistor figures simulate the drawn pa_cell from its extraction inside the whole amplifier, with the other blocks from their schematics. Model figures come from the model (doc/model.md), fitted at each corner by the model bench of the same run, or, where a line says so, from `make records` at tt, a run of the same model bench outside CI. Figures that miss the specification are marked, and signoff/pending lists them with their reasons.
+Unless a line says otherwise, every figure comes from the clean-clone run of `bash .ci/run` at commit cfcde13 (`signoff run signoff/bamco.toml`, the locked corners). Transistor figures simulate the drawn pa_cell from its extraction inside the whole amplifier, with the other blocks from their schematics. Model figures come from the model (doc/model.md), fitted at each corner by the model bench of the same run, or, where a line says so, from `make records` at tt, a run of the same model bench outside CI. Figures that miss the specification are marked, and signoff/pending lists them with their reasons.
 
 ## Pins
 
@@ -40,29 +40,29 @@ The locked corners are:
 
 ## Per state at the typical corner
 
-The transistor benches measure P1dB with all cells on (compress) and with one (backoff), and the band with all on. The model gives every state. Its P1dB is within 0.06 dB of the transistors with all cells on and 0.9 dB low with one, where the compression is soft and the 1 dB point moves far with a small change in the curve. The model's drive of -5 dBm is near the all-on input P1dB. In back-off, one cell at its own P1dB runs at 2.6 times the drain efficiency of four cells at the same output.
+The transistor benches measure P1dB with all cells on (compress) and with one (backoff), and the band with all on. The model gives every state. Its P1dB is within 0.05 dB of the transistors with all cells on and 2.1 dB low with one, where the compression is soft and the 1 dB point moves far with a small change in the curve. States 1 and 2 run at the low cascode-gate level, whose lower knee shows in their model P1dB. The model's drive of -5 dBm is near the all-on input P1dB. In back-off, one cell at its own P1dB runs at 2.7 times the drain efficiency of four cells at the same output.
 
 | Figure | Source | State 1 | State 2 | State 3 | State 4 |
 |---|---|---|---|---|---|
-| Small-signal gain at 2.2 GHz (dB) | transistors, smallsig | 17.99 | 21.50 | 23.15 | 24.14 |
-| Small-signal gain at 2.2 GHz (dB) | model, records | 18.43 | 21.85 | 23.51 | 24.52 |
-| Small-signal gain at 1.8 / 2.5 GHz (dB) | transistors, smallsig | 6.0 / 14.4 | 12.0 / 18.8 | 15.1 / 20.7 | 17.1 / 21.6 |
-| Small-signal gain at 1.8 / 2.5 GHz (dB) | model, records | 6.2 / 14.1 | 12.0 / 18.9 | 15.0 / 21.0 | 16.9 / 22.0 |
-| Output P1dB (dBm) | transistors, backoff and compress | 5.15 | | | 17.37 |
-| Output P1dB (dBm) | model, records | 4.29 | 10.91 | 14.76 | 17.31 |
-| Drain efficiency at P1dB (%) | transistors, backoff and compress | 15.7 | | | 30.2 |
-| Drain efficiency at P1dB (%) | model, records | 13.7 | 22.6 | 27.8 | 31.1 |
-| Drain efficiency in back-off, at the one-cell P1dB output (%) | transistors, backoff | 15.7 | | | 6.1 |
-| Output at -5 dBm (dBm) | transistors, model bench | 8.11 | 13.20 | 15.87 | 17.57 |
-| Output at -5 dBm (dBm) | model, model bench | 7.99 | 13.17 | 15.94 | 17.72 |
-| Drain efficiency at -5 dBm (%) | model, records | 18.8 | 27.6 | 31.5 | 32.8 |
-| Output at +6 dBm (dBm) | transistors, states | 8.77 | 13.90 | 16.61 | 18.34 |
-| Output at +6 dBm, 1.8 / 2.2 / 2.5 GHz (dBm) | transistors, band | | | | 18.61 / 18.47 / 17.60 |
-| Output at +6 dBm, 1.8 / 2.2 / 2.5 GHz (dBm) | model, records | 7.10 / 8.69 / 7.65 | 12.75 / 13.94 / 13.03 | 15.99 / 16.73 / 16.02 | 18.10 / 18.50 / 18.01 |
-| Band deviation (dB) | transistors, band | | | | 0.87 |
-| Band deviation (dB) | model, records | 1.59 | 1.20 | 0.74 | 0.48 |
-| Output noise (dBm/Hz) | transistors, .noise in the model bench | -150.3 | -147.2 | -145.6 | -144.7 |
-| Rollett K, lowest over 0.1 to 10 GHz (at GHz) | transistors, smallsig raw | 120.8 (2.24) | 43.7 (2.24) | 22.9 (2.24) | 13.0 (2.00) |
+| Small-signal gain at 2.2 GHz (dB) | transistors, smallsig | 17.98 | 21.47 | 23.11 | 24.10 |
+| Small-signal gain at 2.2 GHz (dB) | model, records | 18.44 | 21.84 | 23.46 | 24.48 |
+| Small-signal gain at 1.8 / 2.5 GHz (dB) | transistors, smallsig | 5.9 / 14.4 | 11.8 / 18.8 | 15.0 / 20.7 | 16.9 / 21.5 |
+| Small-signal gain at 1.8 / 2.5 GHz (dB) | model, records | 6.1 / 14.1 | 11.9 / 18.8 | 14.9 / 21.0 | 16.8 / 21.9 |
+| Output P1dB (dBm) | transistors, backoff and compress | 5.09 |  |  | 17.37 |
+| Output P1dB (dBm) | model, records | 2.95 | 8.37 | 14.79 | 17.32 |
+| Drain efficiency at P1dB (%) | transistors, backoff and compress | 16.5 |  |  | 30.2 |
+| Drain efficiency at P1dB (%) | model, records | 12.3 | 17.5 | 27.8 | 31.1 |
+| Drain efficiency in back-off, at the one-cell P1dB output (%) | transistors, backoff | 16.5 |  |  | 6.0 |
+| Output at -5 dBm (dBm) | transistors, model bench | 7.22 | 11.93 | 15.86 | 17.56 |
+| Output at -5 dBm (dBm) | model, model bench | 7.12 | 11.90 | 15.94 | 17.72 |
+| Drain efficiency at -5 dBm (%) | model, records | 19.6 | 25.7 | 31.5 | 32.9 |
+| Output at +6 dBm (dBm) | transistors, states | 7.74 | 12.59 | 16.66 | 18.46 |
+| Output at +6 dBm, 1.8 / 2.2 / 2.5 GHz (dBm) | transistors, band |  |  |  | 18.59 / 18.46 / 17.60 |
+| Output at +6 dBm, 1.8 / 2.2 / 2.5 GHz (dBm) | model, records | 6.63 / 7.70 / 7.19 | 11.64 / 12.66 / 12.13 | 15.96 / 16.73 / 16.23 | 17.97 / 18.50 / 18.08 |
+| Band deviation (dB) | transistors, band |  |  |  | 0.86 |
+| Band deviation (dB) | model, records | 1.07 | 1.02 | 0.77 | 0.54 |
+| Output noise (dBm/Hz) | transistors, .noise in the model bench | -150.3 | -147.2 | -145.7 | -144.7 |
+| Rollett K, lowest over 0.1 to 10 GHz (at GHz) | transistors, smallsig raw | 121.1 (2.24) | 44.3 (2.24) | 23.0 (2.24) | 13.3 (2.00) |
 | Rollett \|delta\|, highest over 0.1 to 10 GHz (at GHz) | transistors, smallsig raw | 0.9995 (0.10) | 0.9995 (0.10) | 0.9995 (0.10) | 0.9995 (0.10) |
 
 ![Compression and efficiency per state at tt, model](plots/model_compression_tt.png)
@@ -73,11 +73,11 @@ The transistor benches measure P1dB with all cells on (compress) and with one (b
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| Output P1dB (dBm) | 17.37 | 16.14 | 17.38 | 16.28 | 16.97 | at least 16 |
-| Small-signal gain (dB) | 24.51 | 21.48 | 22.31 | 25.63 | 26.45 |  |
+| Output P1dB (dBm) | 17.37 | 16.14 | 17.37 | 16.28 | 16.97 | at least 16 |
+| Small-signal gain (dB) | 24.47 | 21.43 | 22.27 | 25.61 | 26.44 |  |
 | Drain efficiency at P1dB (%) | 30.2 | 25.8 | 32.3 | 24.5 | 28.7 | at least 20 |
 | Drain minimum at P1dB (V) | 0.48 | 0.54 | 0.38 | 0.70 | 0.61 |  |
-| AM-PM at P1dB (deg) | 6.18 | 4.57 | 4.87 | 3.76 | 8.41 | at most 8 (stretch) |
+| AM-PM at P1dB (deg) | 6.13 | 4.55 | 4.83 | 3.73 | 8.38 | at most 8 (stretch) |
 | Largest sg13_lv drain-source, compress run (V) | 1.09 | 1.15 | 1.01 | 1.17 | 1.03 | at most 1.3 |
 | Largest sg13_hv drain-source, compress run (V) | 3.01 | 2.87 | 2.86 | 3.17 | 3.16 | at most 3.3 |
 
@@ -91,10 +91,10 @@ Saturated output at one fixed drive of +6 dBm available, about 10 dB past the in
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| Output at 1.8 GHz (dBm) | 18.61 | 17.39 | 18.21 | 18.77 | 19.02 |  |
-| Output at 2.2 GHz (dBm) | 18.47 | 17.50 | 18.01 | 18.78 | 18.50 |  |
-| Output at 2.5 GHz (dBm) | 17.60 | 16.52 | 17.11 | 17.91 | 17.56 |  |
-| Larger deviation from 2.2 GHz (dB) | 0.87 | 0.98 | 0.90 | 0.87 | 0.95 | at most 1 |
+| Output at 1.8 GHz (dBm) | 18.59 | 17.37 | 18.19 | 18.76 | 19.01 |  |
+| Output at 2.2 GHz (dBm) | 18.46 | 17.49 | 18.00 | 18.77 | 18.50 |  |
+| Output at 2.5 GHz (dBm) | 17.60 | 16.52 | 17.10 | 17.91 | 17.56 |  |
+| Larger deviation from 2.2 GHz (dB) | 0.86 | 0.97 | 0.89 | 0.87 | 0.94 | at most 1 |
 
 The model's sweep from 1.6 to 2.7 GHz (`make records` at tt) moves its 2.2 GHz figure by the ratio that the driver's small-signal sweep, the cell's own output admittance and a shared drain-voltage knee give. At tt it reads 18.10 / 18.50 / 18.01 dBm at 1.8, 2.2 and 2.5 GHz with all cells on, against 18.61 / 18.47 / 17.60 dBm from the band bench. It gives about half of the drop at 2.5 GHz and reads 0.4 dB low at 1.8 GHz, where the transistors gain 0.14 dB, so its band figures are rough, within about 0.5 dB of the transistors with all cells on. Its figures for states 1 to 3 are in doc/model_records.md.
 
@@ -102,30 +102,30 @@ The model's sweep from 1.6 to 2.7 GHz (`make records` at tt) moves its 2.2 GHz f
 
 ## States, every corner
 
-Small-signal gain |S21| at 2.2 GHz from the 100 ohm differential source into 50 ohm (bench smallsig). Rollett K and |delta| are taken over 0.1 to 10 GHz and all four states. The state outputs come from one run that steps 1, 2, 3, 4, 3, 2, 1 at +6 dBm (bench states), each read over the last 10 ns of its 40 ns dwell.
+Small-signal gain |S21| at 2.2 GHz from the 100 ohm differential source into 50 ohm (bench smallsig). Rollett K and |delta| are taken over 0.1 to 10 GHz and all four states. The state outputs come from one run that steps 1, 2, 3, 4, 3, 2, 1 at +6 dBm (bench states), each read over the last 10 ns of its 40 ns dwell. States 1 and 2 run at the low cascode-gate level and states 3 and 4 at the high one. The states bench also prints the two levels (from operating points of states 1 and 4), each on cell's vcas against the level of its state (two-period mean, from 5 ns after its own step), and at each step down the lead of the remaining cells' low level over the leaving switch's closing, and of that closing over the leaving cell's bias-off.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| Gain, state 1 (dB) | 17.99 | 14.31 | 15.72 | 19.15 | 20.57 | at least 13 |
-| Gain, state 2 (dB) | 21.50 | 18.20 | 19.37 | 22.64 | 23.79 | at least 13 |
-| Gain, state 3 (dB) | 23.15 | 20.05 | 21.03 | 24.27 | 25.24 | at least 13 |
-| Gain, state 4 (dB) | 24.14 | 21.15 | 22.00 | 25.22 | 26.06 | at least 13 |
-| S11, state 1 (dB) | -16.0 | -16.2 | -17.6 | -13.0 | -12.9 |  |
-| S11, state 4 (dB) | -15.0 | -14.8 | -15.7 | -12.2 | -12.2 |  |
-| Rollett K, lowest | 12.97 | 16.05 | 13.30 | 6.04 | 5.88 | above 1 |
+| Gain, state 1 (dB) | 17.98 | 14.46 | 15.55 | 19.32 | 20.57 | at least 13 |
+| Gain, state 2 (dB) | 21.47 | 18.34 | 19.15 | 22.82 | 23.77 | at least 13 |
+| Gain, state 3 (dB) | 23.11 | 19.99 | 20.98 | 24.23 | 25.21 | at least 13 |
+| Gain, state 4 (dB) | 24.10 | 21.10 | 21.95 | 25.19 | 26.04 | at least 13 |
+| S11, state 1 (dB) | -15.9 | -16.1 | -17.5 | -12.9 | -12.8 |  |
+| S11, state 4 (dB) | -15.0 | -14.8 | -15.8 | -12.2 | -12.2 |  |
+| Rollett K, lowest | 13.28 | 16.16 | 13.38 | 6.18 | 5.97 | above 1 |
 | Rollett \|delta\|, highest | 0.9995 | 0.9994 | 0.9994 | 0.9996 | 0.9996 | below 1 |
-| Output, state 1 (dBm) | 8.77 | 7.70 | 8.25 | 9.12 | 9.10 |  |
-| Output, state 2 (dBm) | 13.90 | 12.89 | 13.38 | 14.29 | 14.18 |  |
-| Output, state 3 (dBm) | 16.61 | 15.65 | 16.09 | 16.99 | 16.75 |  |
-| Output, state 4 (dBm) | 18.34 | 17.42 | 17.83 | 18.69 | 18.30 |  |
-| Smallest step over the run (dB) | 1.64 | 1.62 | 1.57 | 1.64 | 1.37 | at least 1 |
-| Largest sg13_lv drain-source, states run (V) | 1.34 | 1.45 | 1.27 | 1.44 | 1.20 | at most 1.3 |
-| Largest sg13_hv drain-source, states run (V) | 3.07 | 2.91 | 2.94 | 3.22 | 3.24 | at most 3.3 |
-| vcas against vcas_ref when a switch opens, largest (mV) | 4 | 3 | 16 | 15 | 35 |  |
-| Low and high cascode-gate level (V) | | | | | | |
-| On cells' vcas against the level of the state, largest (mV) | | | | | | at most 30 (plan) |
-| Step down: the others at the low level, before the leaving switch closes, smallest lead (ns) | | | | | | above 0 (plan) |
-| Step down: leaving switch closed, before its bias goes, smallest lead (ns) | | | | | | above 0 (plan) |
+| Output, state 1 (dBm) | 7.74 | 7.04 | 7.01 | 8.32 | 7.37 |  |
+| Output, state 2 (dBm) | 12.59 | 12.12 | 11.32 | 13.19 | 11.53 |  |
+| Output, state 3 (dBm) | 16.66 | 14.74 | 14.02 | 17.00 | 16.78 |  |
+| Output, state 4 (dBm) | 18.46 | 17.57 | 17.79 | 18.77 | 18.45 |  |
+| Smallest step over the run (dB) | 1.78 | 1.57 | 1.38 | 1.75 | 1.59 | at least 1 |
+| Largest sg13_lv drain-source, states run (V) | 1.18 | 1.23 | 1.13 | 1.25 | 1.11 | at most 1.3 |
+| Largest sg13_hv drain-source, states run (V) | 3.10 | 2.95 | 2.95 | 3.25 | 3.25 | at most 3.3 |
+| vcas against vcas_ref when a switch opens, largest (mV) | 37 | 12 | 34 | 30 | 13 |  |
+| Low and high cascode-gate level (V) | 1.329 / 1.528 | 1.523 / 1.702 | 1.378 / 1.567 | 1.300 / 1.509 | 1.121 / 1.330 | |
+| On cells' vcas against the level of the state, largest (mV) | 14 | 21 | 18 | 19 | 15 | at most 30 (plan) |
+| Step down: the others at the low level, before the leaving switch closes, smallest lead (ns) | 7.3 | 14.7 | 12.3 | 5.6 | 3.2 | above 0 (plan) |
+| Step down: leaving switch closed, before its bias goes, smallest lead (ns) | 14.0 | 18.0 | 21.7 | 9.6 | 6.9 | above 0 (plan) |
 
 ![Small-signal gain per state at tt, transistors](plots/gain_tt.png)
 
@@ -137,10 +137,10 @@ One cell is driven to its own P1dB, and four cells are then driven to the same o
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| One-segment P1dB (dBm) | 5.15 | 1.43 | 6.54 | 4.19 | 6.35 |  |
-| One-segment efficiency there (%) | 15.7 | 8.5 | 17.3 | 11.7 | 19.7 |  |
-| Four-segment efficiency at that output (%) | 6.1 | 3.2 | 9.2 | 3.9 | 6.9 |  |
-| Ratio | 2.58 | 2.64 | 1.88 | 2.99 | 2.84 | at least 1.5 |
+| One-segment P1dB (dBm) | 5.09 | 3.44 | 5.43 | 5.04 | 3.09 |  |
+| One-segment efficiency there (%) | 16.5 | 11.8 | 17.7 | 13.5 | 12.7 |  |
+| Four-segment efficiency at that output (%) | 6.0 | 4.8 | 8.1 | 4.4 | 4.4 |  |
+| Ratio | 2.74 | 2.45 | 2.18 | 3.05 | 2.87 | at least 1.5 |
 
 ## Stress
 
@@ -148,26 +148,26 @@ The largest drain-source voltage of every device of each class, over the compres
 
 | Device class | Limit (V) | Compression run, worst (V) | Margin (V) | States run, worst (V) | Margin (V) |
 |---|---|---|---|---|---|
-| sg13_lv | 1.3 | 1.17 (ff_hot) | +0.13 | 1.45 (ss_hot) | -0.15 |
-| sg13_hv and the off switch | 3.3 | 3.17 (ff_hot) | +0.13 | 3.24 (ff_cold) | +0.06 |
+| sg13_lv | 1.3 | 1.17 (ff_hot) | +0.13 | 1.25 (ff_hot) | +0.05 |
+| sg13_hv and the off switch | 3.3 | 3.17 (ff_hot) | +0.13 | 3.25 (ff_cold) | +0.05 |
 
 ## Supply, bias and start-up
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| vcas_ref (V) | 1.528 | 1.702 | 1.566 | 1.509 | 1.330 |  |
+| vcas_ref (V) | 1.528 | 1.702 | 1.565 | 1.509 | 1.330 |  |
 | Cell drain current per side, idle, state 4 (mA) | 3.78 | 3.93 | 2.40 | 5.71 | 3.57 |  |
-| Cell drain current per side, idle, state 1 (mA) | | | | | | |
+| Cell drain current per side, idle, state 1 (mA) | 3.81 | 4.05 | 2.36 | 5.97 | 3.58 | |
 | Reference mirror Vds, smallest (V) | 1.05 | 0.95 | 0.88 | 1.23 | 1.16 | at least 0.15 (project row) |
 | Driver DC drop (V) | 0.593 | 0.569 | 0.551 | 0.627 | 0.599 |  |
-| Cell-gate swing at the driver's 1 dB compression, worst of three frequencies (V) | 0.38 | 0.33 | 0.37 | 0.35 | 0.37 | at least 0.45 (project row) |
-| vcas loop phase margin (deg) | 86 | 87 | 86 | 87 | 85 | at least 45 (project row) |
+| Cell-gate swing at the driver's 1 dB compression, worst of three frequencies (V) | 0.37 | 0.33 | 0.37 | 0.35 | 0.36 | at least 0.45 (project row) |
+| vcas loop phase margin (deg) | 83 | 101 | 83 | 84 | 81 | at least 45 (project row) |
 | Driver reference loop phase margin (deg) | 89 | 90 | 88 | 89 | 88 | at least 45 (project row) |
-| vcas_ref settling after a 1 us ramp (ns) | 394 | 637 | 925 | 112 | 158 | at most 2000 (project row) |
-| Bias reference settling after a 1 us ramp (ns) | 185 | 312 | 523 | 2 | 63 | at most 2000 |
+| vcas_ref settling after a 1 us ramp (ns) | 391 | 652 | 901 | 128 | 142 | at most 2000 (project row) |
+| Bias reference settling after a 1 us ramp (ns) | 151 | 285 | 453 | 0 | 34 | at most 2000 |
 | Shorting-switch on resistance, off cell (ohm) | 5.67 | 9.25 | 5.97 | 5.94 | 3.56 | at most 10 (project row) |
 
-Quiescent power with all segments on at tt, from a 1.5 us transient (bench quiescent): 95.3 mW, of which vdd 46.6 mW, vddpa 45.3 mW and vddh 3.3 mW (limit 100 mW). Each cell idles at 3.78 mA per side there.
+Quiescent power with all segments on at tt, from a 1.5 us transient (bench quiescent): 95.4 mW, of which vdd 46.7 mW, vddpa 45.3 mW and vddh 3.3 mW (limit 100 mW). Each cell idles at 3.78 mA per side there, and cell 1 alone, at the low level with the reference boost, at 3.81 mA.
 
 ## Model against transistors
 
@@ -175,14 +175,14 @@ Output power per state at -5 dBm, from the model and from the whole amplifier (b
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| State 4, model / transistors (dBm) | 17.72 / 17.57 | 15.71 / 15.78 | 17.33 / 17.22 | 17.59 / 17.59 | 17.84 / 17.83 |
-| State 3, model / transistors (dBm) | 15.94 / 15.87 | 13.90 / 14.01 | 15.78 / 15.44 | 15.96 / 15.99 | 16.31 / 16.31 |
-| State 2, model / transistors (dBm) | 13.17 / 13.20 | 11.15 / 11.24 | 12.87 / 12.69 | 13.31 / 13.41 | 13.76 / 13.80 |
-| State 1, model / transistors (dBm) | 7.99 / 8.11 | 6.01 / 6.02 | 7.52 / 7.53 | 8.21 / 8.37 | 8.65 / 8.75 |
-| Gate swing of state 4, model / transistors (V) | 0.859 / 0.863 | 0.689 / 0.691 | 0.891 / 0.899 | 0.775 / 0.774 | 1.000 / 1.005 |
-| Largest difference (dB), limit 1 | 0.153 | 0.109 | 0.336 | 0.162 | 0.104 |
-| Scaled loads against the Z-parameters (dB) | 0.136 | 0.154 | 0.145 | 0.130 | 0.123 |
-| Cascode-gate level of the cell curve, state 1 / state 4 (V) | | | | | |
+| State 4, model / transistors (dBm) | 17.72 / 17.56 | 15.69 / 15.76 | 17.33 / 17.21 | 17.59 / 17.59 | 17.85 / 17.83 |
+| State 3, model / transistors (dBm) | 15.94 / 15.86 | 13.88 / 13.98 | 15.77 / 15.43 | 15.95 / 15.99 | 16.32 / 16.31 |
+| State 2, model / transistors (dBm) | 11.90 / 11.93 | 10.73 / 10.89 | 11.33 / 11.25 | 12.33 / 12.42 | 11.05 / 11.09 |
+| State 1, model / transistors (dBm) | 7.12 / 7.22 | 5.71 / 5.91 | 6.42 / 6.45 | 7.63 / 7.78 | 6.87 / 6.95 |
+| Gate swing of state 4, model / transistors (V) | 0.856 / 0.860 | 0.686 / 0.688 | 0.887 / 0.896 | 0.772 / 0.772 | 0.996 / 1.001 |
+| Largest difference (dB), limit 1 | 0.168 | 0.199 | 0.345 | 0.150 | 0.080 |
+| Scaled loads against the Z-parameters (dB) | 0.133 | 0.154 | 0.145 | 0.129 | 0.120 |
+| Cascode-gate level of the cell curve, state 1 / state 4 (V) | 1.332 / 1.532 | 1.527 / 1.707 | 1.380 / 1.569 | 1.305 / 1.516 | 1.123 / 1.333 |
 
 ## Noise floor
 
@@ -190,18 +190,18 @@ Output noise density at rf_out at 2.2 GHz into 50 ohm, from .noise of the whole 
 
 | State | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| 1 | -150.3 | -152.9 | -154.0 | -147.6 | -148.5 |
-| 2 | -147.2 | -149.4 | -150.8 | -144.4 | -145.7 |
-| 3 | -145.6 | -147.7 | -149.2 | -142.9 | -144.3 |
-| 4 | -144.7 | -146.7 | -148.3 | -142.0 | -143.6 |
+| 1 | -150.3 | -152.8 | -154.2 | -147.4 | -148.6 |
+| 2 | -147.2 | -149.3 | -151.0 | -144.2 | -145.7 |
+| 3 | -145.7 | -147.8 | -149.3 | -142.9 | -144.4 |
+| 4 | -144.7 | -146.7 | -148.4 | -142.0 | -143.6 |
 
 ## Matching
 
-Ten fixed-seed mismatch samples at tt, driven at the input that gives 17.5 dBm on the small-signal gain, near P1dB (bench mismatch). Over the ten samples, the largest DC current split between the two halves of a cell ranges from 0.9 to 3.7 %, and the second harmonic at the output from -69.2 to -57.6 dBc. The specification sets no limit on either. Each half of the common source and of the cascode is one device, so each takes its own mismatch draw.
+Ten fixed-seed mismatch samples at tt, driven at the input that gives 17.5 dBm on the small-signal gain, near P1dB (bench mismatch). Over the ten samples, the largest DC current split between the two halves of a cell ranges from 1.1 to 3.1 %, and the second harmonic at the output from -72.5 to -58.3 dBc. The specification sets no limit on either. Each half of the common source and of the cascode is one device, so each takes its own mismatch draw.
 
 ## Schematic and drawn cell
 
-Commit 94a5eea has the same circuits as eddd273, but its driver bench ran 30 ns levels, and it had neither the model bench nor rshunt. It was run whole with pa_cell from its schematic netlist, outside CI: `signoff run` on a copy of signoff/bamco.toml without the pa_cell layout entry (11.7 minutes of wall time, 75 core-minutes). The table gives the worst corner of each row in that run and in the CI run at 94a5eea with the drawn cell. The band row is met only with the drawn cell. Its wiring adds about 270 fF to each drain, which moves the primary tank down, and we have not separated that from the other wiring loads. Every other locked row had the same status in both runs. The model row did not exist then.
+This comparison belongs to the second cut, before the level by state, and was not run again. Commit 94a5eea has the same circuits as eddd273, but its driver bench ran 30 ns levels, and it had neither the model bench nor rshunt. It was run whole with pa_cell from its schematic netlist, outside CI: `signoff run` on a copy of signoff/bamco.toml without the pa_cell layout entry (11.7 minutes of wall time, 75 core-minutes). The table gives the worst corner of each row in that run and in the CI run at 94a5eea with the drawn cell. The band row is met only with the drawn cell. Its wiring adds about 270 fF to each drain, which moves the primary tank down, and we have not separated that from the other wiring loads. Every other locked row had the same status in both runs. The model row did not exist then.
 
 | Row | Limit | Schematic, worst | Drawn cell extracted, worst |
 |---|---|---|---|
@@ -234,16 +234,16 @@ Commit 94a5eea has the same circuits as eddd273, but its driver bench ran 30 ns 
 
 ## Area
 
-pa_cell as drawn by layout/pa_cell.py is 56,599 um2 (308.0 x 183.7 um), of which the MIM capacitors take about a quarter. The networks and the combiner are not drawn. `python3 -m bamco.area` estimates each coil as a square spiral of 10 um TopMetal2 lines at 2 um spacing, sized by the modified Wheeler expression of Mohan and others ("Simple Accurate Expressions for Planar Spiral Inductances", the modified Wheeler expression and its table I), with a 20 um keep-out ring. Each combiner secondary is a single turn stacked under its primary, so the primary sets the area. pa_bias and pa_driver are neither drawn nor estimated.
+pa_cell as drawn by layout/pa_cell.py is 62,273 um2 (308.0 x 202.2 um), of which the MIM capacitors take about a quarter. The networks and the combiner are not drawn. `python3 -m bamco.area` estimates each coil as a square spiral of 10 um TopMetal2 lines at 2 um spacing, sized by the modified Wheeler expression of Mohan and others ("Simple Accurate Expressions for Planar Spiral Inductances", the modified Wheeler expression and its table I), with a 20 um keep-out ring. Each combiner secondary is a single turn stacked under its primary, so the primary sets the area. pa_bias and pa_driver are neither drawn nor estimated.
 
 | Item | Count | Inductance (nH) | Turns | Area (um2) |
 |---|---|---|---|---|
-| pa_cell, drawn | 4 | | | 226,396 |
+| pa_cell, drawn | 4 | | | 249,092 |
 | input match coil | 1 | 5.25 | 3 | 116,740 |
-| interstage coils | 4 | 7.20 | 3 | 704,433 |
+| interstage coils | 4 | 7.08 | 3 | 688,570 |
 | combiner transformers | 4 | 4.31 | 2 | 927,707 |
 | combiner MIM capacitors | 5 |  |  | 2,835 |
-| total, before routing and pads | | | | 1,978,111 |
+| total, before routing and pads | | | | 1,984,943 |
 
 ![pa_cell layout](plots/pa_cell_layout.png)
 
@@ -253,11 +253,11 @@ These stand in signoff/pending with their reasons and recorded attempts (doc/des
 
 | Item | Best figure | Limit |
 |---|---|---|
-| Largest sg13_lv drain-source voltage, states run | 1.45 V at ss_hot | at most 1.3 V |
 | Cell-gate swing at the driver's 1 dB compression (project row) | 0.33 V at ss_hot | at least 0.45 V |
-| P1dB at the crossings of the ranges, outside CI (doc/crossings.md) | 15.50 dBm at ss_hot_bcs, 15.84 at ff_cold_wcs, 14.65 at ff_hot_low | at least 16 dBm |
-| Smallest state step at the crossings, outside CI | 0.88 dB at ff_cold_wcs | at least 1 dB |
-| Largest sg13_lv drain-source voltage with vddh arriving late, outside CI | 1.31 V | at most 1.3 V |
+| Whole CI run, user CPU | 215 core-minutes | at most 130 (plan) |
+| P1dB at the crossings of the ranges, outside CI at the second cut (doc/crossings.md) | 15.50 dBm at ss_hot_bcs, 15.84 at ff_cold_wcs, 14.65 at ff_hot_low | at least 16 dBm |
+| Smallest state step at the crossings, outside CI at the second cut | 0.88 dB at ff_cold_wcs | at least 1 dB |
+| Largest sg13_lv drain-source voltage with vddh arriving late, outside CI at the second cut | 1.31 V | at most 1.3 V |
 | Band with pa_cell's schematic netlist, outside CI at 94a5eea | 1.21 dB at ss_hot | at most 1 dB |
 | P1dB at tt, stretch goal | 17.37 dBm | at least 19 dBm |
 | AM-PM at P1dB, stretch goal | 8.4 deg at ff_cold | at most 8 deg |

@@ -127,7 +127,7 @@ The level by state then went in (doc/bias.md), and the notes below record what f
 
 **The redrawn cell cost the band row 0.03 dB.** With the new devices in its rows the drawn cell's gate wiring grew by about 10 fF a side (gp and gn, and 8 fF more between them), and the band deviation at ss_hot went from 0.979 to 1.009 dB (band bench, extracted cell). On the schematic the band was the same before and after (1.210 dB), and removing the step capacitor, the reference boost, the drop sink or the XCcomp and XChib changes one at a time left it at 1.008 to 1.010 dB. The interstage halves went from 2.4 to 2.36 nH, which gives 0.973 dB at ss_hot and 14.46 dB of state-1 gain there (2.38 nH gave 0.994 dB).
 
-**The level hardware costs run time.** The new blocks added 92 transistors to the 204 of the whole amplifier, and a states run of 60 ns took 132 s instead of 76 s on the schematic at the same number of iterations. Replacing the pulse generator by a differentiator and sharing devices took 16 of them out again.
+**The level hardware costs run time.** The first version of the level by state added 92 transistors to the 204 of the whole amplifier, and a states run of 60 ns took 132 s instead of 76 s on the schematic at the same number of iterations. The differentiator in place of a five-inverter pulse chain and the weak NAND pull-ups in place of a delay stage took some out again, and the amplifier now has 289. KLU in the transient benches took 14% off a 60 ns states run with the extracted cell (128 against 148 s). The clean-clone CI run still takes far more than the plan's 130 core-minutes (README.md), and it stands in signoff/pending.
 
 **Band.** At 2.5 GHz the driver saturates before the cells do, because the interstage peaks near 2.05 GHz with four cells on, so at +2 dBm of drive the cells' output there stayed 0.9 to 1.1 dB under its 2.2 GHz value. Attempts, with the band bench:
 
