@@ -291,12 +291,15 @@ def states():
     emit("vcas_low_v", low)
     emit("vcas_high_v", high)
     level = np.where(plot["v(xdut.high_p)"] > 0.5 * plot["v(vddh)"], high, low)
+    vcas = {cell: measure.moving_average(time, plot[f"v(xdut.xcell{cell}.vcas)"], VCAS_SPAN)
+            for cell in CELLS}
+    settled = away_from_level_steps(plot)
 
     text = netlist(folder)
     deviations = []
     for index, state in enumerate(STATE_SEQUENCE):
         stress_lv = dwell_stress(plot, text, index)
-        deviation = dwell_vcas_deviation(plot, level, index, state)
+        deviation = dwell_vcas_deviation(plot, vcas, level, settled, index, state)
         deviations += [value for _, value in deviation]
         cells = ", ".join(f"cell {cell} {1000 * value:+.1f}" for cell, value in deviation)
         print(f"dwell {index + 1}, state {state}: {levels[index]:.2f} dBm, sg13_lv {stress_lv:.3f} V, "
@@ -306,7 +309,7 @@ def states():
 
     leads_low, leads_off = [], []
     for index in range(STATE_SEQUENCE.index(4) + 1, len(STATE_SEQUENCE)):
-        low, closed, off = step_down_order(plot, level, index)
+        low, closed, off = step_down_order(plot, vcas, level, index)
         leaving = STATE_SEQUENCE[index - 1]
         print(f"step down to state {STATE_SEQUENCE[index]}: remaining vcas within 30 mV of the level "
               f"at {low * 1e9:.2f} ns, cell {leaving} switch gate past vdd + 1.2 V at {closed * 1e9:.2f} ns, "
@@ -336,27 +339,23 @@ def dwell_stress(plot, text, index):
     return stress.vds_max(text, top_instances(text), vectors, stress.LV_MODELS)[0]
 
 
-def smoothed(plot, name):
-    return measure.moving_average(plot["time"], plot[name], VCAS_SPAN)
+def away_from_level_steps(plot):
+    """False for VCAS_SETTLE after each time that the select's high_p crosses half of vddh."""
+    time = plot["time"]
+    above = plot["v(xdut.high_p)"] > 0.5 * plot["v(vddh)"]
+    away = np.ones(time.shape, dtype=bool)
+    for edge in time[1:][above[1:] != above[:-1]]:
+        away &= ~((time >= edge) & (time < edge + VCAS_SETTLE))
+    return away
 
 
-def level_edges(plot):
-    """Times at which the select's high_p crosses half of vddh."""
-    time, high = plot["time"], plot["v(xdut.high_p)"]
-    half = 0.5 * plot["v(vddh)"]
-    above = high > half
-    return time[1:][above[1:] != above[:-1]]
-
-
-def dwell_vcas_deviation(plot, level, index, state):
-    """Each on cell's largest departure from the level that the loop sets for the state (level, a
-    waveform) over the dwell, leaving out VCAS_SETTLE after each level step and, for a joining cell,
-    the time until its switch has opened."""
+def dwell_vcas_deviation(plot, vcas, level, settled, index, state):
+    """Each on cell's largest departure of its averaged vcas from the level that the loop sets for
+    the state (level, a waveform) over the dwell, where settled holds and, for a joining cell, from
+    VCAS_SETTLE after its switch has opened."""
     time = plot["time"]
     start, end = index * DWELL, (index + 1) * DWELL
-    judged = (time >= start) & (time <= end)
-    for edge in level_edges(plot):
-        judged &= ~((time >= edge) & (time < edge + VCAS_SETTLE))
+    judged = (time >= start) & (time <= end) & settled
     joining = state if 0 < index <= STATE_SEQUENCE.index(4) else None
     found = []
     for cell in range(1, state + 1):
@@ -365,19 +364,20 @@ def dwell_vcas_deviation(plot, level, index, state):
             inside = judged & (time >= switch_open_time(plot, cell, start) + VCAS_SETTLE)
         if np.count_nonzero(inside) < 2:
             raise BenchError(f"dwell {index + 1}: cell {cell} has no settled window")
-        error = smoothed(plot, f"v(xdut.xcell{cell}.vcas)")[inside] - level[inside]
+        error = vcas[cell][inside] - level[inside]
         extremes = [float(np.max(error)), float(np.min(error))]
         found.append((cell, extremes[measure.max_magnitude(extremes)[1]]))
     return found
 
 
 def switch_open_time(plot, cell, after):
+    """When the cell's switch gate falls through vddh/2 after `after`."""
     time = plot["time"]
     level = 0.5 * float(np.interp(after, time, plot["v(vddh)"]))
     return measure.crossing_time(time, plot[f"v(xdut.xcell{cell}.swg)"], level, after, falling=True)
 
 
-def step_down_order(plot, levels, index):
+def step_down_order(plot, vcas, levels, index):
     """From the enable edge of a step down: when the remaining cells' vcas is within VCAS_BAND of the
     level of the new state, when the leaving switch gate passes vdd + SWITCH_CLOSED and when the
     leaving vcas falls below BIAS_OFF (s)."""
@@ -387,26 +387,25 @@ def step_down_order(plot, levels, index):
     level = float(np.interp(end, time, levels))
     inside = time <= end
     low = 0.0
+    after = (time >= start) & inside
     for cell in range(1, leaving):
-        vcas = smoothed(plot, f"v(xdut.xcell{cell}.vcas)")
-        after = (time >= start) & inside
-        outside = np.flatnonzero(np.abs(vcas[after] - level) > VCAS_BAND)
+        outside = np.flatnonzero(np.abs(vcas[cell][after] - level) > VCAS_BAND)
         if outside.size == 0:
             continue
         if outside[-1] >= np.count_nonzero(after) - 2:
             print(f"cell {cell} never comes within {1000 * VCAS_BAND:.0f} mV of the level in the dwell")
             low = DWELL
             continue
-        low = max(low, measure.settle_time(time[inside], vcas[inside], level, VCAS_BAND / level, start))
+        low = max(low, measure.settle_time(time[inside], vcas[cell][inside], level, VCAS_BAND / level, start))
     closed_level = float(np.interp(start, time, plot["v(vdd)"])) + SWITCH_CLOSED
     closed = measure.crossing_time(time, plot[f"v(xdut.xcell{leaving}.swg)"], closed_level, start,
                                    falling=False) - start
-    vcas = plot[f"v(xdut.xcell{leaving}.vcas)"]
-    if index == len(STATE_SEQUENCE) - 1 and np.all(vcas[time >= closed + start] > BIAS_OFF):
+    leaving_vcas = plot[f"v(xdut.xcell{leaving}.vcas)"]
+    if index == len(STATE_SEQUENCE) - 1 and np.all(leaving_vcas[time >= closed + start] > BIAS_OFF):
         # the run ends one dwell after the last step, and at ss_cold the bias takes about as long
         print(f"cell {leaving} vcas is still over {BIAS_OFF:g} V at the end of the run")
         return low, closed, float(time[-1]) - start
-    off = measure.crossing_time(time, vcas, BIAS_OFF, start, falling=True) - start
+    off = measure.crossing_time(time, leaving_vcas, BIAS_OFF, start, falling=True) - start
     return low, closed, off
 
 
@@ -419,8 +418,7 @@ def vddh_late():
 def vcas_at_switch_open(plot, cell, enabled_at):
     """A cell's vcas and its distance from vcas_ref when its switch gate falls through vddh/2."""
     time = plot["time"]
-    level = 0.5 * float(np.interp(enabled_at, time, plot["v(vddh)"]))
-    edge = measure.crossing_time(time, plot[f"v(xdut.xcell{cell}.swg)"], level, enabled_at, falling=True)
+    edge = switch_open_time(plot, cell, enabled_at)
     vcas = float(np.interp(edge, time, plot[f"v(xdut.xcell{cell}.vcas)"]))
     reference = float(np.interp(edge, time, plot["v(xdut.vcas_ref)"]))
     return vcas, vcas - reference
