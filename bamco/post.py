@@ -557,23 +557,26 @@ def driver():
 
 # startup
 
-REFERENCE = "v(xdut.xbias.degen)"
-START_NODE = "v(xdut.xbias.start)"
-# The reference resistor holds under 0.1 mV in the state near zero current and 55 to 100 mV in
-# the wanted one.
+# Each self-biased reference with its reference node and its start-up node. The core's resistor and
+# the cap reference's triode device each hold under 0.1 mV in the state near zero current, and 40
+# to 100 mV in the wanted one.
+REFERENCES = {
+    "core": ("v(xdut.xbias.degen)", "v(xdut.xbias.start)"),
+    "cap": ("v(xdut.xbias.xcap.ws)", "v(xdut.xbias.xcap.start)"),
+}
 GOOD_STATE_MIN_V = 0.01
 SETTLE_TOLERANCE = 0.05
 
 
-def good_reference(operating_point):
+def good_reference(operating_point, reference_node, start_node):
     """Reference voltage of the forced operating point, refused if it is the zero-current state."""
-    reference = float(operating_point[REFERENCE][0])
+    reference = float(operating_point[reference_node][0])
     supply = float(operating_point["v(vdd)"][0])
-    start = float(operating_point[START_NODE][0])
+    start = float(operating_point[start_node][0])
     if not reference > GOOD_STATE_MIN_V:
-        raise BenchError(f"the operating point is not the wanted state: {reference:.3g} V on the resistor")
+        raise BenchError(f"the operating point is not the wanted state: {reference:.3g} V on {reference_node}")
     if not start < 0.1 * supply:
-        raise BenchError(f"the start-up circuit is still on at the operating point ({start:.3g} V)")
+        raise BenchError(f"the start-up circuit is still on at the operating point ({start:.3g} V on {start_node})")
     return reference, supply
 
 
@@ -591,9 +594,16 @@ def startup():
     folder = run_folder()
     plots = load_plots(folder, "startup.raw", count=2)
     operating_point, ramp = plots
-    good, supply = good_reference(operating_point)
-    emit("settle_ns", settle_after_ramp(ramp["time"], ramp["v(vdd)"], supply, ramp[REFERENCE], good))
-    emit("reference_mv", 1000 * good)
+    settles = []
+    for name, (reference_node, start_node) in REFERENCES.items():
+        good, supply = good_reference(operating_point, reference_node, start_node)
+        settle = settle_after_ramp(ramp["time"], ramp["v(vdd)"], supply, ramp[reference_node], good)
+        emit(f"settle_{name}_ns", settle)
+        emit(f"{name}_reference_mv", 1000 * good)
+        settles.append(settle)
+    index = int(np.argmax(settles))
+    emit("settle_ns", settles[index])
+    print(f"last to settle: the {list(REFERENCES)[index]} reference")
 
 
 BENCHES = {

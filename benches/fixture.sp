@@ -16,9 +16,9 @@ Vload load_src 0 dc 0 ac 0
 
 Xdut rf_inp rf_inn rf_out en1 en2 en3 en4 vdd vddpa vddh 0 bamco_pa
 
-* The bias reference has a second state near zero current. The operating point starts from the
+* The bias references have a second state near zero current. The operating point starts from the
 * wanted one, and benches/startup.sp shows that a supply ramp reaches it too.
-.nodeset v(xdut.xbias.ngate)=0.75 v(xdut.xbias.pgate)=0.75
+.nodeset v(xdut.xbias.ngate)=0.75 v(xdut.xbias.pgate)=0.75 v(xdut.xbias.xcap.qgate)=0.6 v(xdut.xbias.xcap.pcap)=0.75
 
 .include $ROOT/benches/probes.inc
 .save v(src_p) v(src_n) v(rf_inp) v(rf_inn) v(rf_out) v(vddpa) i(vpa) v(vdd) i(vdd) v(vddh) i(vh)

@@ -7,7 +7,7 @@ Ren1 en en1 200
 Ren2 en en2 200
 Ren3 en en3 200
 Ren4 en en4 200
-.save v(xdut.xbias.degen) v(xdut.xbias.start)
+.save v(xdut.xbias.degen) v(xdut.xbias.start) v(xdut.xbias.xcap.ws) v(xdut.xbias.xcap.start)
 
 .control
 set num_threads=1

@@ -23,12 +23,19 @@ XMo2 iref2 pgate vdd vdd sg13_hv_pmos w=750u l=1u ng=75 ad=144p as=144p pd=788.8
 XMo3 iref3 pgate vdd vdd sg13_hv_pmos w=750u l=1u ng=75 ad=144p as=144p pd=788.8u ps=788.8u
 XMo4 iref4 pgate vdd vdd sg13_hv_pmos w=750u l=1u ng=75 ad=144p as=144p pd=788.8u ps=788.8u
 
+* class-AB cap: each output gives up five times the core's excess over the cap reference
+Xcap vdd vss pgate excess ncap pa_bias_cap
+XMe1 iref1 excess vss vss sg13_hv_nmos w=80u l=1u ng=8 ad=15.2p as=18.2p pd=83.2u ps=103.8u
+XMe2 iref2 excess vss vss sg13_hv_nmos w=80u l=1u ng=8 ad=15.2p as=18.2p pd=83.2u ps=103.8u
+XMe3 iref3 excess vss vss sg13_hv_nmos w=80u l=1u ng=8 ad=15.2p as=18.2p pd=83.2u ps=103.8u
+XMe4 iref4 excess vss vss sg13_hv_nmos w=80u l=1u ng=8 ad=15.2p as=18.2p pd=83.2u ps=103.8u
+
 * low-level boost, about 20% more reference while high_p is low
 * At the low cascode-gate level each cell's midpoint sits 0.16 V lower, and the short common source,
 * whose current follows its Vds, loses 15 to 19% over the corners. The boost has a mirror of its
 * own, because branches switched on pgate kicked the core and moved vpd, and with it the level,
-* by 18 mV.
-XMbn pboost ngate vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* by 18 mV. It copies the capped current, so states 1 and 2 keep the cap too.
+XMbn pboost ncap vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMbp pboost pboost vdd vdd sg13_hv_pmos w=150u l=1u ng=15 ad=30p as=30p pd=166u ps=166u
 XMx1 bst1 pboost vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=24p as=24p pd=132.8u ps=132.8u
 XMx2 bst2 pboost vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ad=24p as=24p pd=132.8u ps=132.8u
@@ -75,6 +82,45 @@ XMvfp vrfd vss vddh vddh sg13_hv_pmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.6
 XMvf vrfd vcas_gate vcas_ref vss sg13_hv_nmos w=80u l=0.45u ng=8 ad=15.2p as=18.2p pd=83.2u ps=103.8u
 XRvs vcas_ref vss vss rppd w=1u l=104u
 .ends pa_bias
+
+
+* pa_bias_cap: cap on the cells' references, from a reference made of MOS devices alone
+* The constant-gm core raises the cells' current as mobility falls and as rppd goes low, up to 1.5
+* times tt at the hot corners, where the cells then idle in class A. The cap reference holds
+* within 2% over process, supply and the resistor corner at 105 C, and falls with temperature,
+* so it is set to bite there and stays clear of the core at 27 C and below.
+.subckt pa_bias_cap vdd vss pgate excess ncap
+
+* specific-current reference, 5.2 uA at 105 C
+* The sg13_hv pair runs in weak inversion and puts Ut ln 8 across the triode sg13_lv device XMt,
+* whose gate sits on the strongly inverted diode XMq, so the current scales with the sg13_lv
+* specific current and no resistor enters. An sg13_lv pair had too little Vds at ff_hot to stay
+* saturated, which spread the current 28% between ss and ff.
+XMw1 wgate wgate vss vss sg13_hv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMw2 pcap wgate ws vss sg13_hv_nmos w=320u l=2u ng=32 ad=60.8p as=63.8p pd=332.2u ps=352.8u
+XMt ws qgate vss vss sg13_lv_nmos w=2.5u l=4u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XMq qgate qgate vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMp1 wgate pcap vdd vdd sg13_hv_pmos w=80u l=2u ng=8 ad=15.2p as=18.2p pd=83.2u ps=103.8u
+XMp2 pcap pcap vdd vdd sg13_hv_pmos w=80u l=2u ng=8 ad=15.2p as=18.2p pd=83.2u ps=103.8u
+XMp3 qgate pcap vdd vdd sg13_hv_pmos w=80u l=2u ng=8 ad=15.2p as=18.2p pd=83.2u ps=103.8u
+
+* start-up, a copy of the current against a 0.3 uA pull-up, as in the core
+XMs2 start qgate vss vss sg13_lv_nmos w=0.5u l=16u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMs3 start vss vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMs1 pcap start vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* the core's current against the cap, at a fifth of a cell's reference
+* The cap sink takes 7.2 times the reference, 37.5 uA at 105 C. What the core gives beyond it
+* flows into the diode XMx, whose gate is excess.
+XMa excess pgate vdd vdd sg13_hv_pmos w=150u l=1u ng=15 ad=30p as=30p pd=166u ps=166u
+XMk excess qgate vss vss sg13_lv_nmos w=5.8u l=4u ng=1 ad=1.97p as=1.97p pd=12.28u ps=12.28u
+XMx excess excess vss vss sg13_hv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=17.52u ps=33.04u
+
+* the capped current for the boost, as a diode like the core's XMn1
+XMb ncap pgate vdd vdd sg13_hv_pmos w=150u l=1u ng=15 ad=30p as=30p pd=166u ps=166u
+XMy ncap excess vss vss sg13_hv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=17.52u ps=33.04u
+XMd ncap ncap vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+.ends pa_bias_cap
 
 
 * pa_bias_driver_ref: driver current, V/R with R built from the driver's feed resistor

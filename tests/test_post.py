@@ -491,23 +491,32 @@ def test_winding_half_resistance(folder):
 
 # Start-up
 
-def operating_point(reference, start):
-    return plot({post.REFERENCE: [reference], "v(vdd)": [VDD], post.START_NODE: [start]},
-                "Operating Point")
+CORE = post.REFERENCES["core"]
+CAP = post.REFERENCES["cap"]
+
+
+def operating_point(reference, start, cap=(0.08, 0.01)):
+    return plot({CORE[0]: [reference], "v(vdd)": [VDD], CORE[1]: [start],
+                 CAP[0]: [cap[0]], CAP[1]: [cap[1]]}, "Operating Point")
 
 
 def test_good_reference():
-    assert post.good_reference(operating_point(0.07, 0.02)) == (pytest.approx(0.07), VDD)
+    assert post.good_reference(operating_point(0.07, 0.02), *CORE) == (pytest.approx(0.07), VDD)
+    assert post.good_reference(operating_point(0.07, 0.02), *CAP) == (pytest.approx(0.08), VDD)
 
 
 def test_stuck_reference_raises():
     with pytest.raises(BenchError, match="not the wanted state"):
-        post.good_reference(operating_point(5e-5, 0.02))
+        post.good_reference(operating_point(5e-5, 0.02), *CORE)
+    with pytest.raises(BenchError, match="not the wanted state"):
+        post.good_reference(operating_point(0.07, 0.02, cap=(5e-5, 0.01)), *CAP)
 
 
 def test_start_up_circuit_still_on_raises():
     with pytest.raises(BenchError, match="still on"):
-        post.good_reference(operating_point(0.07, 0.6))
+        post.good_reference(operating_point(0.07, 0.6), *CORE)
+    with pytest.raises(BenchError, match="still on"):
+        post.good_reference(operating_point(0.07, 0.02, cap=(0.08, 0.6)), *CAP)
 
 
 RAMP_TIME = np.linspace(0.0, 3e-6, 3001)
@@ -549,15 +558,36 @@ def test_supply_that_never_arrives_raises():
         post.settle_after_ramp(RAMP_TIME, RAMP * 0.95, VDD, rise, 0.07)
 
 
-def test_startup_bench(folder, capsys):
+@pytest.mark.parametrize("core_end, cap_end, later", [(1.4e-6, 1.6e-6, "cap"), (1.6e-6, 1.4e-6, "core")])
+def test_startup_bench(folder, capsys, core_end, cap_end, later):
+    # each reference climbs from 1.2 us and enters its 5% band at 95% of its climb
     ramp = plot({"time": RAMP_TIME, "v(vdd)": RAMP,
-                 post.REFERENCE: reference([0.0, 1.2e-6, 1.4e-6], [0.0, 0.0, 0.07]),
-                 post.START_NODE: np.zeros_like(RAMP_TIME)})
+                 CORE[0]: reference([0.0, 1.2e-6, core_end], [0.0, 0.0, 0.07]),
+                 CORE[1]: np.zeros_like(RAMP_TIME),
+                 CAP[0]: reference([0.0, 1.2e-6, cap_end], [0.0, 0.0, 0.08]),
+                 CAP[1]: np.zeros_like(RAMP_TIME)})
     write_raw(folder / "startup.raw", [operating_point(0.07, 0.02), ramp])
     post.startup()
-    found = figures(capsys.readouterr().out)
-    assert found["settle_ns"] == pytest.approx(390.0, abs=0.5)
-    assert found["reference_mv"] == pytest.approx(70.0)
+    output = capsys.readouterr().out
+    found = figures(output)
+    settle = {name: (0.2e-6 + 0.95 * (end - 1.2e-6)) * 1e9
+              for name, end in (("core", core_end), ("cap", cap_end))}
+    assert found["settle_core_ns"] == pytest.approx(settle["core"], abs=0.5)
+    assert found["settle_cap_ns"] == pytest.approx(settle["cap"], abs=0.5)
+    assert found["settle_ns"] == pytest.approx(settle[later], abs=0.5)
+    assert found["core_reference_mv"] == pytest.approx(70.0)
+    assert found["cap_reference_mv"] == pytest.approx(80.0)
+    assert f"the {later} reference" in output
+
+
+def test_startup_bench_without_the_cap_reference_fails(folder):
+    ramp = plot({"time": RAMP_TIME, "v(vdd)": RAMP,
+                 CORE[0]: reference([0.0, 1.2e-6, 1.4e-6], [0.0, 0.0, 0.07]),
+                 CORE[1]: np.zeros_like(RAMP_TIME)})
+    op = plot({CORE[0]: [0.07], "v(vdd)": [VDD], CORE[1]: [0.02]}, "Operating Point")
+    write_raw(folder / "startup.raw", [op, ramp])
+    with pytest.raises(Exception, match="ws"):
+        post.startup()
 
 
 # Compression: lowest drain over the window
