@@ -140,7 +140,7 @@ The band row is met with the drawn cell only. On pa_cell's schematic netlist the
 
 ## Model
 
-The model (bamco/model.py) and its bench are described in doc/model.md. These notes keep what went wrong on the way, from single runs of `signoff sim signoff/bamco.toml model` outside CI.
+The model (bamco/model.py) and its bench (bamco/model_bench.py) are described in doc/model.md. These notes keep what went wrong on the way, from single runs of `signoff sim signoff/bamco.toml model` outside CI.
 
 **The whole amplifier had not settled at 14 ns.** With every run 14 ns long, the model read 0.48 dB (tt) and 0.71 dB (ss_hot) above the transistors in state 4, although it predicted the gate swing within 0.2%. In the whole amplifier the output was still rising by 0.04 dB/ns at 14 ns, while a cell driven from a clean source had settled. The cause is a memory in the gate bias. As the driver compresses, its drain common mode steps down, the 3.8 pF coupling caps carry the step onto the cell gates (0.445 to 0.371 V at ss_hot), and the gates recover through XRg and the replica node vb over some 20 ns. The whole-amplifier runs of the model bench were lengthened to 24 ns, and the error fell to 0.08 to 0.16 dB. They were later cut to 20 ns for CI time, which cost at most 0.06 dB (0.34 dB at ss_cold). The compress, band and states benches read their last 9 ns of 40 ns, over which the output still rises by about 0.03 dB at ss_hot. A stiffer vb would shorten the recovery, which is a change to pa_cell that we have not made.
 

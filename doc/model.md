@@ -43,3 +43,12 @@ The output noise floor is the .noise density at rf_out at 2.2 GHz, in dBm/Hz int
 ## Running it
 
 The bench is `python3 -m bamco.model bench`, run by signoff at each corner with the header and the cell netlists of that run. It writes its decks, raw files and the fitted model (model.json) in its own run folder, shares nothing with other benches and exits non-zero on any simulator error, missing output or unreadable input. `make records` runs it at tt and draws the sweep and state-transfer plots with `python3 -m bamco.model records`, writing doc/model_records.md.
+
+The equations above are in bamco/model.py, which also takes both commands. The bench, the fits and the records sit beside it in files of their own.
+
+| File | Contents |
+|---|---|
+| bamco/model.py | The combiner's Z-parameters at the run's capacitor corner, the per-state load, the curves as the chain uses them, output power, gain, efficiency and the compression point per state, the fitted parameters as model.json holds them, and the command line |
+| bamco/model_fit.py | The fits of the Rapp curves, the tables, the shared knee, the driver and the AM-PM |
+| bamco/model_bench.py | The state-load netlists, the block decks and their ngspice runs, the rppd noise check, the whole-amplifier runs and the figures that the bench prints |
+| bamco/model_records.py | The tables and plots of `make records` |
