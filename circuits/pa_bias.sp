@@ -110,8 +110,8 @@ XMs3 start vss vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u
 XMs1 pcap start vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * the core's current against the cap, at a fifth of a cell's reference
-* The cap sink takes 7.2 times the reference, 37.5 uA at 105 C. What the core gives beyond it
-* flows into the diode XMx, whose gate is excess.
+* The cap sink takes 5.8 times the reference, 30 uA at 105 C, which leaves each cell 170 to 176 uA
+* of reference there. What the core gives beyond it flows into the diode XMx, whose gate is excess.
 XMa excess pgate vdd vdd sg13_hv_pmos w=150u l=1u ng=15 ad=30p as=30p pd=166u ps=166u
 XMk excess qgate vss vss sg13_lv_nmos w=5.8u l=4u ng=1 ad=1.97p as=1.97p pd=12.28u ps=12.28u
 XMx excess excess vss vss sg13_hv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=17.52u ps=33.04u

@@ -1,6 +1,6 @@
 # pa_bias
 
-pa_bias is the always-on bias of BAMCO. A constant-gm core of sg13_lv NMOS sets the cells' references, so that the cells' common source, which is the same device type at the same density, keeps its gm over the corners. The driver gets a current of V/R form with R built from its own drain-feed resistor, so that its DC drop holds. The cascode-gate level vcas_ref is made on vddh by a feedback amplifier that follows process speed and temperature, and each cell copies it with a source follower.
+pa_bias is the always-on bias of BAMCO. A constant-gm core of sg13_lv NMOS sets the cells' references, so that the cells' common source, which is the same device type at the same density, keeps its gm over the corners, and a cap from a second reference holds their idle current at the hot corners. The driver gets a current of V/R form with R built from its own drain-feed resistor, so that its DC drop holds. The cascode-gate level vcas_ref is made on vddh by a feedback amplifier that follows process speed and temperature, and each cell copies it with a source follower.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -19,6 +19,16 @@ XMn1 (10 um) and XMn2 (40 um) are sg13_lv at L = 0.13 um with the rppd XRs under
 The start-up compares a copy of the core current with a 0.3 uA pull-up. With no current in the core the pull-up wins, `start` rises and XMs1 pulls the mirror gate down, and once the core runs `start` falls to a few mV. An earlier version sensed a gate voltage instead, and at ss_cold the operating point fell into the zero-current state and the core sat at a fraction of its current for about 2 us after the ramp.
 
 The driver's reference is an OTA that forces V = 0.15 V across R, with R a string of 21 units of the driver's own drain feed (rppd 10 x 1.27 um), and the pass device's current is mirrored 1:2 to 360 uA. V is taken half from vdd and half from an sg13_hv diode, because a share of vdd alone carries the supply's 7% into the drop while the diode runs the other way with process. One long rppd of the same width drifted 4% against the short feed over the corners, since the contact heads take a larger share of the short one, which is why R is made of units.
+
+## Class-AB cap
+
+The core holds the cells' gm, not their current, so at the hot corners it runs the cells deep into class A: 5.7 mA a side at ff_hot and 5.8 mA at ff, 105 C, 1.4 V against 3.78 mA at tt, where the gain curve shows no expansion and P1dB fell to 14.65 dBm. Each cell's reference is therefore capped, after the split, so that the core's own branches (vpd, vd, the start-up sense and both amplifier tails) keep their currents and the cascode-gate level does not move.
+
+The cap comes from a reference of MOS devices alone (pa_bias_cap), because ss_hot and ss_hot_bcs differ only in the resistors, and a cap made from any poly resistor moves with them as the core does. An sg13_hv pair at 1:8 in weak inversion puts Ut ln 8 across the sg13_lv device XMt, which runs in triode with its gate on the strongly inverted diode XMq. The current then scales with the specific current of sg13_lv and no resistor enters. It is 5.2 uA at 105 C within 2% over ss, ff, both resistor corners and both supplies, and it falls with temperature as mobility does (6.6 uA at 27 C, 10 uA at -40 C). So the cap is set where it must bite, at 105 C, and it stays clear of the core at 27 C and below. A start-up like the core's senses an eighth of its current against a 0.3 uA pull-up.
+
+The comparison runs at a fifth of a cell's reference. XMa copies the core's branch current and XMk sinks 5.8 times the cap reference, 30 uA at 105 C. What the core gives beyond that flows into the sg13_hv diode XMx, and each output XMe1 to XMe4 takes about five times that excess from its cell's reference, which leaves 170 to 176 uA at 105 C (vcas_loop bench at ss_hot, ff_hot, ss_hot_bcs and ff_hot_low). When the core is under the cap the excess node sits near 0.1 V, where the sg13_hv devices pass nothing, so the tt current is exactly the core's. The low-level boost copies the capped current through XMb, XMy and XMd, so states 1 and 2 are capped too.
+
+The cells draw more current per microamp of reference at ff than at ss (23.6 against 21.6 at 105 C), which the reference does not follow. The cap is therefore set between the state-1 gain at ss_hot (14 dB or more, which needs about 3.85 mA in state 1) and 1.1 times tt at the fast hot corners (doc/design_notes.md, the cap's level).
 
 ## Cascode-gate level
 

@@ -138,6 +138,22 @@ The level by state then went in (doc/bias.md), and the notes below record what f
 
 The band row is met with the drawn cell only. On pa_cell's schematic netlist the same drive gives 1.03 to 1.21 dB over the corners (whole run at 94a5eea, outside CI). The drawn cell adds about 270 fF to each drain, which moves the primary tank down, and we have not separated that from its other wiring loads.
 
+## Class-AB cap
+
+The constant-gm core raises the cells' idle current as mobility falls and as rppd goes low, so at the hot corners the cells idled in class A (up to 5.8 mA a side against 3.78 mA at tt) and P1dB fell to 14.65 dBm at ff_hot_low. pa_bias now caps each cell's reference at the current of a reference made of MOS devices alone (doc/bias.md). These notes keep what failed on the way. Figures are from single runs of `signoff sim` at the named corners, with the trial decks in a scratch configuration that includes crossings/crossings.toml, or from the quiescent, vcas_loop, startup, smallsig and compress benches with the extracted pa_cell.
+
+**A pair of sg13_lv devices over a triode device whose gate shares theirs.** With the triode device's gate on the diode of the pair, the circuit has no operating point of its own in either weak or strong inversion: its equations only fix a ratio of sizes, and the current rested on second-order effects. It ran at 0.9 mA, limited by the PMOS mirror, or collapsed to zero, and moved by a factor of two between ss and ff. The triode device's gate now sits on a diode of its own in strong inversion, so the pair's Ut ln 8 across it sets the current.
+
+**An sg13_lv pair spread the current 28% between ss and ff.** At ff_hot the diode of the weak-inversion pair sat at 0.08 V, under the 4 Ut that it needs to stay saturated, and its source voltage came out at 0.106 V against 0.068 V of Ut ln 8. The pair is now sg13_hv, whose threshold keeps its diode at 0.5 V. The reference then spans 5.18 to 5.29 uA over ss_hot, ff_hot, ss_hot_bcs and ff_hot_low, and falls from 6.6 uA at 27 C, as the specific current of sg13_lv does between tt and 105 C, so it stays clear of the core at 27 C and below.
+
+**The cap reference started slowly at ss_cold.** Its start-up sensed a full copy of the current against the 0.3 uA pull-up and let go at a fraction of the final current. The reference then crept up for 2 us, and in the quiescent window at 1.3 us it still sat at about half its current, so it capped the cells at ss_cold, 2.24 against 2.40 mA. The sense device is now an eighth of the diode (0.5 by 16 um), and the reference is settled 1 us after the ramp at every corner. The startup bench now shows both references.
+
+**The excess detector leaked at tt.** With sg13_lv devices on the excess node, the node sat at 0.17 V when the cap was clear of the core, and the subtracting devices took 1% off every cell at tt. They are sg13_hv now, which pass nothing at that voltage, and the tt current is the same as without the cap to five digits (3.7776 mA).
+
+**The subtracting devices ran in triode at ff_hot.** At 4 by 20 um the sg13_hv subtracting devices needed more Vds than the reference outputs have at 1.6 V (0.35 V), and the cap held ff_hot at 4.97 mA a side. They are four times wider.
+
+**The cap's level.** The cells draw more current per microamp of reference at ff than at ss (23.6 against 21.6 at 105 C, vcas_loop bench), which the reference does not follow, so the cap is a compromise between state-1 gain at ss_hot and the 1.1 times tt budget at ff_hot_low. With the cap sink at 6 um, ss_hot gave 3.82 mA and ff_hot_low 4.27 mA. At 5.6 um with a smaller boost, state 1 at ss_hot fell to 3.69 mA and its gain to 13.72 dB, under the 14 dB budget. At 5.8 um with the boost kept, the cells idle at 3.73 (ss_hot), 3.92 (ss_hot_bcs), 4.13 (ff_hot) and 4.18 mA (ff_hot_low) a side in state 4, that is at most 1.106 times tt, and state-1 gain at ss_hot is 14.04 dB. In state 1 the boost puts ff_hot and ff_hot_low at 4.34 and 4.38 mA, 1.15 and 1.16 times tt, over the budget. The compress bench then gave P1dB of 16.26 dBm at ss_hot (16.14 before), 17.47 at ff_hot (16.28), 16.21 at ff_hot_low (14.65) and 16.50 at ss_hot_bcs (15.50).
+
 ## Model
 
 The model (bamco/model.py) and its bench (bamco/model_bench.py) are described in doc/model.md. These notes keep what went wrong on the way, from single runs of `signoff sim signoff/bamco.toml model` outside CI.
