@@ -102,6 +102,7 @@ let follower_ua = 1e6 * (i(vh1) + i(vh2) + i(vh3) + i(vh4))
 let vddh_bias_ua = -1e6 * i(vh) - follower_ua
 let open_offset_mv = 1e3 * (v(ref_open) - v(vcas_ref))
 let start_v = v(xbias.start)
+let vpd_v = v(xbias.vpd)
 echo "vcas_ref_v = $&vcas_ref_v"
 echo "vcas_gate_v = $&vcas_gate_v"
 echo "vcas_cell_v = $&vcas_cell_v"
@@ -122,6 +123,7 @@ echo "follower_ua = $&follower_ua"
 echo "vddh_bias_ua = $&vddh_bias_ua"
 echo "open_offset_mv = $&open_offset_mv"
 echo "start_v = $&start_v"
+echo "vpd_v = $&vpd_v"
 let vcas_op = v(vcas_ref)
 set vcas_op = "$&vcas_op"
 
