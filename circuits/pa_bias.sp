@@ -53,12 +53,12 @@ XMs1 pgate start vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.6
 XMpd vd pgate vdd vdd sg13_hv_pmos w=150u l=1u ng=15 ad=30p as=30p pd=166u ps=166u
 XMd vd vd vss vss sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
-* process and temperature indicator for the cascode gate: a second diode over 2.5 times the
-* core's resistor, which adds 2.5 times the core's PTAT drop to the diode's process term
-* The cells' knee rises with temperature, and with the diode alone vcas was 0.13 V short at ff_hot.
+* process indicator for the cascode gate: a second diode over a short piece of the core's resistor
+* XRp once carried 2.5 times the core's PTAT drop for the level's temperature slope. The offset
+* reference in pa_bias_cascode_amp now gives that slope, and XRp trims what is left.
 XMpp vpd pgate vdd vdd sg13_hv_pmos w=150u l=1u ng=15 ad=30p as=30p pd=166u ps=166u
 XMdp vpd vpd vptat vss sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRp vptat vss vss rppd w=2u l=30u
+XRp vptat vss vss rppd w=2u l=7.5u
 
 * driver reference
 Xdriver vdd vss pgate vd iref_drv drv_sense drv_sense pa_bias_driver_ref
@@ -123,14 +123,27 @@ XR7 n6 b vss rppd w=10u l=1.27u
 .subckt pa_bias_cascode_amp vdd vddh vss ngate vd gate sense step
 
 * feedback divider
-* The loop sets sense = 2.22 vd - 0.24 vddh, 1.71 V at ss_hot and 1.33 V at ff_cold, with step at
-* 0 V (the high level). R2 sets the gain on vd and R3 the offset, so the two of them move the
-* window. R4, 15 times R1, lowers sense by vddh / 15 with step at vddh, the low level. R2 and R4
-* in parallel equal the second cut's R2 of 75.2 um.
+* The loop sets sense = 2.93 vd - 0.65 vx with step at 0 V (the high level), 1.70 V at ss_hot and
+* 1.35 V at ff_cold. R2 sets the gain on vd and R3 the offset from vx, so the two of them move the
+* window. R4, 15 times R1, lowers sense by vddh / 15 with step at vddh (the low level). That step
+* still follows vddh, because the step capacitor's share of the gate line does too.
 XR1 sense b vss rhigh w=1u l=73.5u
-XR2 b vss vss rhigh w=1u l=80.7u
-XR3 vddh b vss rhigh w=1u l=308.8u
+XR2 b vss vss rhigh w=1u l=60.4u
+XR3 vx b vss rhigh w=1u l=113.8u
 XR4 step b vss rhigh w=1u l=1102.5u
+
+* offset reference vx, two sg13_hv pMOS diodes on a copy of the core current
+* vx follows neither supply. It falls with temperature, so the level rises, which is the slope
+* that the knee needs. The pMOS stack moves less with process than vd, so the level keeps its
+* spread from slow to fast. XMol holds the sink's drain near that of the core's diode: with the
+* sink under a cascode at a fixed share of vddh its current moved 16% over the vddh range.
+XMos sink ngate vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMol mid vd sink vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMoc oref ctap mid vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XMom oref oref vddh vddh sg13_hv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+XMoo vx oref vddh vddh sg13_hv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMd1 vxm vxm vx vx sg13_hv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMd2 vss vss vxm vxm sg13_hv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 
 * sg13_lv input pair under sg13_hv cascodes, for inputs near 0.8 V
 * The 120 uA tail slews the cells' 22 pF of gate-line bypass at about 5 V/us.
@@ -142,12 +155,15 @@ XMcb gate cgate cb vss sg13_hv_nmos w=15u l=0.45u ng=2 ad=2.85p as=5.1p pd=15.76
 
 * cascode gates at 0.7 vddh, so that the pair keeps 0.6 V of Vds with inputs up to 1.13 V at ss_hot
 * With the gates at vdd the pair went into triode at the slow corners, and vcas came out 0.2 V low.
+* The tap at 0.5 vddh biases the offset branch's cascode.
 XRcg1 vddh cgate vss rhigh w=1u l=69u
-XRcg2 cgate vss vss rhigh w=1u l=161u
+XRcg2 cgate ctap vss rhigh w=1u l=46u
+XRcg3 ctap vss vss rhigh w=1u l=115u
 
 * load, wide so that the output still has gain 0.16 V under vddh at ss_hot
-XMya ya ya vddh vddh sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
-XMyb gate ya vddh vddh sg13_hv_pmos w=120u l=1u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
+* At 120 um the level fell by 9 mV as vddh went from 3.15 to 2.85 V at ss_hot, against 4 mV now.
+XMya ya ya vddh vddh sg13_hv_pmos w=240u l=1u ng=24 ad=45.6p as=48.6p pd=247.6u ps=268.2u
+XMyb gate ya vddh vddh sg13_hv_pmos w=240u l=1u ng=24 ad=45.6p as=48.6p pd=247.6u ps=268.2u
 
 * dominant pole, 1 pF
 XCc gate vss cap_cmim w=26u l=26u

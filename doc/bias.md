@@ -22,19 +22,38 @@ The driver's reference is an OTA that forces V = 0.15 V across R, with R a strin
 
 ## Cascode-gate level
 
-vcas must be high at the slow corners, where the replica needs headroom and the cells' knee needs a high gate (1.70 V or more at ss_hot for P1dB), and low at the fast corners, where the sg13_lv midpoints rise toward it (doc/design_notes.md). So the level follows an sg13_hv diode biased from the core, with a PTAT term on top. The diode XMdp sits over XRp, 2.5 times the core's resistor, so its node vpd carries 2.5 times the core's PTAT drop as well as the diode's process spread. The knee of the cells rises with temperature, and without the PTAT term vcas was 0.13 V short at ff_hot.
+vcas must be high at the slow corners, where the replica needs headroom and the cells' knee needs a high gate (1.70 V or more at ss_hot for P1dB), and low at the fast corners, where the sg13_lv midpoints rise toward it (Design notes, the states stress and the band). It must not follow vddh, which may sit anywhere from 2.85 to 3.15 V at any corner. So the level is made from two nodes that follow the process and the temperature but neither supply. The first is vpd, an sg13_hv diode (XMdp) biased from the core over a short piece of the core's resistor (XRp), which carries the process spread. The second is vx, two sg13_hv pMOS diodes in series, each with its bulk on its own source, fed by a copy of the core current through a mirror on vddh. vx falls by about 0.2 V from -40 to 105 C and moves less with process than vpd, so subtracting it gives the level its rise with temperature (the cells' knee rises with temperature) while keeping the slow-to-fast spread.
 
-The amplifier is an OTA on vddh with an sg13_lv input pair under sg13_hv cascodes, whose gates sit at 0.7 vddh. It compares vpd with a tap of a divider between vcas_ref, vss and vddh, and it drives the gate line of the followers. The loop sets
+The amplifier is an OTA on vddh with an sg13_lv input pair under sg13_hv cascodes, whose gates sit at 0.7 vddh. It compares vpd with a tap of a divider between vcas_ref, vss and vx, and it drives the gate line of the followers. The loop sets
 
-    vcas_ref = 2.22 vpd - 0.24 vddh
+    vcas_ref = 2.93 vpd - 0.65 vx
 
-with high_n at 0 V, where XR2 sets the gain on vpd and XR3 the vddh term. The replica follower in pa_bias is a quarter of a cell's follower at a quarter of its current, so each enabled cell's vcas equals vcas_ref. With the cascode gates at vdd the pair went into triode at the slow corners and the level came out 0.2 V low. The OTA's 1 pF, the step capacitor and the cells' 5.6 pF each on the gate line set the dominant pole.
+with high_n at 0 V, where XR2 sets the gain on vpd and XR3 the term in vx. The replica follower in pa_bias is a quarter of a cell's follower at a quarter of its current, so each enabled cell's vcas equals vcas_ref. With the cascode gates at vdd the pair went into triode at the slow corners and the level came out 0.2 V low. The OTA's 1 pF, the step capacitor and the cells' 5.6 pF each on the gate line set the dominant pole.
+
+The sink that copies the core current is an sg13_lv device of the core's length (0.13 um) on ngate. Its drain is held by a second sg13_lv device with its gate on vpd, so that it sits near the core diode's own Vds whatever vddh is, and an sg13_hv cascode above it takes the rest of the voltage. The branch and the mirror draw about 40 uA from vddh at tt.
+
+Before this change the loop took its offset from vddh (vcas_ref = 2.22 vpd - 0.24 vddh). The locked corners pair ss with 2.85 V and ff with 3.15 V, so that term added 71 mV to the slow-to-fast spread at those corners, but at ss, 105 C, 1.4 V with vddh at 3.15 V the level fell from 1.702 to 1.644 V and P1dB from 16.14 to 15.91 dBm. The diodes of vx now give the temperature slope that XRp gave when it was 2.5 times the core's resistor, so XRp is a quarter of its old length.
+
+The level from `signoff sim signoff/bamco.toml vcas_loop` (pa_bias schematic, four extracted pa_cells), and at the crossings from `signoff sim crossings/crossings.toml vcas_loop`:
+
+| Corner | vddh (V) | vcas_ref before (V) | vcas_ref now (V) |
+|---|---|---|---|
+| tt | 3.0 | 1.528 | 1.521 |
+| ss_hot | 2.85 | 1.702 | 1.700 |
+| ss_hot_vddh_high | 3.15 | 1.644 | 1.704 |
+| ss_cold | 2.85 | 1.567 | 1.554 |
+| ff_hot | 3.15 | 1.509 | 1.503 |
+| ff_cold | 3.15 | 1.330 | 1.345 |
+| ff_cold_vddh_low | 3.05 | | 1.345 |
+| ff_cold_wcs | 3.15 | 1.259 | 1.294 |
+
+From vddh = 2.85 to 3.15 V the level moves by 4 mV at ss_hot, where the OTA's output sits 0.17 V under vddh, and by at most 2 mV at the other corners. From vdd = 1.4 to 1.6 V at tt it moves by 8 mV (19 mV before). At ss_hot_bcs the loop wants more than the OTA can give at vddh = 2.85 V, and the OTA sits at its top with no loop gain left. It did so before the change as well.
 
 ## Level by state
 
 The level above is the high one, used with three or four cells on. With one or two on (and none) the cells run at a low level, vddh / 15 (0.19 to 0.21 V) under it, because a lone cell far past its own P1dB charges its sg13_lv midpoint to within 0.1 to 0.3 V of vcas. pa_select decides the level from the enables and the cells' sensed switches and drives high_n and high_p.
 
-Both levels come from the same loop. XR4, 15 times XR1, runs from the divider tap to high_n, so with high_n at vddh the loop's target falls by vddh / 15. The loop takes about 100 ns, so the gate line itself is stepped by high_p through XCstep (2.35 pF), which against the line's 33 pF (four cells' bypass and followers, the replicas, the OTA and XCstep itself) also gives vddh / 15. The two steps track each other over vddh and the capacitor corner, and the loop only trims what is left. Each cell's follower pulls vcas up with the line at once. On a step down pa_select's drop pulse turns on a sink in every cell for about a nanosecond, so that vcas follows the line down within 2 ns.
+Both levels come from the same loop. XR4, 15 times XR1, runs from the divider tap to high_n, so with high_n at vddh the loop's target falls by vddh / 15. The loop takes about 100 ns, so the gate line itself is stepped by high_p through XCstep (2.35 pF), which against the line's 33 pF (four cells' bypass and followers, the replicas, the OTA and XCstep itself) also gives vddh / 15. The two steps track each other over vddh and the capacitor corner, and the loop only trims what is left. We kept the step in proportion to vddh for that reason. A step that held with vddh would differ from the capacitor's by up to 10 mV at the ends of the vddh range before any capacitor or process spread, while the high level, which sets the knee, holds exactly. So the low level moves by vddh / 15 (20 mV over the whole vddh range) and the high one does not. Each cell's follower pulls vcas up with the line at once. On a step down pa_select's drop pulse turns on a sink in every cell for about a nanosecond, so that vcas follows the line down within 2 ns.
 
 pa_select counts a cell as on while its enable is up and its switch gate is sensed low (the cell's `open` output), and it selects the high level with at least three on. So on a step up the level rises only once the joining cell's switch has opened. On a step down it falls with the leaving enable, and the leaving cell holds its own switch open about 4 ns longer (XRx and XCx in pa_cell), so that the other cells reach the low level first. Its bias goes only after its switch gate is sensed high, which is the third input of its enable NOR.
 

@@ -8,6 +8,8 @@ The locked corners pair slow process with low supply and wcs passives, and fast 
 | ff_cold_wcs | ff | 1.6 | 3.15 | -40 | wcs |
 | ff_hot_low | ff | 1.4 | 2.85 | 105 | bcs |
 | ss_cold_high | ss | 1.6 | 3.05 | -40 | wcs |
+| ss_hot_vddh_high | ss | 1.4 | 3.15 | 105 | wcs |
+| ff_cold_vddh_low | ff | 1.6 | 3.05 | -40 | bcs |
 
 ## Results
 

@@ -138,6 +138,16 @@ The level by state then went in (doc/bias.md), and the notes below record what f
 
 The band row is met with the drawn cell only. On pa_cell's schematic netlist the same drive gives 1.03 to 1.21 dB over the corners (whole run at 94a5eea, outside CI). The drawn cell adds about 270 fF to each drain, which moves the primary tank down, and we have not separated that from its other wiring loads.
 
+### Cascode-gate level without vddh
+
+The loop took its offset from vddh, so at ss_hot with vddh at 3.15 V the high level fell from 1.702 to 1.644 V and P1dB to 15.91 dBm (Design review, fourth review). The offset now comes from vx, two sg13_hv pMOS diodes on a copy of the core current (Bias, cascode-gate level). The notes below are from the vcas_loop bench and an operating-point deck of pa_bias alone, on the schematic of pa_bias.
+
+**The vddh term had been part of the process spread.** Without it, the locked corners' pairing of ss with 2.85 V and ff with 3.15 V no longer widens the spread. A least-squares fit of vpd and vx, taken from operating points at the corners, put ss_hot at 1.65 V and ff_hot at 1.55 V with XRp at its old 30 um. vx falls with temperature, so the level now takes its temperature slope from vx, and XRp went to 7.5 um. With 2.93 vpd - 0.65 vx the five locked corners land within 15 mV of their old levels (vcas_loop bench).
+
+**The copy of the core current followed vddh.** A 2.5 um sg13_lv sink on ngate carried 5 uA instead of the 10 uA that the core's 10 um diode suggests, and a 5 um one under an sg13_hv cascode at a fixed share of vddh changed its current by 16% from vddh = 2.85 to 3.15 V, which moved the level by 13 mV at ss_cold. A sink of 1 um length carried 156 uA, because the short device's threshold is the higher one. A second sg13_lv device with its gate on vpd now holds the sink's drain near the core diode's Vds, and the level moves by 0.3 mV at ss_cold over the vddh range.
+
+**The OTA ran out of headroom at ss_hot.** With its 120 um loads the OTA's output sat 0.17 V under a 2.85 V vddh at ss_hot with 11.8 dB of loop gain, and the level came out 9 mV lower than at 3.15 V. Loads of 240 um give 16 dB and 4 mV (480 um gave 19 dB and 3 mV).
+
 ## Model
 
 The model (bamco/model.py) and its bench are described in doc/model.md. These notes keep what went wrong on the way, from single runs of `signoff sim signoff/bamco.toml model` outside CI.
