@@ -72,6 +72,24 @@ def circuit_params(name):
     return values
 
 
+def instances(name, model):
+    """Parameter dictionaries of the instances of a model in one circuit file."""
+    found = []
+    for line in (ROOT / "circuits" / f"{name}.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and model in words:
+            found.append({key: value for key, _, value in (word.partition("=") for word in words) if value})
+    return found
+
+
+def cmim_area_um2(name):
+    """Plate area of the cap_cmim devices of one circuit file, and how many there are."""
+    caps = instances(name, "cap_cmim")
+    total = sum(int(spice_number(cap.get("m", "1"))) * spice_number(cap["w"]) * spice_number(cap["l"]) * 1e12
+                for cap in caps)
+    return total, len(caps)
+
+
 def estimate():
     """(item, count, inductance, turns, area of all of them in um2) rows."""
     values = {**circuit_params("pa_input_match"), **circuit_params("pa_interstage")}
@@ -80,7 +98,10 @@ def estimate():
     match = 2 * values["inm_l_half"] * (1 + values["inm_k"])
     rows.append(("input match coil", 1, match, 3, coil_area(match, 3)))
     interstage = 2 * values["ist_l_half"] * (1 + values["ist_k"])
-    rows.append(("interstage coils", 4, interstage, 3, 4 * coil_area(interstage, 3)))
+    coils = len(instances("pa_interstage", "pa_shunt_inductor"))
+    rows.append(("interstage coils", coils, interstage, 3, coils * coil_area(interstage, 3)))
+    plates, count = cmim_area_um2("pa_interstage")
+    rows.append(("interstage MIM capacitors", count, float("nan"), 0, plates * 1e-12))
     # the one-turn secondary is stacked under its primary in TopMetal1, so the primary sets the area
     primary = 2 * combiner["comb_lp_half"] * (1 + combiner["comb_k_half"])
     rows.append(("combiner transformers", 4, primary, 2, 4 * coil_area(primary, 2)))

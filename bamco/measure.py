@@ -48,12 +48,44 @@ def fourier(t, v, freq, periods, harmonic=1):
     start = t[-1] - length
     if start < t[0] - 1e-9 * length:
         raise MeasureError(f"record of {t[-1] - t[0]:.4g} s is shorter than {periods} periods")
+    return _phasor(t, v, freq, start, periods, harmonic)
 
+
+def fourier_between(t, v, freq, start, end):
+    """Peak phasor of the fundamental over the whole periods of freq that end at `end` and begin
+    no earlier than `start`."""
+    t, v = _waveform(t, v)
+    if not freq > 0:
+        raise MeasureError("freq must be positive")
+    if not start < end:
+        raise MeasureError("window must have start < end")
+    slack = 1e-6 / freq
+    if start < t[0] - slack or end > t[-1] + slack:
+        raise MeasureError(f"window {start:.4g} to {end:.4g} s lies outside the record "
+                           f"({t[0]:.4g} to {t[-1]:.4g} s)")
+    periods = int(np.floor((end - start) * freq + 1e-6))
+    if periods < 1:
+        raise MeasureError("window is shorter than one period")
+    return _phasor(t, v, freq, end - periods / freq, periods, 1)
+
+
+def _phasor(t, v, freq, start, periods, harmonic):
     # The simulator steps unevenly, so resample onto a uniform grid first.
+    length = periods / freq
     samples = int(periods) * 128 * int(harmonic)
     grid = start + np.arange(samples) * (length / samples)
     values = np.interp(grid, t, v)
     return 2.0 * np.mean(values * np.exp(-2j * np.pi * harmonic * freq * grid))
+
+
+def level_drift_db(t, v, freq, early, late):
+    """Level of the fundamental in the late window over that in the early one (dB), each window
+    a (start, end) pair."""
+    first = abs(fourier_between(t, v, freq, *early))
+    second = abs(fourier_between(t, v, freq, *late))
+    if first == 0 or second == 0:
+        raise MeasureError("a window holds no tone")
+    return float(20.0 * np.log10(second / first))
 
 
 def dbm(v_peak, r):

@@ -162,6 +162,16 @@ def ghz_label(freq):
     return f"{freq / 1e9:.1f}ghz".replace(".", "p")
 
 
+# RF onset: the top level's output early and late in its run
+ONSET_EARLY = (10e-9, 19e-9)
+ONSET_LATE = (31e-9, 40e-9)
+
+
+def onset_drift(plot):
+    """Output level over ONSET_LATE against that over ONSET_EARLY (dB), positive when it rises."""
+    return measure.level_drift_db(plot["time"], plot["v(rf_out)"], F0, ONSET_EARLY, ONSET_LATE)
+
+
 def compress():
     folder = run_folder()
     plots = load_plots(folder, "compress.raw")
@@ -177,6 +187,10 @@ def compress():
     emit("am_pm_deg", result.am_pm_deg)
     emit("expansion_db", result.expansion_db)
     emit("drain_min_v", result.at_p1db([drain_minimum(plot) for plot in plots]))
+
+    drift = onset_drift(plots[int(np.argmax(pin))])
+    emit("onset_drift_db", drift)
+    emit("onset_drift_abs_db", abs(drift))
 
     emit_stress(plots, folder)
 

@@ -10,17 +10,17 @@ Xinput rf_inp rf_inn gd_p gd_n iref_drv vss pa_input_match
 Xdriver gd_p gd_n drv_p drv_n iref_drv vdd vss pa_driver
 
 * driver to cells, about 300 um of M5 per branch
-Xwire1 drv_p drv_n in1_p in1_n vss bamco_wire_in
-Xwire2 drv_p drv_n in2_p in2_n vss bamco_wire_in
-Xwire3 drv_p drv_n in3_p in3_n vss bamco_wire_in
-Xwire4 drv_p drv_n in4_p in4_n vss bamco_wire_in
+Xwire1 x_p x_n in1_p in1_n vss bamco_wire_in
+Xwire2 x_p x_n in2_p in2_n vss bamco_wire_in
+Xwire3 x_p x_n in3_p in3_n vss bamco_wire_in
+Xwire4 x_p x_n in4_p in4_n vss bamco_wire_in
 
 Xcell1 in1_p in1_n g1_p g1_n gb1 out1_p out1_n en1 iref1 vcas_gate drop open1 vdd vddh vss pa_cell
 Xcell2 in2_p in2_n g2_p g2_n gb2 out2_p out2_n en2 iref2 vcas_gate drop open2 vdd vddh vss pa_cell
 Xcell3 in3_p in3_n g3_p g3_n gb3 out3_p out3_n en3 iref3 vcas_gate drop open3 vdd vddh vss pa_cell
 Xcell4 in4_p in4_n g4_p g4_n gb4 out4_p out4_n en4 iref4 vcas_gate drop open4 vdd vddh vss pa_cell
 
-Xinter g1_p g1_n gb1 g2_p g2_n gb2 g3_p g3_n gb3 g4_p g4_n gb4 vss pa_interstage
+Xinter drv_p drv_n x_p x_n g1_p g1_n gb1 g2_p g2_n gb2 g3_p g3_n gb3 g4_p g4_n gb4 vss pa_interstage
 
 * cell drains to the primaries, short wide straps
 Cout1p out1_p vss 30f

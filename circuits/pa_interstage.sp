@@ -1,18 +1,27 @@
-* pa_interstage: one differential shunt inductor across each cell's gates, bias through the centre tap
+* pa_interstage: series caps after the driver, a common-mode coil, and a differential shunt inductor at each cell's gates
 * The kit has no inductor model. Each inductor is an estimate of a two-turn spiral in the top
 * metals: two coupled halves, a series resistance for Q = 10 at 2.2 GHz and 20 fF from each
 * terminal to vss. These elements stand for metal, not drawn devices, so they are plain L, R and C.
 *
-* The cells' 3.8 pF coupling caps tie each gate pair to the driver's drains, so the four coils, the
-* gates, the drains and the wires form one tank with the drain feeds as its main load. We chose no
+* The cells' 3.8 pF coupling caps tie each gate pair to xp and xn, so the five coils, the gates,
+* the drains and the wires form one tank with the drain feeds as its main load. We chose no
 * voltage step-up because at a fixed loaded Q every step of 1.3 costs the driver 30% more current
-* for the same gate swing. The tank peaks near 2.05 GHz with four cells on and near 2.4 GHz with one,
-* where the off cells' gates fall from about 1.5 to 0.6 pF. That places state 1, the state that sets
-* the gain row, close to 2.2 GHz. The halves went from 2.4 to 2.36 nH when the drawn cell's gate
-* wiring grew by about 10 fF a side, which had lowered the tank and cost the band row 0.03 dB.
-.param ist_l_half=2.36n ist_k=0.5 ist_r_half=4.92
+* for the same gate swing. The off cells' gates fall from about 1.5 to 0.6 pF, so the tank moves
+* up in state 1, the state that sets the gain row. With 2.8 nH halves the transfer from the
+* driver's gates to the cells' gates peaks at 2.24 GHz in state 4 at ss_hot, -3 dB from 1.83 to
+* 2.73 GHz; 2.85 nH gave 0.15 dB more state-1 gain and missed the band row at ss_hot (1.003 dB).
+.param ist_l_half=2.80n ist_k=0.5 ist_r_half=5.81
 
-.subckt pa_interstage g1p g1n c1 g2p g2n c2 g3p g3n c3 g4p g4n c4 vss
+.subckt pa_interstage dp dn xp xn g1p g1n c1 g2p g2n c2 g3p g3n c3 g4p g4n c4 vss
+* series caps, 20 pF, and the fifth coil with its centre tap on vss
+* The driver's drains step down in common mode by 0.05 to 0.16 V within 3 ns as it compresses.
+* With the cells' coupling caps on the drains the step reached the cell gates and took 20 ns to
+* leave through their gate feed (XRg and the replica). These caps take the step instead, because
+* the coil holds xp and xn at vss in common mode while it tunes with the other four.
+XCsp dp xp cap_cmim w=66.61u l=66.61u m=3
+XCsn dn xn cap_cmim w=66.61u l=66.61u m=3
+Xlx xp xn vss vss pa_shunt_inductor
+
 Xl1 g1p g1n c1 vss pa_shunt_inductor
 Xl2 g2p g2n c2 vss pa_shunt_inductor
 Xl3 g3p g3n c3 vss pa_shunt_inductor

@@ -35,5 +35,14 @@ def test_spice_numbers():
 
 def test_estimate_covers_every_network():
     items = [row[0] for row in area.estimate()]
-    assert items == ["input match coil", "interstage coils", "combiner transformers", "combiner MIM capacitors"]
+    assert items == ["input match coil", "interstage coils", "interstage MIM capacitors", "combiner transformers",
+                     "combiner MIM capacitors"]
     assert all(row[4] > 0 for row in area.estimate())
+
+
+def test_interstage_parts_are_counted_from_its_file():
+    rows = {row[0]: row for row in area.estimate()}
+    # four gate coils and the common-mode coil; two series caps of three 66.61 um plates each
+    assert rows["interstage coils"][1] == 5
+    assert rows["interstage MIM capacitors"][1] == 2
+    assert rows["interstage MIM capacitors"][4] == pytest.approx(2 * 3 * 66.61 ** 2, rel=1e-9)

@@ -4,8 +4,8 @@ import pytest
 from bamco import measure
 from bamco.measure import (
     MeasureError, compression, dbm, delta_max, drive_levels, efficiency_pct, fourier,
-    harmonic_dbc, k_min, max_magnitude, mean_over, moving_average, rollett, s_from_z, settle_time,
-    split_pct, step_min_db, worst_split,
+    fourier_between, harmonic_dbc, k_min, level_drift_db, max_magnitude, mean_over,
+    moving_average, rollett, s_from_z, settle_time, split_pct, step_min_db, worst_split,
 )
 
 FREQ = 2.2e9
@@ -55,6 +55,59 @@ def test_fourier_rejects_short_and_garbled():
     bad[10] = np.nan
     with pytest.raises(MeasureError):
         fourier(t, bad, FREQ, 2)
+
+
+def test_fourier_between_reads_its_window_only():
+    t = uneven_time(42)
+    amplitude = np.select([t < 10 / FREQ, t < 25 / FREQ], [3.0, 0.5], 2.0)
+    v = amplitude * np.cos(2 * np.pi * FREQ * t + 0.3)
+    middle = fourier_between(t, v, FREQ, 11 / FREQ, 24.5 / FREQ)
+    assert abs(middle) == pytest.approx(0.5, rel=1e-3)
+    assert np.angle(middle) == pytest.approx(0.3, abs=2e-3)
+    assert abs(fourier_between(t, v, FREQ, 26 / FREQ, 40 / FREQ)) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_fourier_between_failures():
+    t = uneven_time(20)
+    v = np.cos(2 * np.pi * FREQ * t)
+    with pytest.raises(MeasureError, match="outside the record"):
+        fourier_between(t, v, FREQ, 12 / FREQ, 21 / FREQ)
+    with pytest.raises(MeasureError, match="outside the record"):
+        fourier_between(t + 2 / FREQ, v, FREQ, 1 / FREQ, 8 / FREQ)
+    with pytest.raises(MeasureError, match="start < end"):
+        fourier_between(t, v, FREQ, 8 / FREQ, 4 / FREQ)
+    with pytest.raises(MeasureError, match="one period"):
+        fourier_between(t, v, FREQ, 4 / FREQ, 4.5 / FREQ)
+    with pytest.raises(MeasureError):
+        fourier_between(t, v[:-1], FREQ, 4 / FREQ, 8 / FREQ)
+
+
+@pytest.mark.parametrize("ratio", [2.0, 0.5, 1.0])
+def test_level_drift_of_a_step(ratio):
+    t = uneven_time(42)
+    v = np.where(t < 20 / FREQ, 1.0, ratio) * np.sin(2 * np.pi * FREQ * t)
+    drift = level_drift_db(t, v, FREQ, (2 / FREQ, 18 / FREQ), (22 / FREQ, 38 / FREQ))
+    assert drift == pytest.approx(20 * np.log10(ratio), abs=1e-3)
+
+
+@pytest.mark.parametrize("slope", [0.02, -0.02])
+def test_level_drift_of_a_ramp(slope):
+    # the amplitude moves linearly, so each window reads its amplitude at its middle
+    t = uneven_time(42)
+    amplitude = 1.0 + slope * t * FREQ
+    v = amplitude * np.cos(2 * np.pi * FREQ * t)
+    drift = level_drift_db(t, v, FREQ, (0.0, 10 / FREQ), (30 / FREQ, 40 / FREQ))
+    assert drift == pytest.approx(20 * np.log10((1 + 35 * slope) / (1 + 5 * slope)), rel=1e-3)
+
+
+def test_level_drift_needs_both_windows():
+    t = uneven_time(30)
+    v = np.cos(2 * np.pi * FREQ * t)
+    with pytest.raises(MeasureError, match="outside the record"):
+        level_drift_db(t, v, FREQ, (2 / FREQ, 10 / FREQ), (25 / FREQ, 35 / FREQ))
+    with pytest.raises(MeasureError, match="no tone"):
+        level_drift_db(t, np.where(t < 15 / FREQ, 0.0, v), FREQ, (2 / FREQ, 10 / FREQ),
+                       (18 / FREQ, 28 / FREQ))
 
 
 def test_dbm():

@@ -16,15 +16,15 @@ Xbias vdd vddh 0 iref_drv iref1 iref2 iref3 iref4 vcas_gate vcas_ref high_n high
 Xselect en1 en2 en3 en4 open1 open2 open3 open4 high_n high_p drop vdd vddh 0 pa_select
 Xinput rf_inp rf_inn gd_p gd_n iref_drv 0 pa_input_match
 Xdriver gd_p gd_n drv_p drv_n iref_drv vdd 0 pa_driver
-Xwire1 drv_p drv_n in1_p in1_n 0 bamco_wire_in
-Xwire2 drv_p drv_n in2_p in2_n 0 bamco_wire_in
-Xwire3 drv_p drv_n in3_p in3_n 0 bamco_wire_in
-Xwire4 drv_p drv_n in4_p in4_n 0 bamco_wire_in
+Xwire1 x_p x_n in1_p in1_n 0 bamco_wire_in
+Xwire2 x_p x_n in2_p in2_n 0 bamco_wire_in
+Xwire3 x_p x_n in3_p in3_n 0 bamco_wire_in
+Xwire4 x_p x_n in4_p in4_n 0 bamco_wire_in
 Xcell1 in1_p in1_n g1_p g1_n gb1 out1_p out1_n en1 iref1 vcas_gate drop open1 vdd vddh 0 pa_cell
 Xcell2 in2_p in2_n g2_p g2_n gb2 out2_p out2_n en2 iref2 vcas_gate drop open2 vdd vddh 0 pa_cell
 Xcell3 in3_p in3_n g3_p g3_n gb3 out3_p out3_n en3 iref3 vcas_gate drop open3 vdd vddh 0 pa_cell
 Xcell4 in4_p in4_n g4_p g4_n gb4 out4_p out4_n en4 iref4 vcas_gate drop open4 vdd vddh 0 pa_cell
-Xinter g1_p g1_n gb1 g2_p g2_n gb2 g3_p g3_n gb3 g4_p g4_n gb4 0 pa_interstage
+Xinter drv_p drv_n x_p x_n g1_p g1_n gb1 g2_p g2_n gb2 g3_p g3_n gb3 g4_p g4_n gb4 0 pa_interstage
 Cs1p out1_p 0 30f
 Cs1n out1_n 0 30f
 Cs2p out2_p 0 30f

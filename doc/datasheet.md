@@ -240,10 +240,11 @@ pa_cell as drawn by layout/pa_cell.py is 62,273 um2 (308.0 x 202.2 um), of which
 |---|---|---|---|---|
 | pa_cell, drawn | 4 | | | 249,092 |
 | input match coil | 1 | 5.25 | 3 | 116,740 |
-| interstage coils | 4 | 7.08 | 3 | 688,570 |
+| interstage coils | 5 | 8.40 | 3 | 1,090,122 |
+| interstage MIM capacitors | 2 |  |  | 26,621 |
 | combiner transformers | 4 | 4.31 | 2 | 927,707 |
 | combiner MIM capacitors | 5 |  |  | 2,835 |
-| total, before routing and pads | | | | 1,984,943 |
+| total, before routing and pads | | | | 2,413,116 |
 
 ![pa_cell layout](plots/pa_cell_layout.png)
 

@@ -142,7 +142,7 @@ The band row is met with the drawn cell only. On pa_cell's schematic netlist the
 
 The model (bamco/model.py) and its bench are described in doc/model.md. These notes keep what went wrong on the way, from single runs of `signoff sim signoff/bamco.toml model` outside CI.
 
-**The whole amplifier had not settled at 14 ns.** With every run 14 ns long, the model read 0.48 dB (tt) and 0.71 dB (ss_hot) above the transistors in state 4, although it predicted the gate swing within 0.2%. In the whole amplifier the output was still rising by 0.04 dB/ns at 14 ns, while a cell driven from a clean source had settled. The cause is a memory in the gate bias. As the driver compresses, its drain common mode steps down, the 3.8 pF coupling caps carry the step onto the cell gates (0.445 to 0.371 V at ss_hot), and the gates recover through XRg and the replica node vb over some 20 ns. The whole-amplifier runs of the model bench were lengthened to 24 ns, and the error fell to 0.08 to 0.16 dB. They were later cut to 20 ns for CI time, which cost at most 0.06 dB (0.34 dB at ss_cold). The compress, band and states benches read their last 9 ns of 40 ns, over which the output still rises by about 0.03 dB at ss_hot. A stiffer vb would shorten the recovery, which is a change to pa_cell that we have not made.
+**The whole amplifier had not settled at 14 ns.** With every run 14 ns long, the model read 0.48 dB (tt) and 0.71 dB (ss_hot) above the transistors in state 4, although it predicted the gate swing within 0.2%. In the whole amplifier the output was still rising by 0.04 dB/ns at 14 ns, while a cell driven from a clean source had settled. The cause is a memory in the gate bias. As the driver compresses, its drain common mode steps down, the 3.8 pF coupling caps carry the step onto the cell gates (0.445 to 0.371 V at ss_hot), and the gates recover through XRg and the replica node vb over some 20 ns. The whole-amplifier runs of the model bench were lengthened to 24 ns, and the error fell to 0.08 to 0.16 dB. They were later cut to 20 ns for CI time, which cost at most 0.06 dB (0.34 dB at ss_cold). The compress, band and states benches read their last 9 ns of 40 ns, over which the output still rises by about 0.03 dB at ss_hot. The series caps of the interstage later took the step away from the cell gates (RF onset, below).
 
 **One Rapp curve did not fit a cell.** A cell's current is linear up to about 0.75 V of gate swing, then turns sharply and keeps rising slowly. The best Rapp curve through five levels was 2% high at 1.4 V, worth 0.2 dB at the fixed drive. The cell curve is now Rapp's, corrected by its log residual at each level and interpolated between levels, so it passes through every level.
 
@@ -161,3 +161,37 @@ The model (bamco/model.py) and its bench are described in doc/model.md. These no
 ## Run time
 
 **ss_cold ran 2.5 times slower than the other corners.** In the CI run at d2b4a53 the states bench took 678 s at ss_cold against 219 to 282 s elsewhere, and the whole run used 128.5 core-minutes against a budget of 130. A 10 ns whole-amplifier transient with no RF took the same 1008 steps and 2014 iterations at ss_cold and tt, but its matrix solves took 5.5 s against 0.9 s. The node was found by comparing operating points with and without a shunt to ground. It is nor1 inside each cell's enable NOR, which sits between two off pMOS while the cell is on and at -40 C is held by leakage alone. `rshunt=1e12` in the [spice] options ties every node to ground through 1 Tohm, which moved nor1 from 0.72 to 0.001 V and every other node by less than 1 uV. With it, compress at ss_cold took 162 s of CPU instead of 415 s, for a P1dB of 17.376 dBm against 17.374 dBm.
+
+## RF onset
+
+The compress bench prints `onset_drift_db`, the output of its top drive level over 31 to 40 ns less that over 10 to 19 ns at 2.2 GHz, positive when the output rises, and its magnitude `onset_drift_abs_db`. The figures in this section come from single runs of `signoff sim signoff/bamco.toml BENCH` with the extracted pa_cell, outside CI. Trials that changed the extracted netlist itself ran the compress bench's top level alone on a copy of its deck.
+
+**The driver's rectification reached the cell gates.** As the driver compresses, its mean current rises, and within 3 ns of the RF starting its drains' common mode falls by 0.05 V (ff_hot) to 0.16 V (ss_cold). The cells' 3.8 pF coupling caps sat on the drains and carried the step onto the cell gates. At ss_hot the gates fell from 0.449 to 0.369 V (averaged over four periods at 3 ns) and came back through XRg and the replica diode with a time constant of about 8 ns, which is longer at ss_cold, where the replica runs on the smallest reference. With ideal sources on the interstage centre taps the drift at ss_hot was -0.001 dB, so the gate feed and not the driver's own bias was the path to fix. Attempts:
+
+1. XRg at 100 ohm and at 0 ohm in the extraction: 0.111 and 0.071 dB at ss_hot. With no XRg the gates' 2f0 common mode reaches vb, and the top level's output fell by 0.12 dB. The replica alone is also too slow for ss_cold. Not kept.
+2. The driver's bias diode split into a pair on the driver's own gates and a diode, so that the bias holds the driver's mean current instead of its gate voltage. A whole pair over-corrected (-0.14 dB at ss_hot), because the driver's drains reach triode at the bottom of the swing while the pair's drains sit at the bias node. Four fifths pair and twice the bias current (0.54 mW more at tt) held the drift within 0.04 dB at every corner, but P1dB fell from 17.37 to 17.30 dBm at tt and from 16.14 to 16.09 dBm at ss_hot, and AM-PM at tt rose from 6.1 to 8.2 deg. The driver's rise in mean current is drive that the cells use at compression. Not kept.
+3. Series caps of 20 pF a side between the driver and the four wires, and a fifth interstage coil across the node after them with its centre tap on vss. The drains still step, but the fifth coil holds that node at vss in common mode, so the cells' coupling caps no longer see the step. In differential mode the fifth coil tunes with the other four, and all five halves went from 2.36 to 2.8 nH. Kept.
+
+| Corner | Drift before (dB) | Drift after (dB) | P1dB before (dBm) | P1dB after (dBm) | AM-PM before (deg) | AM-PM after (deg) |
+|---|---|---|---|---|---|---|
+| tt | 0.154 | 0.015 | 17.372 | 17.432 | 6.13 | 4.94 |
+| ss_hot | 0.229 | 0.021 | 16.139 | 16.191 | 4.55 | 3.43 |
+| ss_cold | 0.310 | 0.018 | 17.372 | 17.435 | 4.83 | 4.28 |
+| ff_hot | 0.081 | 0.012 | 16.276 | 16.320 | 3.73 | 2.61 |
+| ff_cold | 0.136 | 0.014 | 16.968 | 17.054 | 8.38 | 7.29 |
+
+The figures before are the circuits of commit b996a1f run with the new post script. With the series caps in, vb dips by 4 to 6 mV at 3 ns instead of 15 to 55 mV, and at ss_hot the gates by 12 mV instead of 80 mV. The halves are a compromise between the gain and band rows at ss_hot: 2.85 nH gave 14.50 dB in state 1 and a band deviation of 1.003 dB, 2.8 nH gives 14.33 dB and 0.984 dB, 2.78 nH gave 14.26 dB and 0.972 dB (CI run at cfcde13: 14.46 dB and 0.974 dB). At 2.8 nH Rollett K is at least 17.2 at ss_hot and 7.69 at ff_cold, the quiescent power at tt is unchanged at 95.37 mW, the states bench gives 1.250 V on sg13_lv (ff_hot) and 3.255 V on sg13_hv (ff_cold), and the model bench agrees with the transistors to 0.16 dB at tt and 0.30 dB at ss_hot. The cost is area: five coils of 8.4 nH instead of four of 7.08 nH and 26,600 um2 of MIM plates, 2.41 mm2 in all against 1.98 mm2 before (`python3 -m bamco.area`).
+
+### Runs that can shorten
+
+The specification fixes each compression level at 40 ns, so compress and the one-cell levels of backoff keep their length. For the other runs we compared a 9 ns window ending at a given time with the 31 to 40 ns window of the same run (compress bench, after the fix). A window ending at 20 ns read at most 0.018 dB low on the top level at every corner and 0.026 dB on the level nearest P1dB at ss_hot, and one ending at 25 ns at most 0.013 dB. Before the fix the window ending at 20 ns read 0.20 dB low at ss_hot. The band runs at ss_hot read 0.008 to 0.009 dB low at 25 ns at all three frequencies, so their deviation moves by about 0.001 dB.
+
+| Run | Today | With the fix |
+|---|---|---|
+| band, three frequencies | 40 ns, last 20 periods | 25 ns, reading 16 to 25 ns |
+| backoff, the two four-cell runs | 40 ns | 25 ns, reading 16 to 25 ns; their drive is lower than compress's top level |
+| mismatch, one run a sample | 40 ns | 25 ns, reading 16 to 25 ns (compress's top level at tt reads 0.006 dB low there) |
+| states, first dwell | 40 ns | no longer set by the RF onset; every dwell is set by the enable step, which the plan gives 25 ns |
+| model, whole-amplifier runs | 20 ns, last 8 periods | 16 ns, where a 9 ns window reads within 0.034 dB at the top level and 0.048 dB near P1dB at ss_hot; the 8 periods sit later and read closer |
+
+Each cut still needs the check that the design review sets for the CI time: the bench at one corner before and after, with no figure moving by more than 0.02 dB or 5 mV.
