@@ -4,12 +4,13 @@
 * terminal to vss. These elements stand for metal, not drawn devices, so they are plain L, R and C.
 *
 * The cells' 3.8 pF coupling caps tie each gate pair to xp and xn, so the five coils, the gates,
-* the drains and the wires form one tank with the drain feeds as its main load. We chose no
-* voltage step-up because at a fixed loaded Q every step of 1.3 costs the driver 30% more current
-* for the same gate swing. The off cells' gates fall from about 1.5 to 0.6 pF, so the tank moves
-* up in state 1, the state that sets the gain row. With 2.8 nH halves the transfer from the
-* driver's gates to the cells' gates peaks at 2.24 GHz in state 4 at ss_hot, -3 dB from 1.83 to
-* 2.73 GHz; 2.85 nH gave 0.15 dB more state-1 gain and missed the band row at ss_hot (1.003 dB).
+* the drains and the wires form one tank with the drain feeds as its main load. Smaller series
+* caps step the drains up to the gates (1.22 with 6.7 pF) and raise the swing at 2.2 GHz, but the
+* narrower tank misses the band row, and tuned back inside it the swing at 1.8 GHz does not rise.
+* The off cells' gates fall from about 1.5 to 0.6 pF, so the tank moves up in state 1, the state
+* that sets the gain row. With 2.8 nH halves the transfer from the driver's gates to the cells'
+* gates peaks at 2.24 GHz in state 4 at ss_hot, -3 dB from 1.83 to 2.73 GHz; 2.85 nH gave 0.15 dB
+* more state-1 gain and missed the band row at ss_hot (1.003 dB).
 .param ist_l_half=2.80n ist_k=0.5 ist_r_half=5.81
 
 .subckt pa_interstage dp dn xp xn g1p g1n c1 g2p g2n c2 g3p g3n c3 g4p g4n c4 vss

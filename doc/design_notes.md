@@ -195,3 +195,25 @@ The specification fixes each compression level at 40 ns, so compress and the one
 | model, whole-amplifier runs | 20 ns, last 8 periods | 16 ns, where a 9 ns window reads within 0.034 dB at the top level and 0.048 dB near P1dB at ss_hot; the 8 periods sit later and read closer |
 
 Each cut still needs the check that the design review sets for the CI time: the bench at one corner before and after, with no figure moving by more than 0.02 dB or 5 mV.
+
+## Driver swing
+
+The project row driver_swing takes the swing per side at the cell gates at the driver's own 1 dB compression, lowest over 1.8, 2.2 and 2.5 GHz. With the series caps of the RF onset fix it reads 0.342 V at ss_hot and 0.400 V at tt, against 0.327 and 0.373 V before them, and the limit is 0.45 V. We tried a voltage step-up, which the bound of the plan's gain chain gives as the one lever inside the budgets, and did not keep it. The figures come from single runs of the driver, smallsig and band benches at ss_hot with the extracted pa_cell, and the step-up and the tank's width from an AC sweep of the all-on amplifier on a copy of the compress deck.
+
+**The bound with this design's numbers.** At ss_hot each side of the driver carries I = 13.1 mA (3.28 mA in each of its four devices, operating point of the driver bench), not the 16 mA of the plan, because the V/R reference follows the resistor corner. The tank's capacitance is C = 5.8 pF a side in state 4, from the 2.22 GHz peak of the four 2.36 nH coils before the fix. The transfer from the driver's gates to the cell gates is 3 dB down at 1.83 and 2.73 GHz around its 2.24 GHz peak, a loaded Q of 2.5, so the tank can present R_eq = Q_L / (w C) = 31 ohm, the drain feeds included. The drains sit at 0.83 V and fall to 0.41 V at the driver's 1 dB point, so V_h = 0.43 V. Then I R_eq = 0.41 V is already under V_h: the best step-up is n = sqrt(I R_eq / V_h) = 0.97, and the best linear swing is sqrt(I R_eq V_h) = 0.42 V. At the plan's loaded Q of 3 it would be 0.46 V at n = 1.07. The driver reaches 0.370 V at 2.2 GHz (0.88 of the bound), and the tank's skirts take the band edges down to 0.352 V at 1.8 GHz and 0.342 V at 2.5 GHz.
+
+**The trial.** Smaller series caps turn the caps and the fifth coil into an L-match that steps the drains up to the gates, and the coils were retuned to keep the tank on 2.2 GHz:
+
+| Series caps | Coil halves (nH) | Gate over drain at 2.2 GHz | Peak, -3 dB (GHz) | Swing at 2.2, 1.8, 2.5 GHz (V) | driver_swing (V) | State-1 gain (dB) | Band (dB) | K, ff_cold |
+|---|---|---|---|---|---|---|---|---|
+| 20 pF (kept) | 2.80 | 1.09 | 2.24, 1.83 to 2.73 | 0.370, 0.352, 0.342 | 0.342 | 14.33 | 0.984 | 7.7 |
+| 10 pF | 2.80 | 1.15 | 2.22, 1.84 to 2.69 | 0.391, 0.356, 0.349 | 0.349 | 14.50 | 1.040 | 5.5 |
+| 10 pF | 2.74 | | | 0.391, 0.349, 0.354 | 0.349 | 14.28 | 1.010 | |
+| 10 pF | 2.70 | 1.19 | 2.26, 1.87 to 2.74 | 0.391, 0.344, 0.357 | 0.344 | 14.12 | 0.992 | |
+| 6.7 pF | 2.80 | 1.22 | 2.22, 1.85 to 2.66 | 0.415, 0.353, 0.356 | 0.353 | 14.64 | 1.100 | 3.4 |
+| 6.7 pF | 2.62 | 1.34 | 2.29, 1.91 to 2.75 | 0.408, 0.330, 0.378 | 0.330 | 13.88 | 0.995 | 3.6 |
+| 5 pF | 2.75 | 1.34 | 2.23, 1.89 to 2.65 | 0.434, 0.338, 0.371 | 0.338 | | | |
+
+At tt the 6.7 pF caps with 2.8 nH gave 0.507, 0.392 and 0.464 V, against 0.447, 0.400 and 0.443 V with the 20 pF caps. The step-up works where the bound says it should, at the centre: 0.370 to 0.434 V at 2.2 GHz. But it narrows the tank, so the swing at the band edges does not follow, and the band row, which compares the saturated output at 1.8 and 2.5 GHz with that at 2.2 GHz, fails as soon as the centre rises. Tuned back inside the band row, the best step-up (10 pF, 2.7 nH) gives 0.344 V against 0.342 V, with the state-1 gain at 14.12 dB instead of 14.33 dB and K at ff_cold falling with the caps. That is no gain worth the margins, so the 20 pF caps stay.
+
+**0.45 V is out of reach inside the budgets.** With today's ratios (0.88 of the bound at the centre, 0.92 of the centre at the worst edge), 0.45 V at the band edges needs a bound of 0.55 V, which at R_eq = 31 ohm and V_h = 0.43 V takes about 23 mA a side at n = 1.3, 1.7 times today's current. At the same drop that is about 19 mA more from vdd, near 28 mW at tt, and the quiescent row has under 5 mW left. A higher loaded Q would raise R_eq but fails the band row, as the trial shows. The best figure is 0.342 V at ss_hot.
