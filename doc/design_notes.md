@@ -180,7 +180,7 @@ The compress bench prints `onset_drift_db`, the output of its top drive level ov
 | ff_hot | 0.081 | 0.012 | 16.276 | 16.320 | 3.73 | 2.61 |
 | ff_cold | 0.136 | 0.014 | 16.968 | 17.054 | 8.38 | 7.29 |
 
-The figures before are the circuits of commit b996a1f run with the new post script. With the series caps in, vb dips by 4 to 6 mV at 3 ns instead of 15 to 55 mV, and at ss_hot the gates by 12 mV instead of 80 mV. The halves are a compromise between the gain and band rows at ss_hot: 2.85 nH gave 14.50 dB in state 1 and a band deviation of 1.003 dB, 2.8 nH gives 14.33 dB and 0.984 dB, 2.78 nH gave 14.26 dB and 0.972 dB (CI run at cfcde13: 14.46 dB and 0.974 dB). At 2.8 nH Rollett K is at least 17.2 at ss_hot and 7.69 at ff_cold, the quiescent power at tt is unchanged at 95.37 mW, the states bench gives 1.250 V on sg13_lv (ff_hot) and 3.255 V on sg13_hv (ff_cold), and the model bench agrees with the transistors to 0.16 dB at tt and 0.30 dB at ss_hot. The cost is area: five coils of 8.4 nH instead of four of 7.08 nH and 26,600 um2 of MIM plates, 2.41 mm2 in all against 1.98 mm2 before (`python3 -m bamco.area`).
+The figures before are the circuits of commit b996a1f run with the new post script. With the series caps in, vb dips by 4 to 6 mV at 3 ns instead of 15 to 55 mV, and at ss_hot the gates by 12 mV instead of 80 mV. The halves are a compromise between the gain and band rows at ss_hot: 2.85 nH gave 14.50 dB in state 1 and a band deviation of 1.003 dB, 2.8 nH gives 14.33 dB and 0.984 dB, 2.78 nH gave 14.26 dB and 0.972 dB (CI run at cfcde13: 14.46 dB and 0.974 dB). At 2.8 nH Rollett K is at least 17.2 at ss_hot and 7.69 at ff_cold, the quiescent power at tt is unchanged at 95.37 mW, the states bench gives 1.250 V on sg13_lv (ff_hot) and 3.255 V on sg13_hv (ff_cold), the back-off efficiency ratio is 2.19 at ss_cold and 2.74 at tt, and the model bench agrees with the transistors to 0.16 dB at tt and 0.30 dB at ss_hot. The cost is area: five coils of 8.4 nH instead of four of 7.08 nH and 26,600 um2 of MIM plates, 2.41 mm2 in all against 1.98 mm2 before (`python3 -m bamco.area`).
 
 ### Runs that can shorten
 
