@@ -169,8 +169,8 @@ XR7 n6 b vss rppd w=10u l=1.27u
 .subckt pa_bias_cascode_amp vdd vddh vss ngate vd gate sense step
 
 * feedback divider
-* The loop sets sense = 2.93 vd - 0.65 vx with step at 0 V (the high level), 1.70 V at ss_hot and
-* 1.35 V at ff_cold. R2 sets the gain on vd and R3 the offset from vx, so the two of them move the
+* The loop sets sense = 2.64 vd - 0.455 vx with step at 0 V (the high level), 1.68 V at ss_hot and
+* 1.37 V at ff_cold. R2 sets the gain on vd and R3 the offset from vx, so the two of them move the
 * window. R4, 15 times R1, lowers sense by vddh / 15 with step at vddh (the low level). That step
 * still follows vddh, because the step capacitor's share of the gate line does too.
 XR1 sense b vss rhigh w=1u l=73.5u
