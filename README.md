@@ -1,6 +1,6 @@
 # BAMCO
 
-BAMCO is a segmented class-AB power amplifier for a 2.2 GHz radio transceiver on IHP SG13G2. An input L-match and an always-on, resistively fed driver feed four identical pseudodifferential cascode cells through a shunt-inductor interstage. Each cell drives the centre-tapped primary of its own transformer, and the four secondaries are stacked in series with a cap_cmim capacitor and two 1 nH bond wires into the 50 ohm load. Output power steps with the number of cells that are on. An off cell's primary is shorted by an sg13_hv switch, so that the combiner keeps its efficiency in back-off.
+BAMCO is a segmented class-AB power amplifier for a 2.2 GHz radio transceiver on IHP SG13G2. An input L-match and an always-on, resistively fed driver feed four identical pseudodifferential cascode cells through series caps and a shunt-inductor interstage, whose fifth coil holds the driver's common-mode step off the cell gates. Each cell drives the centre-tapped primary of its own transformer, and the four secondaries are stacked in series with a cap_cmim capacitor and two 1 nH bond wires into the 50 ohm load. Output power steps with the number of cells that are on. An off cell's primary is shorted by an sg13_hv switch, so that the combiner keeps its efficiency in back-off. The bias caps the cells' idle current at the hot corners with a reference made of MOS devices alone, and sets the cascode-gate level from nodes that follow neither supply.
 
 ```
             ┌──────────┐ iref_drv, iref1..4, vcas_gate
