@@ -58,7 +58,7 @@ XMd vd vd vss vss sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10
 * reference in pa_bias_cascode_amp now gives that slope, and XRp trims what is left.
 XMpp vpd pgate vdd vdd sg13_hv_pmos w=150u l=1u ng=15 ad=30p as=30p pd=166u ps=166u
 XMdp vpd vpd vptat vss sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRp vptat vss vss rppd w=2u l=7.5u
+XRp vptat vss vss rppd w=2u l=4.5u
 
 * driver reference
 Xdriver vdd vss pgate vd iref_drv drv_sense drv_sense pa_bias_driver_ref
@@ -123,13 +123,15 @@ XR7 n6 b vss rppd w=10u l=1.27u
 .subckt pa_bias_cascode_amp vdd vddh vss ngate vd gate sense step
 
 * feedback divider
-* The loop sets sense = 2.93 vd - 0.65 vx with step at 0 V (the high level), 1.70 V at ss_hot and
-* 1.35 V at ff_cold. R2 sets the gain on vd and R3 the offset from vx, so the two of them move the
-* window. R4, 15 times R1, lowers sense by vddh / 15 with step at vddh (the low level). That step
-* still follows vddh, because the step capacitor's share of the gate line does too.
+* The loop sets sense = 2.64 vd - 0.455 vx with step at 0 V (the high level), 1.68 V at ss_hot and
+* 1.37 V at ff_cold. R2 sets the gain on vd and R3 the offset from vx, so the two of them move the
+* window. The knee bounds it from below at ff_cold_wcs, the sg13_lv midpoints from above at ff_hot
+* and at ss_cold with vdd at 1.6 V. R4, 15 times R1, lowers sense by vddh / 15 with step at vddh
+* (the low level). That step still follows vddh, because the step capacitor's share of the gate
+* line does too.
 XR1 sense b vss rhigh w=1u l=73.5u
-XR2 b vss vss rhigh w=1u l=60.4u
-XR3 vx b vss rhigh w=1u l=113.8u
+XR2 b vss vss rhigh w=1u l=65.7u
+XR3 vx b vss rhigh w=1u l=161.5u
 XR4 step b vss rhigh w=1u l=1102.5u
 
 * offset reference vx, two sg13_hv pMOS diodes on a copy of the core current

@@ -22,38 +22,59 @@ The driver's reference is an OTA that forces V = 0.15 V across R, with R a strin
 
 ## Cascode-gate level
 
-vcas must be high at the slow corners, where the replica needs headroom and the cells' knee needs a high gate (1.70 V or more at ss_hot for P1dB), and low at the fast corners, where the sg13_lv midpoints rise toward it (Design notes, the states stress and the band). It must not follow vddh, which may sit anywhere from 2.85 to 3.15 V at any corner. So the level is made from two nodes that follow the process and the temperature but neither supply. The first is vpd, an sg13_hv diode (XMdp) biased from the core over a short piece of the core's resistor (XRp), which carries the process spread. The second is vx, two sg13_hv pMOS diodes in series, each with its bulk on its own source, fed by a copy of the core current through a mirror on vddh. vx falls by about 0.2 V from -40 to 105 C and moves less with process than vpd, so subtracting it gives the level its rise with temperature (the cells' knee rises with temperature) while keeping the slow-to-fast spread.
+vcas must be high at the slow corners, where the replica needs headroom and the cells' knee needs a high gate, and low at the fast corners, where the sg13_lv midpoints rise toward it (Design notes, the states stress and the band). It must not follow vddh, which may sit anywhere from 2.85 to 3.15 V at any corner. So the level is made from two nodes that follow the process and the temperature but neither supply. The first is vpd, an sg13_hv diode (XMdp) biased from the core over a short piece of the core's resistor (XRp), which carries the process spread. The second is vx, two sg13_hv pMOS diodes in series, each with its bulk on its own source, fed by a copy of the core current through a mirror on vddh. vx falls by 0.08 to 0.13 V from -40 to 105 C and moves less with process than vpd, so subtracting it gives the level its rise with temperature (the cells' knee rises with temperature) while keeping the slow-to-fast spread.
 
 The amplifier is an OTA on vddh with an sg13_lv input pair under sg13_hv cascodes, whose gates sit at 0.7 vddh. It compares vpd with a tap of a divider between vcas_ref, vss and vx, and it drives the gate line of the followers. The loop sets
 
-    vcas_ref = 2.93 vpd - 0.65 vx
+    vcas_ref = 2.64 vpd - 0.455 vx
 
 with high_n at 0 V, where XR2 sets the gain on vpd and XR3 the term in vx. The replica follower in pa_bias is a quarter of a cell's follower at a quarter of its current, so each enabled cell's vcas equals vcas_ref. With the cascode gates at vdd the pair went into triode at the slow corners and the level came out 0.2 V low. The OTA's 1 pF, the step capacitor and the cells' 5.6 pF each on the gate line set the dominant pole.
 
 The sink that copies the core current is an sg13_lv device of the core's length (0.13 um) on ngate. Its drain is held by a second sg13_lv device with its gate on vpd, so that it sits near the core diode's own Vds whatever vddh is, and an sg13_hv cascode above it takes the rest of the voltage. The branch and the mirror draw about 40 uA from vddh at tt.
 
-Before this change the loop took its offset from vddh (vcas_ref = 2.22 vpd - 0.24 vddh). The locked corners pair ss with 2.85 V and ff with 3.15 V, so that term added 71 mV to the slow-to-fast spread at those corners, but at ss, 105 C, 1.4 V with vddh at 3.15 V the level fell from 1.702 to 1.644 V and P1dB from 16.14 to 15.91 dBm. The diodes of vx now give the temperature slope that XRp gave when it was 2.5 times the core's resistor, so XRp is a quarter of its old length.
+Before this change the loop took its offset from vddh (vcas_ref = 2.22 vpd - 0.24 vddh). The locked corners pair ss with 2.85 V and ff with 3.15 V, so that term added 71 mV to the slow-to-fast spread at those corners, but at ss, 105 C, 1.4 V with vddh at 3.15 V the level fell from 1.702 to 1.644 V and P1dB from 16.14 to 15.91 dBm. The diodes of vx now give the temperature slope that XRp gave when it was 2.5 times the core's resistor, so XRp is 4.5 um long instead of 30 um.
 
-The level from `signoff sim signoff/bamco.toml vcas_loop` (pa_bias schematic, four extracted pa_cells), and at the crossings from `signoff sim crossings/crossings.toml vcas_loop`:
+## Setting the high level
 
-| Corner | vddh (V) | vcas_ref before (V) | vcas_ref now (V) |
-|---|---|---|---|
-| tt | 3.0 | 1.528 | 1.521 |
-| ss_hot | 2.85 | 1.702 | 1.700 |
-| ss_hot_vddh_high | 3.15 | 1.644 | 1.704 |
-| ss_cold | 2.85 | 1.567 | 1.554 |
-| ff_hot | 3.15 | 1.509 | 1.503 |
-| ff_cold | 3.15 | 1.330 | 1.345 |
-| ff_cold_vddh_low | 3.05 | | 1.345 |
-| ff_cold_wcs | 3.15 | 1.259 | 1.294 |
+States 1 and 2 run at the low level, so the high level only has to suit states 3 and 4. At each corner it must stay inside a window. The knee sets its floor where the cells compress with their drains still far from ground because the cascode gate is low, which is the fast and cold case. The sg13_lv midpoints in states 3 and 4 set its ceiling, which binds at ff_hot and, with vdd at 1.6 V, at ss_cold. We measured the window with a source in series with the loop's sense input in a copy of the project that was not committed, and with two earlier settings of the divider (compress and states benches, schematic of pa_bias, extracted pa_cell):
 
-From vddh = 2.85 to 3.15 V the level moves by 4 mV at ss_hot, where the OTA's output sits 0.17 V under vddh, and by at most 2 mV at the other corners. From vdd = 1.4 to 1.6 V at tt it moves by 8 mV (19 mV before). At ss_hot_bcs the loop wants more than the OTA can give at vddh = 2.85 V, and the OTA sits at its top with no loop gain left. It did so before the change as well.
+| Corner | Level (V) | Figure |
+|---|---|---|
+| ff_cold_wcs | 1.26, 1.34, 1.40 | P1dB 15.84 (second cut), 17.29, 18.06 dBm |
+| ss_hot | 1.644 (vddh 3.15 V, third cut), 1.702, 1.72 | P1dB 15.91, 16.14, 16.18 dBm |
+| ff_hot | 1.510, 1.492 | sg13_lv 1.254, 1.235 V in state 4 of the states run |
+| ss_cold_high | 1.622 | sg13_lv 1.266 V in state 4 of the states run |
+| ff_hot, references at 0.72 times their width (about 4.1 mA a side) | 1.49 | P1dB 17.17 dBm |
+
+Above about 1.70 V the level no longer moves P1dB at ss_hot, because the drains are still 0.54 V from ground at P1dB there and the compression does not come from the cells' knee. At ss_hot with vddh at 2.85 V the OTA cannot lift the line much further anyway: its output then sits 0.17 V under vddh, and a level of about 1.72 V leaves almost no loop gain. At ff_hot the row on the states run's sg13_lv needs the level at or under about 1.50 V, and at ss_cold with vdd at 1.6 V under about 1.60 V. The last row stands for the cap on the cells' idle current at 105 C, which is not in this revision: with it, ff_hot keeps its P1dB at the lower level.
+
+The final divider and XRp give the levels and figures below, from `signoff sim` of the vcas_loop, compress and states benches (schematics of pa_bias, pa_select and pa_driver, extracted pa_cell) with the crossings from crossings/crossings.toml. The figures before the change are those of the clean-clone CI run at cfcde13 at the locked corners and those of the second cut at the crossings (Crossing runs), except ss_hot_vddh_high, which the fourth design review ran on the third cut. The levels before at the crossings are from operating points of the previous pa_bias.
+
+| Corner | vddh (V) | Level before (V) | Level now (V) | P1dB before (dBm) | P1dB now (dBm) | Drain minimum at P1dB (V) | sg13_lv, compress (V) | sg13_lv, states 3 and 4 (V) | sg13_lv, states 1 and 2 (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.0 | 1.528 | 1.528 | 17.37 | 17.38 | 0.48 | 1.094 | 1.181 | 1.104 |
+| ss_hot | 2.85 | 1.702 | 1.684 | 16.14 | 16.09 | 0.54 | 1.126 | 1.203 | 1.203 |
+| ss_cold | 2.85 | 1.567 | 1.581 | 17.37 | 17.50 | 0.37 | 1.026 | 1.148 | 1.051 |
+| ff_hot | 3.15 | 1.509 | 1.488 | 16.28 | 16.15 | 0.71 | 1.151 | 1.229 | 1.189 |
+| ff_cold | 3.15 | 1.330 | 1.370 | 16.97 | 17.59 | 0.54 | 1.081 | 1.177 | 1.094 |
+| ss_hot_vddh_high | 3.15 | 1.644 | 1.688 | 15.91 | 16.10 | 0.54 | 1.131 | 1.204 | 1.204 |
+| ff_cold_vddh_low | 3.05 | | 1.370 | | 17.59 | 0.54 | 1.082 | 1.182 | 1.095 |
+| ff_cold_wcs | 3.15 | 1.259 | 1.323 | 15.84 | 17.02 | 0.60 | 0.997 | 1.059 | 0.972 |
+| ss_cold_high | 3.05 | 1.538 | 1.588 | 17.94 | 18.47 | 0.44 | 1.111 | 1.215 | 1.090 |
+| ff_hot_low | 2.85 | 1.56 | 1.480 | 14.65 | 14.88 | 0.64 | 1.076 | 1.161 | 1.141 |
+| ss_hot_bcs | 2.85 | 1.745 | 1.732 | 15.50 | 15.54 | 0.60 | 1.193 | 1.305 | 1.284 |
+
+P1dB reaches the plan's 16.5 dBm at tt, ss_cold and ff_cold, and 16 dBm at ff_cold_wcs, ss_cold_high and both new crossings. ss_hot (16.09 dBm) is not set by the level, and ff_hot (16.15 dBm) waits for the cap on the idle current, like ff_hot_low and ss_hot_bcs, whose cells idle in class A. The sg13_lv midpoints stay at or under 1.25 V in compress and in states 3 and 4 at every corner and crossing except ss_hot_bcs, where the OTA sits at its ceiling (Design notes, cascode-gate level without vddh).
+
+From vddh = 2.85 to 3.15 V the level moves by 4 mV at ss_hot, where the OTA's output sits 0.18 V under vddh, and by at most 1 mV at ss_cold, ff_hot and ff_cold. From vdd = 1.4 to 1.6 V at tt it moves by 8 mV (19 mV before). Over the five locked corners the loop keeps at least 84 degrees of phase margin, vcas_ref settles within 1080 ns of the ramp (ss_cold), the replica's mirror keeps at least 0.88 V of Vds, and the quiescent power at tt is 95.5 mW, of which vddh takes 3.39 mW (vcas_loop and quiescent benches).
 
 ## Level by state
 
 The level above is the high one, used with three or four cells on. With one or two on (and none) the cells run at a low level, vddh / 15 (0.19 to 0.21 V) under it, because a lone cell far past its own P1dB charges its sg13_lv midpoint to within 0.1 to 0.3 V of vcas. pa_select decides the level from the enables and the cells' sensed switches and drives high_n and high_p.
 
-Both levels come from the same loop. XR4, 15 times XR1, runs from the divider tap to high_n, so with high_n at vddh the loop's target falls by vddh / 15. The loop takes about 100 ns, so the gate line itself is stepped by high_p through XCstep (2.35 pF), which against the line's 33 pF (four cells' bypass and followers, the replicas, the OTA and XCstep itself) also gives vddh / 15. The two steps track each other over vddh and the capacitor corner, and the loop only trims what is left. We kept the step in proportion to vddh for that reason. A step that held with vddh would differ from the capacitor's by up to 10 mV at the ends of the vddh range before any capacitor or process spread, while the high level, which sets the knee, holds exactly. So the low level moves by vddh / 15 (20 mV over the whole vddh range) and the high one does not. Each cell's follower pulls vcas up with the line at once. On a step down pa_select's drop pulse turns on a sink in every cell for about a nanosecond, so that vcas follows the line down within 2 ns.
+Both levels come from the same loop. XR4, 15 times XR1, runs from the divider tap to high_n, so with high_n at vddh the loop's target falls by vddh / 15. The loop takes about 100 ns, so the gate line itself is stepped by high_p through XCstep (2.35 pF), which against the line's 33 pF (four cells' bypass and followers, the replicas, the OTA and XCstep itself) also gives vddh / 15. The two steps track each other over vddh and the capacitor corner, and the loop only trims what is left. We kept the step in proportion to vddh for that reason, when the high level stopped following vddh. A fixed step would differ from the capacitor's by up to 10 mV at the ends of the vddh range before any capacitor or process spread is counted, and vx, the only node here that holds with the supplies, spans 14% over the corners and crossings. So the low level moves by vddh / 15 (20 mV over the whole vddh range) and the high one does not.
+
+In a run of the states sequence without RF (a copy of the states deck with the drive off, not committed), the loop's step was 185 to 209 mV over the five corners and the line's own step 175 to 211 mV, and cell 1's vcas came within 12 mV of the level of its new state 5 ns after each step. At ss_hot with vddh at 3.15 V the two steps were 209 and 195 mV and vcas came to 20 mV under the new level for about 10 ns after a step up, as it did with the previous level. Each cell's follower pulls vcas up with the line at once. On a step down pa_select's drop pulse turns on a sink in every cell for about a nanosecond, so that vcas follows the line down within 2 ns.
 
 pa_select counts a cell as on while its enable is up and its switch gate is sensed low (the cell's `open` output), and it selects the high level with at least three on. So on a step up the level rises only once the joining cell's switch has opened. On a step down it falls with the leaving enable, and the leaving cell holds its own switch open about 4 ns longer (XRx and XCx in pa_cell), so that the other cells reach the low level first. Its bias goes only after its switch gate is sensed high, which is the third input of its enable NOR.
 
@@ -65,7 +86,7 @@ benches/vcas_loop.sp loads pa_bias with four enabled pa_cell instances (their dr
 
 ## Results
 
-From the clean-clone CI run at commit 94a5eea (benches vcas_loop and startup, schematic of pa_bias with the cells' and driver's loads). The cells' gm per side spans 0.83 (ss_cold) to 1.20 (ff_hot) times its tt value, just outside the plan's 0.85 at ss_cold, and the driver's drop stays within 7.1% of tt.
+From the clean-clone CI run at commit 94a5eea (benches vcas_loop and startup, schematic of pa_bias with the cells' and driver's loads). The rows on the cascode-gate loop (vcas_ref, its loop gain, phase margin and settling, and the generator's vddh current) predate the level independent of vddh, whose figures are under Setting the high level. The cells' gm per side spans 0.83 (ss_cold) to 1.20 (ff_hot) times its tt value, just outside the plan's 0.85 at ss_cold, and the driver's drop stays within 7.1% of tt.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|

@@ -140,13 +140,21 @@ The band row is met with the drawn cell only. On pa_cell's schematic netlist the
 
 ### Cascode-gate level without vddh
 
-The loop took its offset from vddh, so at ss_hot with vddh at 3.15 V the high level fell from 1.702 to 1.644 V and P1dB to 15.91 dBm (Design review, fourth review). The offset now comes from vx, two sg13_hv pMOS diodes on a copy of the core current (Bias, cascode-gate level). The notes below are from the vcas_loop bench and an operating-point deck of pa_bias alone, on the schematic of pa_bias.
+The loop took its offset from vddh, so at ss_hot with vddh at 3.15 V the high level fell from 1.702 to 1.644 V and P1dB to 15.91 dBm (Design review, fourth review). The offset now comes from vx, two sg13_hv pMOS diodes on a copy of the core current (Bias, cascode-gate level). Unless a note names another bench, the figures are from the vcas_loop bench and an operating-point deck of pa_bias alone, on the schematic of pa_bias with the extracted pa_cell.
 
-**The vddh term had been part of the process spread.** Without it, the locked corners' pairing of ss with 2.85 V and ff with 3.15 V no longer widens the spread. A least-squares fit of vpd and vx, taken from operating points at the corners, put ss_hot at 1.65 V and ff_hot at 1.55 V with XRp at its old 30 um. vx falls with temperature, so the level now takes its temperature slope from vx, and XRp went to 7.5 um. With 2.93 vpd - 0.65 vx the five locked corners land within 15 mV of their old levels (vcas_loop bench).
+**The vddh term had been part of the process spread.** Without it, the locked corners' pairing of ss with 2.85 V and ff with 3.15 V no longer widens the spread. A least-squares fit of vpd and vx, taken from operating points at the corners, put ss_hot at 1.65 V and ff_hot at 1.55 V with XRp at its old 30 um. vx falls with temperature, so the level now takes its temperature slope from vx, and XRp went to 7.5 um (4.5 um after the setting for the knee below). With 2.93 vpd - 0.65 vx the five locked corners land within 15 mV of their old levels (vcas_loop bench).
 
 **The copy of the core current followed vddh.** A 2.5 um sg13_lv sink on ngate carried 5 uA instead of the 10 uA that the core's 10 um diode suggests, and a 5 um one under an sg13_hv cascode at a fixed share of vddh changed its current by 16% from vddh = 2.85 to 3.15 V, which moved the level by 13 mV at ss_cold. A sink of 1 um length carried 156 uA, because the short device's threshold is the higher one. A second sg13_lv device with its gate on vpd now holds the sink's drain near the core diode's Vds, and the level moves by 0.3 mV at ss_cold over the vddh range.
 
 **The OTA ran out of headroom at ss_hot.** With its 120 um loads the OTA's output sat 0.17 V under a 2.85 V vddh at ss_hot with 11.8 dB of loop gain, and the level came out 9 mV lower than at 3.15 V. Loads of 240 um give 16 dB and 4 mV (480 um gave 19 dB and 3 mV).
+
+**The first setting for the knee raised the stress at ss_cold with vdd at 1.6 V.** With 2.65 vpd - 0.42 vx the high level came to 1.615 V at ss_cold and 1.622 V at ss_cold_high, where vddh at 3.05 V no longer pulls it down (1.538 V before). In state 4 of the states run at ss_cold_high an sg13_lv midpoint reached 1.266 V against the 1.25 V budget, while ss_cold itself, at vdd = 1.4 V, stayed at 1.206 V. The divider and XRp now give 1.581 V at ss_cold and 1.588 V at ss_cold_high (1.215 V), for 15 mV less at ss_hot (1.684 V).
+
+**The bias-off lead reads negative at ff_cold_wcs.** On the step down from state 3 to 2 the drop pulse takes every cell's vcas 0.18 V under the low level of 1.113 V, to 0.937 V for 1.5 ns, and the states post counts the leaving cell's bias as gone once its vcas is under 1.0 V. So the lead reads -6.3 ns, while the leaving cell's vcas stays at the low level until 23.7 ns after the enable edge, 14.9 ns after its switch gate has passed vdd + 1.2 V (states bench, crossings configuration). The low level there was about 1.05 V before this revision, so the reading is not new, but this crossing had not been run with the level by state.
+
+**The level does not set P1dB at ss_hot.** Raising the level from 1.702 to about 1.72 V at ss_hot moved P1dB from 16.14 to 16.18 dBm, with the drains still 0.54 V from ground at P1dB, and the final 1.684 V gives 16.09 dBm (compress bench). The plan's design point of 16.5 dBm at ss_hot has to come from elsewhere in the chain. At ff_hot the final 1.488 V gives 16.15 dBm with today's idle current (5.6 mA a side). With the cell references narrowed to 0.72 of their width, about the 4.1 mA a side of the planned cap, the same corner gave 17.17 dBm at 1.49 V (copy of the project that was not committed).
+
+**ss_hot_bcs sits on the OTA's ceiling.** With bcs resistors the core runs 28% more current than at ss_hot, vpd and vx rise with it, and the loop asks for about 1.77 V (from operating points of vpd and vx), which the OTA cannot reach from a 2.85 V vddh. The level stops at 1.732 V with no loop gain, and in the states run each on cell's vcas strays 37 mV from its level and an sg13_lv midpoint reaches 1.305 V in state 4 (1.357 V and 57 mV with the previous level, same bench and crossing). The cells there idle at 4.9 mA a side in class A, and the cap on their idle current is what the plan has for that crossing.
 
 ## Model
 
