@@ -19,36 +19,36 @@ pa_cell is drawn (layout/pa_cell.py) and every whole-amplifier bench simulates i
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/bamco.toml` in the clean-clone run of `bash .ci/run` at commit cfcde13, worst case over the five locked corners. pa_cell is simulated from its extraction inside the whole amplifier, and pa_bias, pa_select, pa_driver and the passive blocks from their schematics. signoff's status column reads "on the schematic" for these rows although pa_cell in them is its extraction; its notes list pa_bias, pa_select and pa_driver as the blocks simulated from their netlists. The model row compares the model with those same transistor runs. The run ended SIGNOFF OPEN: every row that fails is listed in signoff/pending. doc/datasheet.md gives the figures corner by corner and per state.
+The table is spec/table.md of `signoff run signoff/bamco.toml` in the clean-clone run of `bash .ci/run` at commit cab2546, worst case over the five locked corners. pa_cell is simulated from its extraction inside the whole amplifier, and pa_bias, pa_select, pa_driver and the passive blocks from their schematics. signoff's status column reads "on the schematic" for these rows although pa_cell in them is its extraction; its notes list pa_bias, pa_select and pa_driver as the blocks simulated from their netlists. The model row compares the model with those same transistor runs. The run ended SIGNOFF OPEN: the one row that fails, driver_swing, is listed in signoff/pending, together with the plan's budgets that this revision still misses (P1dB of 16.5 dBm at ss_hot, 14 dB of state-1 gain at ss_hot, the state-1 idle current at ff_hot, the cascode-gate loop at ss_hot_bcs) and the CI time. doc/datasheet.md gives the figures corner by corner and per state, and doc/crossings.md the crossings of the specification's ranges, where P1dB now holds 16 dBm at all six.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Output P1dB, all segments on, 2.2 GHz, 50 ohm | at least 16 dBm | 16.139 dBm | ss_hot | met |
-| Drain efficiency at P1dB, all segments on | at least 20 % | 24.537 % | ff_hot | met |
-| Largest drain-source voltage of any sg13_lv device over the compression run | at most 1.3 V | 1.1694 V | ff_hot | met |
-| Largest drain-source voltage of any sg13_hv device or off switch over the compression run | at most 3.3 V | 3.1651 V | ff_hot | met |
-| Largest drain-source voltage of any sg13_lv device while the states are stepped up and down | at most 1.3 V | 1.2542 V | ff_hot | met |
+| Output P1dB, all segments on, 2.2 GHz, 50 ohm | at least 16 dBm | 16.259 dBm | ss_hot | met |
+| Drain efficiency at P1dB, all segments on | at least 20 % | 26.239 % | ss_hot | met |
+| Largest drain-source voltage of any sg13_lv device over the compression run | at most 1.3 V | 1.1511 V | ff_hot | met |
+| Largest drain-source voltage of any sg13_hv device or off switch over the compression run | at most 3.3 V | 3.1662 V | ff_hot | met |
+| Largest drain-source voltage of any sg13_lv device while the states are stepped up and down | at most 1.3 V | 1.2058 V | ff_hot | met |
 | Largest drain-source voltage of any sg13_hv device or off switch while the states are stepped up and down | at most 3.3 V | 3.255 V | ff_cold | met |
-| Output P1dB at typical, stretch goal | at least 19 dBm | 17.372 dBm | tt | missed (stretch) |
-| AM-PM at P1dB, all segments on, stretch goal | at most 8 deg | 8.376 deg | ff_cold | missed (stretch) |
-| Drain efficiency of one segment at its P1dB over that of four segments at the same output | at least 1.5 | 2.1792 | ss_cold | met |
-| Saturated output at fixed drive at 1.8 and 2.5 GHz against 2.2 GHz, all segments on | at most 1 dB | 0.97358 dB | ss_hot | met |
-| Small-signal gain at 2.2 GHz, lowest over states 1 to 4 | at least 13 dB | 14.458 dB | ss_hot | met |
-| Rollett K, lowest over 0.1 to 10 GHz and states 1 to 4 (must exceed 1) | at least 1 | 5.9658 | ff_cold | met |
+| Output P1dB at typical, stretch goal | at least 19 dBm | 17.439 dBm | tt | missed (stretch) |
+| AM-PM at P1dB, all segments on, stretch goal | at most 8 deg | 6.8878 deg | ff_cold | met (stretch) |
+| Drain efficiency of one segment at its P1dB over that of four segments at the same output | at least 1.5 | 2.1762 | ss_cold | met |
+| Saturated output at fixed drive at 1.8 and 2.5 GHz against 2.2 GHz, all segments on | at most 1 dB | 0.98708 dB | ss_hot | met |
+| Small-signal gain at 2.2 GHz, lowest over states 1 to 4 | at least 13 dB | 13.771 dB | ss_hot | met |
+| Rollett K, lowest over 0.1 to 10 GHz and states 1 to 4 (must exceed 1) | at least 1 | 6.8031 | ff_cold | met |
 | Rollett delta magnitude, highest over 0.1 to 10 GHz and states 1 to 4 (must stay below 1) | at most 1 | 0.99962 | ff_hot | met |
-| Quiescent supply power, all segments on, from a transient | at most 100 mW | 95.371 mW | tt | met |
-| Time from the end of a supply ramp until the bias reference is within 5% of its final value | at most 2000 ns | 452.82 ns | ss_cold | met |
-| Smallest output step between adjacent states, stepping up and down in one run, typical corner | at least 1 dB | 1.7771 dB | tt | met |
-| Smallest output step between adjacent states, stepping up and down in one run | at least 1 dB | 1.3766 dB | ss_cold | met |
-| Largest DC current split between the two halves of a cell, mismatch samples (reported; the specification sets no limit) | no limit | 2.1378 % | tt sample 1 | measured (stretch) |
-| Second harmonic at the output near P1dB, mismatch samples (reported; the specification sets no limit) | no limit | -62.395 dBc | tt sample 1 | measured (stretch) |
-| Largest per-state output power difference between the model and the transistors | at most 1 dB | 0.3447 dB | ss_cold | met |
-| Driver output swing per side at its own 1 dB compression, loaded by the four cells | at least 0.45 V | 0.32673 V | ss_hot | missed |
-| Differential on resistance of the shorting switch of an off cell, vddh = vdd + 1.45 V at ss | at most 10 ohm | 9.2482 ohm | ss_hot | met |
-| Smallest drain-source voltage of a cell's reference mirror output, all segments on | at least 0.15 V | 0.87973 V | ss_cold | met |
-| Phase margin of the cascode-gate loop that drives the cells' vcas followers | at least 45 deg | 81.238 deg | ff_cold | met |
+| Quiescent supply power, all segments on, from a transient | at most 100 mW | 95.618 mW | tt | met |
+| Time from the end of a supply ramp until the bias reference is within 5% of its final value | at most 2000 ns | 518.52 ns | ss_cold | met |
+| Smallest output step between adjacent states, stepping up and down in one run, typical corner | at least 1 dB | 1.7589 dB | tt | met |
+| Smallest output step between adjacent states, stepping up and down in one run | at least 1 dB | 1.3705 dB | ss_cold | met |
+| Largest DC current split between the two halves of a cell, mismatch samples (reported; the specification sets no limit) | no limit | 2.7932 % | tt sample 1 | measured (stretch) |
+| Second harmonic at the output near P1dB, mismatch samples (reported; the specification sets no limit) | no limit | -63.325 dBc | tt sample 1 | measured (stretch) |
+| Largest per-state output power difference between the model and the transistors | at most 1 dB | 0.3021 dB | ss_hot | met |
+| Driver output swing per side at its own 1 dB compression, loaded by the four cells | at least 0.45 V | 0.34923 V | ss_hot | missed |
+| Differential on resistance of the shorting switch of an off cell, vddh = vdd + 1.45 V at ss | at most 10 ohm | 9.2479 ohm | ss_hot | met |
+| Smallest drain-source voltage of a cell's reference mirror output, all segments on | at least 0.15 V | 0.87966 V | ss_cold | met |
+| Phase margin of the cascode-gate loop that drives the cells' vcas followers | at least 45 deg | 84.287 deg | ff_cold | met |
 | Phase margin of the loop that sets the driver's V/R reference current | at least 45 deg | 87.762 deg | ff_cold | met |
-| Time from the end of a supply ramp until vcas_ref is within 2% of its final value | at most 2000 ns | 901.14 ns | ss_cold | met |
+| Time from the end of a supply ramp until vcas_ref is within 2% of its final value | at most 2000 ns | 1081.8 ns | ss_cold | met |
 
 The second cut's circuits, run whole at commit 94a5eea with pa_cell from its schematic netlist outside CI, missed the band row (1.21 dB at ss_hot) and gave every other row then present the same status as its drawn cell. doc/datasheet.md keeps that comparison, which was not run again for the level by state.
 
@@ -111,7 +111,9 @@ Three targets run outside CI. `make -j6 crossings` runs each block's shortest be
 
 ## Run time
 
-`bash .ci/run` on a clean clone of commit cfcde13 with an empty HOME took 35.8 minutes of wall time and 215 core-minutes (user CPU) on this 8-core machine, nearly all of it in `signoff run signoff/bamco.toml`, against the plan's 130 core-minutes (listed in signoff/pending). The second cut, at eddd273, took 17.0 minutes and 95 core-minutes.
+`bash .ci/run` on a clean clone of commit cab2546 with an empty HOME took 28.9 minutes of wall time and 160.5 core-minutes (user CPU) on this 8-core machine, nearly all of it in `signoff run signoff/bamco.toml`. That is inside the specification's 30 minutes and over the plan's 130 core-minutes (listed in signoff/pending). For its first 20 minutes a crossing run outside CI (vddh arriving late) shared the machine. The clean-clone run at cfcde13 took 35.8 minutes and 215 core-minutes, and the second cut, at eddd273, 17.0 minutes and 95 core-minutes.
+
+The class-AB cap and the level independent of vddh added 27 transistors to pa_bias, and the interstage a fifth coil and two series caps. The compress bench at tt took 288 s of user CPU against 267 s at b996a1f, the two run side by side while two other single-thread runs shared the machine.
 
 The level by state added about 90 transistors (pa_select, four more devices in each cell and the reference boost) to the 204 of every whole-amplifier run. With the same number of iterations each run costs more: the compress bench at tt on the schematic took 369 s of CPU against 292 s for the second cut, both measured while other runs shared the machine. The transient benches now use KLU, which took 14% off a 60 ns states run. With eight runs at a time the CI run spent about twice the CPU per bench that a run alone takes.
 

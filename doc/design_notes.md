@@ -196,6 +196,8 @@ The model (bamco/model.py) and its bench (bamco/model_bench.py) are described in
 
 **ss_cold ran 2.5 times slower than the other corners.** In the CI run at d2b4a53 the states bench took 678 s at ss_cold against 219 to 282 s elsewhere, and the whole run used 128.5 core-minutes against a budget of 130. A 10 ns whole-amplifier transient with no RF took the same 1008 steps and 2014 iterations at ss_cold and tt, but its matrix solves took 5.5 s against 0.9 s. The node was found by comparing operating points with and without a shunt to ground. It is nor1 inside each cell's enable NOR, which sits between two off pMOS while the cell is on and at -40 C is held by leakage alone. `rshunt=1e12` in the [spice] options ties every node to ground through 1 Tohm, which moved nor1 from 0.72 to 0.001 V and every other node by less than 1 uV. With it, compress at ss_cold took 162 s of CPU instead of 415 s, for a P1dB of 17.376 dBm against 17.374 dBm.
 
+**The cap, the new level and the interstage's series caps cost CPU.** They add 27 transistors to pa_bias, and a fifth coil and two caps to the gain chain. The compress bench at tt (AC and six 40 ns transients, extracted pa_cell) took 288 s of user CPU against 267 s at b996a1f. The two runs went side by side on the same machine while two other single-thread runs shared it, so each is somewhat above what it takes alone.
+
 ## RF onset
 
 The compress bench prints `onset_drift_db`, the output of its top drive level over 31 to 40 ns less that over 10 to 19 ns at 2.2 GHz, positive when the output rises, and its magnitude `onset_drift_abs_db`. The figures in this section come from single runs of `signoff sim signoff/bamco.toml BENCH` with the extracted pa_cell, outside CI. Trials that changed the extracted netlist itself ran the compress bench's top level alone on a copy of its deck.
