@@ -137,7 +137,7 @@ The plan was reviewed again against the first cut's figures, with trial changes 
 Third review, after the second cut
 ----------------------------------
 
-The third review read the second cut's netlists and waveforms and tried an ideal 0.2 V offset of the gate line in states 1 and 2 on a throwaway copy. Five of its cases are about the cascode-gate level by state and are answered below. Cases 29, 30, 31, 34 and 35 (the cells' idle current at the hot corners, the gate bias on RF onset, the driver's bound and the cap on the cells' reference) belong to the next revision and stand in signoff/pending or in the plan. Figures are from the clean-clone CI run named in README.md, extracted pa_cell, worst over the five locked corners.
+The third review read the second cut's netlists and waveforms and tried an ideal 0.2 V offset of the gate line in states 1 and 2 on a throwaway copy. Five of its cases are about the cascode-gate level by state, and five more (29, 30, 31, 34 and 35) about the cells' idle current at the hot corners, the gate bias on RF onset and the driver's bound. Figures are from the clean-clone CI run at cab2546 (extracted pa_cell, worst over the five locked corners) or from the crossing runs of the same circuits (doc/crossings.md), as each line says.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +163,50 @@ The third review read the second cut's netlists and waveforms and tried an ideal
      - risks gain
      - pa_bias adds about 20% to each cell's reference while the level is low. The loss is 15 to 19% over the corners, so the boost leaves the state-1 idle current within 5% of the state-4 one.
      - The quiescent bench prints cell 1's idle current in state 4 and, from 1.5 us on, in state 1, and row ``gain`` covers state 1 at every corner. Fixed: state 1 against state 4, per side: 3.81 against 3.78 mA at tt, 4.05 against 3.93 mA at ss_hot, 2.36 against 2.40 mA at ss_cold, 5.97 against 5.71 mA at ff_hot, 3.58 against 3.57 mA at ff_cold. State-1 gain: 17.98 dB at tt, 14.46 dB at ss_hot, 15.55 dB at ss_cold, 19.32 dB at ff_hot, 20.57 dB at ff_cold.
+   * - 29. The hot cells idle in class A: 5.71 mA a side at ff_hot and 5.8 mA at ff, 105 C, 1.4 V against 3.78 mA at tt, and P1dB 14.65 dBm at that crossing.
+     - blocks P1dB at the crossings
+     - A cap on each cell's reference after the split, from a reference of MOS devices alone set at 105 C (pa_bias_cap, doc/bias.md).
+     - The quiescent bench prints each cell's current per side in states 4 and 1, and compress runs at every crossing. Fixed for P1dB: 16.04 dBm at ff_hot_low and 16.52 dBm at ss_hot_bcs (crossing runs), 17.40 dBm at ff_hot (CI). State 4 is at most 1.08 times tt at every corner and crossing (4.08 mA at ff_hot). Still open and listed: state 1 runs 4.28 mA at ff_hot, 1.13 times tt.
+   * - 30. Gate-bias memory on RF onset: the driver's common-mode step reached the cell gates through the coupling caps and the output rose 0.7 dB from 10 to 40 ns at ss_hot.
+     - costs P1dB margin and model time
+     - 20 pF series caps after the driver and a fifth interstage coil with its centre tap on vss, which holds the node after the caps in common mode (pa_interstage). A stiffer vb was tried and not kept (doc/design_notes.md, RF onset).
+     - compress prints its top level's drift from 10-19 ns to 31-40 ns (onset_drift_db) at every corner. Fixed: at most 0.022 dB (ss_hot) in CI, at most 0.021 dB at the crossings.
+   * - 31. The driver's swing is bounded by sqrt(I R_eq V_h) at a step-up of sqrt(I R_eq / V_h).
+     - driver_swing out of reach inside the quiescent row
+     - Step-ups of 1.15 to 1.34 tried with smaller series caps and retuned coils. They raised the swing at 2.2 GHz but not at 1.8 GHz and failed the band row, so the 20 pF caps stay. The bound with this design's numbers is 0.42 V at ss_hot.
+     - Driver bench and the record in doc/design_notes.md (driver swing). Still open and listed: 0.349 V at ss_hot in CI, with the analysis that puts 0.45 V out of reach.
+   * - 34. No resistor-based cap holds both ss_hot and its bcs crossing, which differ only in the resistors.
+     - risks gain, or P1dB at ss_hot_bcs
+     - The cap reference has no resistor: an sg13_hv pair in weak inversion over a triode sg13_lv device gated by a strongly inverted diode. It is 5.18 to 5.29 uA at 105 C over ss, ff, both resistor corners and both supplies (trial decks).
+     - quiescent at ss_hot and ss_hot_bcs, smallsig state 1 at ss_hot, compress at ss_hot and ss_hot_bcs. P1dB 16.26 dBm at ss_hot (CI) and 16.52 dBm at ss_hot_bcs (crossing run). Still open and listed: state-1 gain is 13.77 dB at ss_hot against the plan's 14 dB, the trade with the idle current at ff_hot.
+   * - 35. A cap in the bias core would pull vcas_ref down at the hot corners.
+     - blocks P1dB at ff_hot and the crossing
+     - The cap acts on iref1 to iref4 alone, after the split. vpd, vd, the start-up sense and both amplifier tails stay on the uncapped core.
+     - vcas_loop prints vpd and vcas_ref at every corner and crossing. Fixed: with the cap in and the old level, vcas_ref at the five corners was the same to four digits as without it (quiescent bench).
    * - 36. The model would fit states 1 and 2 at the high level, about 0.6 to 1 dB high at -5 dBm.
      - blocks model_agreement
      - benches/model/cells.sp takes cells 1 and 2 from a pa_bias held at the low level and cells 3 and 4 from one held high, and the model keeps each state's level. benches/model/driver.sp carries pa_select.
      - Row ``model_agreement`` at every corner, ss_hot and ss_cold among them. Fixed: 0.17 dB at tt, 0.20 dB at ss_hot, 0.34 dB at ss_cold, 0.15 dB at ff_hot, 0.08 dB at ff_cold, against 1 dB.
+
+Fourth review, after the level by state
+---------------------------------------
+
+The fourth review read the states run of the third cut at all five corners and checked the revised plan at limits, errors and mode changes. Cases 40 and 43 are answered below. Cases 37, 38, 39, 41, 42 and 44 (the step timing, the CI time, the set-up on a stock Python and the CPU per transient) belong to the next revision and stand in signoff/pending (ci_time) or in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it, and status
+   * - 40. The cascode-gate level depends on vddh: at ss, 105 C, 1.4 V with vddh at 3.15 V the high level fell from 1.702 to 1.644 V and P1dB to 15.91 dBm.
+     - blocks p1db at an allowed supply pairing
+     - The loop's offset comes from vx, two sg13_hv pMOS diodes on a copy of the core current, in place of vddh (doc/bias.md). The low level's step stays at vddh / 15, because the step capacitor's share of the gate line follows vddh too.
+     - Crossings ss_hot_vddh_high and ff_cold_vddh_low with compress, states and vcas_loop (doc/crossings.md). Fixed: the level moves 4 mV from 2.85 to 3.15 V at ss_hot, and P1dB at ss_hot_vddh_high is 16.27 dBm.
+   * - 43. A specific-current cap reference set at tt falls to about 0.91 times tt at 105 C, and a boost from the uncapped core would put states 1 and 2 near 1.15 times tt at ff_hot.
+     - risks gain at ss_hot, and the cap in states 1 and 2
+     - The cap's level is set at 105 C, where it must bite. The reference falls with temperature (6.6 uA at 27 C, 5.2 uA at 105 C), so it stays clear of the core at 27 C and below, and no temperature term was needed. The boost copies the capped current.
+     - quiescent prints the current in states 1 and 4 at every corner and crossing, smallsig state 1 at ss_hot. The tt current is the core's to five digits. Still open and listed: state 1 at ff_hot is 1.13 times tt, because the boost adds more than the low level takes there, and state-1 gain at ss_hot is 13.77 dB.
+

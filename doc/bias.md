@@ -56,27 +56,27 @@ States 1 and 2 run at the low level, so the high level only has to suit states 3
 | ss_cold_high | 1.622 | sg13_lv 1.266 V in state 4 of the states run |
 | ff_hot, references at 0.72 times their width (about 4.1 mA a side) | 1.49 | P1dB 17.17 dBm |
 
-Above about 1.70 V the level no longer moves P1dB at ss_hot, because the drains are still 0.54 V from ground at P1dB there and the compression does not come from the cells' knee. At ss_hot with vddh at 2.85 V the OTA cannot lift the line much further anyway: its output then sits 0.17 V under vddh, and a level of about 1.72 V leaves almost no loop gain. At ff_hot the row on the states run's sg13_lv needs the level at or under about 1.50 V, and at ss_cold with vdd at 1.6 V under about 1.60 V. The last row stands for the cap on the cells' idle current at 105 C, which is not in this revision: with it, ff_hot keeps its P1dB at the lower level.
+Above about 1.70 V the level no longer moves P1dB at ss_hot, because the drains are still 0.54 V from ground at P1dB there and the compression does not come from the cells' knee. At ss_hot with vddh at 2.85 V the OTA cannot lift the line much further anyway: its output then sits 0.17 V under vddh, and a level of about 1.72 V leaves almost no loop gain. At ff_hot the row on the states run's sg13_lv needs the level at or under about 1.50 V, and at ss_cold with vdd at 1.6 V under about 1.60 V. The last row stood in for the cap on the cells' idle current at 105 C before it was built: with it, ff_hot keeps its P1dB at the lower level.
 
-The final divider and XRp give the levels and figures below, from `signoff sim` of the vcas_loop, compress and states benches (schematics of pa_bias, pa_select and pa_driver, extracted pa_cell) with the crossings from crossings/crossings.toml. The figures before the change are those of the clean-clone CI run at cfcde13 at the locked corners and those of the second cut at the crossings (Crossing runs), except ss_hot_vddh_high, which the fourth design review ran on the third cut. The levels before at the crossings are from operating points of the previous pa_bias.
+The final divider and XRp give the levels and figures below, with the class-AB cap and the interstage's series caps in. The locked corners are from the clean-clone CI run at cab2546, the crossings from the crossing run of the same circuits (Crossing runs), all with the schematics of pa_bias, pa_select and pa_driver and the extracted pa_cell. The figures before the change are those of the clean-clone CI run at cfcde13 at the locked corners and those of the second cut at the crossings, except ss_hot_vddh_high, which the fourth design review ran on the third cut. The levels before at the crossings are from operating points of the previous pa_bias.
 
 | Corner | vddh (V) | Level before (V) | Level now (V) | P1dB before (dBm) | P1dB now (dBm) | Drain minimum at P1dB (V) | sg13_lv, compress (V) | sg13_lv, states 3 and 4 (V) | sg13_lv, states 1 and 2 (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3.0 | 1.528 | 1.528 | 17.37 | 17.38 | 0.48 | 1.094 | 1.181 | 1.104 |
-| ss_hot | 2.85 | 1.702 | 1.684 | 16.14 | 16.09 | 0.54 | 1.126 | 1.203 | 1.203 |
-| ss_cold | 2.85 | 1.567 | 1.581 | 17.37 | 17.50 | 0.37 | 1.026 | 1.148 | 1.051 |
-| ff_hot | 3.15 | 1.509 | 1.488 | 16.28 | 16.15 | 0.71 | 1.151 | 1.229 | 1.189 |
-| ff_cold | 3.15 | 1.330 | 1.370 | 16.97 | 17.59 | 0.54 | 1.081 | 1.177 | 1.094 |
-| ss_hot_vddh_high | 3.15 | 1.644 | 1.688 | 15.91 | 16.10 | 0.54 | 1.131 | 1.204 | 1.204 |
-| ff_cold_vddh_low | 3.05 | | 1.370 | | 17.59 | 0.54 | 1.082 | 1.182 | 1.095 |
-| ff_cold_wcs | 3.15 | 1.259 | 1.323 | 15.84 | 17.02 | 0.60 | 0.997 | 1.059 | 0.972 |
-| ss_cold_high | 3.05 | 1.538 | 1.588 | 17.94 | 18.47 | 0.44 | 1.111 | 1.215 | 1.090 |
-| ff_hot_low | 2.85 | 1.56 | 1.480 | 14.65 | 14.88 | 0.64 | 1.076 | 1.161 | 1.141 |
-| ss_hot_bcs | 2.85 | 1.745 | 1.732 | 15.50 | 15.54 | 0.60 | 1.193 | 1.305 | 1.284 |
+| tt | 3.0 | 1.528 | 1.528 | 17.37 | 17.44 | 0.48 | 1.095 | 1.180 | 1.099 |
+| ss_hot | 2.85 | 1.702 | 1.684 | 16.14 | 16.26 | 0.53 | 1.125 | 1.197 | 1.197 |
+| ss_cold | 2.85 | 1.567 | 1.581 | 17.37 | 17.56 | 0.37 | 1.027 | 1.162 | 1.048 |
+| ff_hot | 3.15 | 1.509 | 1.488 | 16.28 | 17.40 | 0.58 | 1.151 | 1.206 | 1.170 |
+| ff_cold | 3.15 | 1.330 | 1.370 | 16.97 | 17.65 | 0.53 | 1.087 | 1.162 | 1.088 |
+| ss_hot_vddh_high | 3.15 | 1.644 | 1.687 | 15.91 | 16.27 | 0.53 | 1.129 | 1.197 | 1.198 |
+| ff_cold_vddh_low | 3.05 |  | 1.370 |  | 17.65 | 0.53 | 1.087 | 1.171 | 1.088 |
+| ff_cold_wcs | 3.15 | 1.259 | 1.323 | 15.84 | 17.13 | 0.59 | 0.998 | 1.048 | 0.970 |
+| ss_cold_high | 3.05 | 1.538 | 1.588 | 17.94 | 18.53 | 0.43 | 1.110 | 1.220 | 1.092 |
+| ff_hot_low | 2.85 | 1.56 | 1.480 | 14.65 | 16.04 | 0.54 | 1.074 | 1.141 | 1.121 |
+| ss_hot_bcs | 2.85 | 1.745 | 1.732 | 15.50 | 16.52 | 0.51 | 1.192 | 1.288 | 1.271 |
 
-P1dB reaches the plan's 16.5 dBm at tt, ss_cold and ff_cold, and 16 dBm at ff_cold_wcs, ss_cold_high and both new crossings. ss_hot (16.09 dBm) is not set by the level, and ff_hot (16.15 dBm) waits for the cap on the idle current, like ff_hot_low and ss_hot_bcs, whose cells idle in class A. The sg13_lv midpoints stay at or under 1.25 V in compress and in states 3 and 4 at every corner and crossing except ss_hot_bcs, where the OTA sits at its ceiling (Design notes, cascode-gate level without vddh).
+P1dB reaches the plan's 16.5 dBm at tt, ss_cold, ff_hot, ff_cold and at every crossing but ss_hot_vddh_high and ff_hot_low, and 16 dBm everywhere. ss_hot (16.26 dBm) is not set by the level, and ss_hot_vddh_high and ff_hot_low follow it within 0.3 dB. The cap took ff_hot from 16.15 to 17.40 dBm and ff_hot_low from 14.88 to 16.04 dBm at the same level. The sg13_lv midpoints stay at or under 1.25 V in compress and in states 3 and 4 at every corner and crossing except ss_hot_bcs (1.288 V), where the OTA sits at its ceiling (Design notes, cascode-gate level without vddh).
 
-From vddh = 2.85 to 3.15 V the level moves by 4 mV at ss_hot, where the OTA's output sits 0.18 V under vddh, and by at most 1 mV at ss_cold, ff_hot and ff_cold. From vdd = 1.4 to 1.6 V at tt it moves by 8 mV (19 mV before). Over the five locked corners the loop keeps at least 84 degrees of phase margin, vcas_ref settles within 1080 ns of the ramp (ss_cold), the replica's mirror keeps at least 0.88 V of Vds, and the quiescent power at tt is 95.5 mW, of which vddh takes 3.39 mW (vcas_loop and quiescent benches).
+From vddh = 2.85 to 3.15 V the level moves by 4 mV at ss_hot, where the OTA's output sits 0.18 V under vddh, and by at most 1 mV at ss_cold, ff_hot and ff_cold. From vdd = 1.4 to 1.6 V at tt it moves by 8 mV (19 mV before). Over the five locked corners the loop keeps at least 84 degrees of phase margin, vcas_ref settles within 1080 ns of the ramp (ss_cold), the replica's mirror keeps at least 0.88 V of Vds, and the quiescent power at tt is 95.6 mW, of which vddh takes 3.39 mW (vcas_loop and quiescent benches, CI run at cab2546).
 
 ## Level by state
 
@@ -96,19 +96,23 @@ benches/vcas_loop.sp loads pa_bias with four enabled pa_cell instances (their dr
 
 ## Results
 
-From the clean-clone CI run at commit 94a5eea (benches vcas_loop and startup, schematic of pa_bias with the cells' and driver's loads). The rows on the cascode-gate loop (vcas_ref, its loop gain, phase margin and settling, and the generator's vddh current) predate the level independent of vddh, whose figures are under Setting the high level. The cells' gm per side spans 0.83 (ss_cold) to 1.20 (ff_hot) times its tt value, just outside the plan's 0.85 at ss_cold, and the driver's drop stays within 7.1% of tt.
+From the clean-clone CI run at commit cab2546 (benches vcas_loop, quiescent and startup, schematic of pa_bias with the cells' and driver's loads, extracted pa_cell). The cells' gm per side spans 0.83 (ss_cold) to 1.06 (ff_cold) times its tt value, and the driver's drop stays within 7.0% of tt. The cap holds the cell reference at ss_hot and ff_hot and leaves it to the core at tt and the cold corners.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| vcas_ref (V) | 1.528 | 1.702 | 1.566 | 1.509 | 1.330 |
-| Cell reference (uA) | 191 | 183 | 134 | 261 | 201 |
+| vcas_ref, high level (V) | 1.528 | 1.684 | 1.581 | 1.488 | 1.370 |
+| vpd (V) | 0.862 | 0.918 | 0.900 | 0.829 | 0.799 |
+| Cell reference (uA) | 191 | 172 | 134 | 173 | 201 |
+| Cell's idle current per side, state 4 (mA) | 3.78 | 3.69 | 2.40 | 4.08 | 3.68 |
+| Cell's idle current per side, state 1 (mA) | 3.82 | 3.78 | 2.39 | 4.28 | 3.71 |
 | Driver reference (uA) | 348 | 309 | 312 | 390 | 383 |
 | Smallest reference Vds (V) | 0.46 | 0.30 | 0.32 | 0.60 | 0.64 |
-| Cell gm per side (mS) | 58.3 | 55.7 | 48.2 | 70.1 | 60.4 |
+| Cell gm per side (mS) | 58.3 | 53.1 | 48.6 | 55.4 | 61.8 |
 | Driver DC drop (V) | 0.593 | 0.569 | 0.551 | 0.627 | 0.599 |
-| vcas loop gain at 1 kHz (dB) | 46.6 | 43.3 | 47.2 | 43.7 | 48.8 |
-| vcas loop phase margin (deg) | 86 | 87 | 86 | 87 | 85 |
+| vcas loop gain at 1 kHz (dB) | 43.3 | 20.9 | 40.8 | 43.0 | 46.8 |
+| vcas loop phase margin (deg) | 86 | 92 | 85 | 86 | 84 |
 | Driver loop phase margin (deg) | 89 | 90 | 88 | 89 | 88 |
-| vcas_ref settling after the ramp (ns) | 394 | 637 | 925 | 112 | 158 |
-| Core start-up, whole amplifier (ns) | 185 | 312 | 523 | 2 | 64 |
-| Generator's own vddh current (uA) | 200 | 199 | 139 | 290 | 201 |
+| vcas_ref settling after the ramp (ns) | 517 | 819 | 1082 | 232 | 254 |
+| Core start-up, whole amplifier (ns) | 192 | 332 | 519 | 15 | 60 |
+| Cap reference start-up, whole amplifier (ns) | 164 | 205 | 0 | 143 | 89 |
+| Generator's own vddh current (uA) | 221 | 221 | 152 | 326 | 225 |
