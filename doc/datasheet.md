@@ -2,7 +2,7 @@
 
 BAMCO is a 2.2 GHz segmented class-AB power amplifier on IHP SG13G2. An always-on driver feeds four switchable pseudodifferential cascode cells, and a series transformer combiner adds their outputs into 50 ohm. Output power steps with the number of cells that are on (the state, 1 to 4), and the primary of every off cell is shorted so that the combiner keeps its efficiency in back-off.
 
-Unless a line says otherwise, every figure comes from the clean-clone run of `bash .ci/run` at commit cfcde13 (`signoff run signoff/bamco.toml`, the locked corners). Transistor figures simulate the drawn pa_cell from its extraction inside the whole amplifier, with the other blocks from their schematics. Model figures come from the model (doc/model.md), fitted at each corner by the model bench of the same run, or, where a line says so, from `make records` at tt, a run of the same model bench outside CI. Figures that miss the specification are marked, and signoff/pending lists them with their reasons.
+Unless a line says otherwise, every figure comes from the clean-clone run of `bash .ci/run` at commit cab2546 (`signoff run signoff/bamco.toml`, the locked corners). Transistor figures simulate the drawn pa_cell from its extraction inside the whole amplifier, with the other blocks from their schematics. Model figures come from the model (doc/model.md), fitted at each corner by the model bench of the same run, or, where a line says so, from `make records` at tt, a run of the same model bench outside CI. Figures that miss the specification are marked, and signoff/pending lists them with their reasons.
 
 ## Pins
 
@@ -44,26 +44,26 @@ The transistor benches measure P1dB with all cells on (compress) and with one (b
 
 | Figure | Source | State 1 | State 2 | State 3 | State 4 |
 |---|---|---|---|---|---|
-| Small-signal gain at 2.2 GHz (dB) | transistors, smallsig | 17.98 | 21.47 | 23.11 | 24.10 |
+| Small-signal gain at 2.2 GHz (dB) | transistors, smallsig | 17.92 | 21.34 | 22.93 | 23.88 |
 | Small-signal gain at 2.2 GHz (dB) | model, records | 18.44 | 21.84 | 23.46 | 24.48 |
-| Small-signal gain at 1.8 / 2.5 GHz (dB) | transistors, smallsig | 5.9 / 14.4 | 11.8 / 18.8 | 15.0 / 20.7 | 16.9 / 21.5 |
+| Small-signal gain at 1.8 / 2.5 GHz (dB) | transistors, smallsig at cfcde13 | 5.9 / 14.4 | 11.8 / 18.8 | 15.0 / 20.7 | 16.9 / 21.5 |
 | Small-signal gain at 1.8 / 2.5 GHz (dB) | model, records | 6.1 / 14.1 | 11.9 / 18.8 | 14.9 / 21.0 | 16.8 / 21.9 |
-| Output P1dB (dBm) | transistors, backoff and compress | 5.09 |  |  | 17.37 |
+| Output P1dB (dBm) | transistors, backoff and compress | 5.14 |  |  | 17.44 |
 | Output P1dB (dBm) | model, records | 2.95 | 8.37 | 14.79 | 17.32 |
-| Drain efficiency at P1dB (%) | transistors, backoff and compress | 16.5 |  |  | 30.2 |
+| Drain efficiency at P1dB (%) | transistors, backoff and compress | 16.6 |  |  | 30.3 |
 | Drain efficiency at P1dB (%) | model, records | 12.3 | 17.5 | 27.8 | 31.1 |
-| Drain efficiency in back-off, at the one-cell P1dB output (%) | transistors, backoff | 16.5 |  |  | 6.0 |
-| Output at -5 dBm (dBm) | transistors, model bench | 7.22 | 11.93 | 15.86 | 17.56 |
-| Output at -5 dBm (dBm) | model, model bench | 7.12 | 11.90 | 15.94 | 17.72 |
+| Drain efficiency in back-off, at the one-cell P1dB output (%) | transistors, backoff | 16.6 |  |  | 6.1 |
+| Output at -5 dBm (dBm) | transistors, model bench | 7.30 | 12.02 | 15.93 | 17.62 |
+| Output at -5 dBm (dBm) | model, model bench | 7.14 | 11.92 | 15.94 | 17.73 |
 | Drain efficiency at -5 dBm (%) | model, records | 19.6 | 25.7 | 31.5 | 32.9 |
-| Output at +6 dBm (dBm) | transistors, states | 7.74 | 12.59 | 16.66 | 18.46 |
-| Output at +6 dBm, 1.8 / 2.2 / 2.5 GHz (dBm) | transistors, band |  |  |  | 18.59 / 18.46 / 17.60 |
+| Output at +6 dBm (dBm) | transistors, states | 7.71 | 12.56 | 16.63 | 18.41 |
+| Output at +6 dBm, 1.8 / 2.2 / 2.5 GHz (dBm) | transistors, band |  |  |  | 18.64 / 18.43 / 17.57 |
 | Output at +6 dBm, 1.8 / 2.2 / 2.5 GHz (dBm) | model, records | 6.63 / 7.70 / 7.19 | 11.64 / 12.66 / 12.13 | 15.96 / 16.73 / 16.23 | 17.97 / 18.50 / 18.08 |
 | Band deviation (dB) | transistors, band |  |  |  | 0.86 |
 | Band deviation (dB) | model, records | 1.07 | 1.02 | 0.77 | 0.54 |
-| Output noise (dBm/Hz) | transistors, .noise in the model bench | -150.3 | -147.2 | -145.7 | -144.7 |
-| Rollett K, lowest over 0.1 to 10 GHz (at GHz) | transistors, smallsig raw | 121.1 (2.24) | 44.3 (2.24) | 23.0 (2.24) | 13.3 (2.00) |
-| Rollett \|delta\|, highest over 0.1 to 10 GHz (at GHz) | transistors, smallsig raw | 0.9995 (0.10) | 0.9995 (0.10) | 0.9995 (0.10) | 0.9995 (0.10) |
+| Output noise (dBm/Hz) | transistors, .noise in the model bench | -150.4 | -147.3 | -145.9 | -145.0 |
+| Rollett K, lowest over 0.1 to 10 GHz (at GHz) | transistors, smallsig raw at cfcde13 | 121.1 (2.24) | 44.3 (2.24) | 23.0 (2.24) | 13.3 (2.00) |
+| Rollett \|delta\|, highest over 0.1 to 10 GHz (at GHz) | transistors, smallsig raw at cfcde13 | 0.9995 (0.10) | 0.9995 (0.10) | 0.9995 (0.10) | 0.9995 (0.10) |
 
 ![Compression and efficiency per state at tt, model](plots/model_compression_tt.png)
 
@@ -73,15 +73,16 @@ The transistor benches measure P1dB with all cells on (compress) and with one (b
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| Output P1dB (dBm) | 17.37 | 16.14 | 17.37 | 16.28 | 16.97 | at least 16 |
-| Small-signal gain (dB) | 24.47 | 21.43 | 22.27 | 25.61 | 26.44 |  |
-| Drain efficiency at P1dB (%) | 30.2 | 25.8 | 32.3 | 24.5 | 28.7 | at least 20 |
-| Drain minimum at P1dB (V) | 0.48 | 0.54 | 0.38 | 0.70 | 0.61 |  |
-| AM-PM at P1dB (deg) | 6.13 | 4.55 | 4.83 | 3.73 | 8.38 | at most 8 (stretch) |
-| Largest sg13_lv drain-source, compress run (V) | 1.09 | 1.15 | 1.01 | 1.17 | 1.03 | at most 1.3 |
+| Output P1dB (dBm) | 17.44 | 16.26 | 17.56 | 17.40 | 17.65 | at least 16 |
+| Small-signal gain (dB) | 24.23 | 20.55 | 22.14 | 22.36 | 26.49 |  |
+| Drain efficiency at P1dB (%) | 30.3 | 26.2 | 32.7 | 28.3 | 30.9 | at least 20 |
+| Drain minimum at P1dB (V) | 0.48 | 0.53 | 0.37 | 0.58 | 0.53 |  |
+| AM-PM at P1dB (deg) | 4.89 | 3.31 | 4.31 | 4.41 | 6.89 | at most 8 (stretch) |
+| Output drift of the top level, 10-19 to 31-40 ns (dB) | 0.015 | 0.022 | 0.016 | 0.017 | 0.013 | within 0.1 (plan) |
+| Largest sg13_lv drain-source, compress run (V) | 1.09 | 1.13 | 1.03 | 1.15 | 1.09 | at most 1.3 |
 | Largest sg13_hv drain-source, compress run (V) | 3.01 | 2.87 | 2.86 | 3.17 | 3.16 | at most 3.3 |
 
-The stretch goal of 19 dBm at tt is missed (17.37 dBm).
+The stretch goal of 19 dBm at tt is missed (17.44 dBm). The plan's design point of 16.5 dBm is met at every corner but ss_hot (16.26 dBm, listed in signoff/pending).
 
 ![Compression at tt, transistors](plots/compression_tt.png)
 
@@ -91,10 +92,10 @@ Saturated output at one fixed drive of +6 dBm available, about 10 dB past the in
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| Output at 1.8 GHz (dBm) | 18.59 | 17.37 | 18.19 | 18.76 | 19.01 |  |
-| Output at 2.2 GHz (dBm) | 18.46 | 17.49 | 18.00 | 18.77 | 18.50 |  |
-| Output at 2.5 GHz (dBm) | 17.60 | 16.52 | 17.10 | 17.91 | 17.56 |  |
-| Larger deviation from 2.2 GHz (dB) | 0.86 | 0.97 | 0.89 | 0.87 | 0.94 | at most 1 |
+| Output at 1.8 GHz (dBm) | 18.64 | 17.35 | 18.33 | 18.52 | 19.29 |  |
+| Output at 2.2 GHz (dBm) | 18.43 | 17.36 | 18.07 | 18.47 | 18.88 |  |
+| Output at 2.5 GHz (dBm) | 17.57 | 16.37 | 17.20 | 17.53 | 17.97 |  |
+| Larger deviation from 2.2 GHz (dB) | 0.86 | 0.99 | 0.88 | 0.94 | 0.90 | at most 1 |
 
 The model's sweep from 1.6 to 2.7 GHz (`make records` at tt) moves its 2.2 GHz figure by the ratio that the driver's small-signal sweep, the cell's own output admittance and a shared drain-voltage knee give. At tt it reads 18.10 / 18.50 / 18.01 dBm at 1.8, 2.2 and 2.5 GHz with all cells on, against 18.61 / 18.47 / 17.60 dBm from the band bench. It gives about half of the drop at 2.5 GHz and reads 0.4 dB low at 1.8 GHz, where the transistors gain 0.14 dB, so its band figures are rough, within about 0.5 dB of the transistors with all cells on. Its figures for states 1 to 3 are in doc/model_records.md.
 
@@ -106,26 +107,26 @@ Small-signal gain |S21| at 2.2 GHz from the 100 ohm differential source into 50 
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| Gain, state 1 (dB) | 17.98 | 14.46 | 15.55 | 19.32 | 20.57 | at least 13 |
-| Gain, state 2 (dB) | 21.47 | 18.34 | 19.15 | 22.82 | 23.77 | at least 13 |
-| Gain, state 3 (dB) | 23.11 | 19.99 | 20.98 | 24.23 | 25.21 | at least 13 |
-| Gain, state 4 (dB) | 24.10 | 21.10 | 21.95 | 25.19 | 26.04 | at least 13 |
-| S11, state 1 (dB) | -15.9 | -16.1 | -17.5 | -12.9 | -12.8 |  |
-| S11, state 4 (dB) | -15.0 | -14.8 | -15.8 | -12.2 | -12.2 |  |
-| Rollett K, lowest | 13.28 | 16.16 | 13.38 | 6.18 | 5.97 | above 1 |
+| Gain, state 1 (dB) | 17.92 | 13.77 | 15.53 | 16.79 | 20.82 | at least 13 |
+| Gain, state 2 (dB) | 21.34 | 17.56 | 19.10 | 20.00 | 23.96 | at least 13 |
+| Gain, state 3 (dB) | 22.93 | 19.19 | 20.88 | 21.18 | 25.31 | at least 13 |
+| Gain, state 4 (dB) | 23.88 | 20.25 | 21.84 | 21.99 | 26.10 | at least 13 |
+| S11, state 1 (dB) | -16.1 | -16.5 | -18.0 | -13.2 | -13.0 |  |
+| S11, state 4 (dB) | -15.2 | -15.2 | -16.1 | -12.6 | -12.3 |  |
+| Rollett K, lowest | 15.46 | 19.10 | 13.96 | 21.31 | 6.80 | above 1 |
 | Rollett \|delta\|, highest | 0.9995 | 0.9994 | 0.9994 | 0.9996 | 0.9996 | below 1 |
-| Output, state 1 (dBm) | 7.74 | 7.04 | 7.01 | 8.32 | 7.37 |  |
-| Output, state 2 (dBm) | 12.59 | 12.12 | 11.32 | 13.19 | 11.53 |  |
-| Output, state 3 (dBm) | 16.66 | 14.74 | 14.02 | 17.00 | 16.78 |  |
-| Output, state 4 (dBm) | 18.46 | 17.57 | 17.79 | 18.77 | 18.45 |  |
-| Smallest step over the run (dB) | 1.78 | 1.57 | 1.38 | 1.75 | 1.59 | at least 1 |
-| Largest sg13_lv drain-source, states run (V) | 1.18 | 1.23 | 1.13 | 1.25 | 1.11 | at most 1.3 |
-| Largest sg13_hv drain-source, states run (V) | 3.10 | 2.95 | 2.95 | 3.25 | 3.25 | at most 3.3 |
-| vcas against vcas_ref when a switch opens, largest (mV) | 37 | 12 | 34 | 30 | 13 |  |
-| Low and high cascode-gate level (V) | 1.329 / 1.528 | 1.523 / 1.702 | 1.378 / 1.567 | 1.300 / 1.509 | 1.121 / 1.330 | |
-| On cells' vcas against the level of the state, largest (mV) | 14 | 21 | 18 | 19 | 15 | at most 30 (plan) |
-| Step down: the others at the low level, before the leaving switch closes, smallest lead (ns) | 7.3 | 14.7 | 12.3 | 5.6 | 3.2 | above 0 (plan) |
-| Step down: leaving switch closed, before its bias goes, smallest lead (ns) | 14.0 | 18.0 | 21.7 | 9.6 | 6.9 | above 0 (plan) |
+| Output, state 1 (dBm) | 7.71 | 6.88 | 7.09 | 8.11 | 7.87 |  |
+| Output, state 2 (dBm) | 12.56 | 11.90 | 11.41 | 12.87 | 12.27 |  |
+| Output, state 3 (dBm) | 16.63 | 14.47 | 14.15 | 16.75 | 17.11 |  |
+| Output, state 4 (dBm) | 18.41 | 17.38 | 17.83 | 18.45 | 18.84 |  |
+| Smallest step over the run (dB) | 1.76 | 1.52 | 1.37 | 1.70 | 1.69 | at least 1 |
+| Largest sg13_lv drain-source, states run (V) | 1.18 | 1.20 | 1.16 | 1.21 | 1.16 | at most 1.3 |
+| Largest sg13_hv drain-source, states run (V) | 3.10 | 2.95 | 2.95 | 3.25 | 3.26 | at most 3.3 |
+| vcas against vcas_ref when a switch opens, largest (mV) | 38 | 12 | 36 | 45 | 17 |  |
+| Low and high cascode-gate level (V) | 1.329 / 1.528 | 1.499 / 1.684 | 1.392 / 1.581 | 1.279 / 1.488 | 1.161 / 1.370 | |
+| On cells' vcas against the level of the state, largest (mV) | 15 | 19 | 17 | 20 | 15 | at most 30 (plan) |
+| Step down: the others at the low level, before the leaving switch closes, smallest lead (ns) | 7.3 | 14.2 | 12.3 | 5.6 | 3.2 | above 0 (plan) |
+| Step down: leaving switch closed, before its bias goes, smallest lead (ns) | 14.0 | 18.1 | 21.7 | 9.4 | 7.4 | above 0 (plan) |
 
 ![Small-signal gain per state at tt, transistors](plots/gain_tt.png)
 
@@ -137,10 +138,10 @@ One cell is driven to its own P1dB, and four cells are then driven to the same o
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| One-segment P1dB (dBm) | 5.09 | 3.44 | 5.43 | 5.04 | 3.09 |  |
-| One-segment efficiency there (%) | 16.5 | 11.8 | 17.7 | 13.5 | 12.7 |  |
-| Four-segment efficiency at that output (%) | 6.0 | 4.8 | 8.1 | 4.4 | 4.4 |  |
-| Ratio | 2.74 | 2.45 | 2.18 | 3.05 | 2.87 | at least 1.5 |
+| One-segment P1dB (dBm) | 5.14 | 3.92 | 5.60 | 5.28 | 4.09 |  |
+| One-segment efficiency there (%) | 16.6 | 12.7 | 17.9 | 15.8 | 14.6 |  |
+| Four-segment efficiency at that output (%) | 6.1 | 5.3 | 8.2 | 5.5 | 5.1 |  |
+| Ratio | 2.74 | 2.38 | 2.18 | 2.85 | 2.87 | at least 1.5 |
 
 ## Stress
 
@@ -148,26 +149,26 @@ The largest drain-source voltage of every device of each class, over the compres
 
 | Device class | Limit (V) | Compression run, worst (V) | Margin (V) | States run, worst (V) | Margin (V) |
 |---|---|---|---|---|---|
-| sg13_lv | 1.3 | 1.17 (ff_hot) | +0.13 | 1.25 (ff_hot) | +0.05 |
-| sg13_hv and the off switch | 3.3 | 3.17 (ff_hot) | +0.13 | 3.25 (ff_cold) | +0.05 |
+| sg13_lv | 1.3 | 1.15 (ff_hot) | +0.15 | 1.21 (ff_hot) | +0.09 |
+| sg13_hv and the off switch | 3.3 | 3.17 (ff_hot) | +0.13 | 3.26 (ff_cold) | +0.045 |
 
 ## Supply, bias and start-up
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| vcas_ref (V) | 1.528 | 1.702 | 1.565 | 1.509 | 1.330 |  |
-| Cell drain current per side, idle, state 4 (mA) | 3.78 | 3.93 | 2.40 | 5.71 | 3.57 |  |
-| Cell drain current per side, idle, state 1 (mA) | 3.81 | 4.05 | 2.36 | 5.97 | 3.58 | |
-| Reference mirror Vds, smallest (V) | 1.05 | 0.95 | 0.88 | 1.23 | 1.16 | at least 0.15 (project row) |
+| vcas_ref (V) | 1.528 | 1.681 | 1.563 | 1.488 | 1.370 |  |
+| Cell drain current per side, idle, state 4 (mA) | 3.78 | 3.69 | 2.40 | 4.08 | 3.68 | at most 4.16, 1.1 times tt (plan) |
+| Cell drain current per side, idle, state 1 (mA) | 3.82 | 3.78 | 2.39 | 4.28 | 3.71 | at most 4.16 (plan) |
+| Reference mirror Vds, smallest (V) | 1.05 | 0.95 | 0.88 | 1.26 | 1.16 | at least 0.15 (project row) |
 | Driver DC drop (V) | 0.593 | 0.569 | 0.551 | 0.627 | 0.599 |  |
-| Cell-gate swing at the driver's 1 dB compression, worst of three frequencies (V) | 0.37 | 0.33 | 0.37 | 0.35 | 0.36 | at least 0.45 (project row) |
-| vcas loop phase margin (deg) | 83 | 101 | 83 | 84 | 81 | at least 45 (project row) |
+| Cell-gate swing at the driver's 1 dB compression, worst of three frequencies (V) | 0.400 | 0.349 | 0.410 | 0.437 | 0.394 | at least 0.45 (project row) |
+| vcas loop phase margin (deg) | 86 | 92 | 85 | 86 | 84 | at least 45 (project row) |
 | Driver reference loop phase margin (deg) | 89 | 90 | 88 | 89 | 88 | at least 45 (project row) |
-| vcas_ref settling after a 1 us ramp (ns) | 391 | 652 | 901 | 128 | 142 | at most 2000 (project row) |
-| Bias reference settling after a 1 us ramp (ns) | 151 | 285 | 453 | 0 | 34 | at most 2000 |
+| vcas_ref settling after a 1 us ramp (ns) | 517 | 819 | 1082 | 232 | 254 | at most 2000 (project row) |
+| Bias references settling after a 1 us ramp, the later of the core and the cap (ns) | 192 | 332 | 519 | 143 | 89 | at most 2000 |
 | Shorting-switch on resistance, off cell (ohm) | 5.67 | 9.25 | 5.97 | 5.94 | 3.56 | at most 10 (project row) |
 
-Quiescent power with all segments on at tt, from a 1.5 us transient (bench quiescent): 95.4 mW, of which vdd 46.7 mW, vddpa 45.3 mW and vddh 3.3 mW (limit 100 mW). Each cell idles at 3.78 mA per side there, and cell 1 alone, at the low level with the reference boost, at 3.81 mA.
+Quiescent power with all segments on at tt, from a transient from the supply ramp (bench quiescent): 95.6 mW, of which vdd 46.9 mW, vddpa 45.4 mW and vddh 3.39 mW (limit 100 mW). Each cell idles at 3.78 mA per side there, and cell 1 alone, at the low level with the reference boost, at 3.82 mA. The class-AB cap holds ss_hot and ff_hot at 3.69 and 4.08 mA (doc/bias.md).
 
 ## Model against transistors
 
@@ -175,14 +176,14 @@ Output power per state at -5 dBm, from the model and from the whole amplifier (b
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| State 4, model / transistors (dBm) | 17.72 / 17.56 | 15.69 / 15.76 | 17.33 / 17.21 | 17.59 / 17.59 | 17.85 / 17.83 |
-| State 3, model / transistors (dBm) | 15.94 / 15.86 | 13.88 / 13.98 | 15.77 / 15.43 | 15.95 / 15.99 | 16.32 / 16.31 |
-| State 2, model / transistors (dBm) | 11.90 / 11.93 | 10.73 / 10.89 | 11.33 / 11.25 | 12.33 / 12.42 | 11.05 / 11.09 |
-| State 1, model / transistors (dBm) | 7.12 / 7.22 | 5.71 / 5.91 | 6.42 / 6.45 | 7.63 / 7.78 | 6.87 / 6.95 |
-| Gate swing of state 4, model / transistors (V) | 0.856 / 0.860 | 0.686 / 0.688 | 0.887 / 0.896 | 0.772 / 0.772 | 0.996 / 1.001 |
-| Largest difference (dB), limit 1 | 0.168 | 0.199 | 0.345 | 0.150 | 0.080 |
-| Scaled loads against the Z-parameters (dB) | 0.133 | 0.154 | 0.145 | 0.129 | 0.120 |
-| Cascode-gate level of the cell curve, state 1 / state 4 (V) | 1.332 / 1.532 | 1.527 / 1.707 | 1.380 / 1.569 | 1.305 / 1.516 | 1.123 / 1.333 |
+| State 4, model / transistors (dBm) | 17.73 / 17.62 | 15.40 / 15.62 | 17.38 / 17.44 | 16.95 / 16.98 | 18.30 / 18.35 |
+| State 3, model / transistors (dBm) | 15.94 / 15.93 | 13.63 / 13.90 | 15.79 / 15.65 | 15.42 / 15.48 | 16.69 / 16.74 |
+| State 2, model / transistors (dBm) | 11.92 / 12.02 | 10.47 / 10.76 | 11.52 / 11.57 | 11.77 / 11.91 | 11.84 / 11.94 |
+| State 1, model / transistors (dBm) | 7.14 / 7.30 | 5.54 / 5.84 | 6.55 / 6.70 | 7.23 / 7.43 | 7.48 / 7.61 |
+| Gate swing of state 4, model / transistors (V) | 0.843 / 0.843 | 0.673 / 0.672 | 0.876 / 0.878 | 0.756 / 0.755 | 0.986 / 0.987 |
+| Largest difference (dB), limit 1 | 0.154 | 0.302 | 0.143 | 0.196 | 0.129 |
+| Scaled loads against the Z-parameters (dB) | 0.133 | 0.154 | 0.145 | 0.128 | 0.120 |
+| Cascode-gate level of the cell curve, state 1 / state 4 (V) | 1.333 / 1.533 | 1.504 / 1.690 | 1.395 / 1.584 | 1.285 / 1.496 | 1.164 / 1.374 |
 
 ## Noise floor
 
@@ -190,14 +191,14 @@ Output noise density at rf_out at 2.2 GHz into 50 ohm, from .noise of the whole 
 
 | State | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| 1 | -150.3 | -152.8 | -154.2 | -147.4 | -148.6 |
-| 2 | -147.2 | -149.3 | -151.0 | -144.2 | -145.7 |
-| 3 | -145.7 | -147.8 | -149.3 | -142.9 | -144.4 |
-| 4 | -144.7 | -146.7 | -148.4 | -142.0 | -143.6 |
+| 1 | -150.4 | -153.4 | -154.2 | -149.9 | -148.3 |
+| 2 | -147.3 | -150.1 | -151.0 | -147.0 | -145.5 |
+| 3 | -145.9 | -148.6 | -149.4 | -146.0 | -144.3 |
+| 4 | -145.0 | -147.6 | -148.5 | -145.3 | -143.6 |
 
 ## Matching
 
-Ten fixed-seed mismatch samples at tt, driven at the input that gives 17.5 dBm on the small-signal gain, near P1dB (bench mismatch). Over the ten samples, the largest DC current split between the two halves of a cell ranges from 1.1 to 3.1 %, and the second harmonic at the output from -72.5 to -58.3 dBc. The specification sets no limit on either. Each half of the common source and of the cascode is one device, so each takes its own mismatch draw.
+Ten fixed-seed mismatch samples at tt, driven at the input that gives 17.5 dBm on the small-signal gain, near P1dB (bench mismatch). Over the ten samples, the largest DC current split between the two halves of a cell ranges from 1.5 to 3.5 %, and the second harmonic at the output from -67.4 to -58.1 dBc. The specification sets no limit on either. Each half of the common source and of the cascode is one device, so each takes its own mismatch draw.
 
 ## Schematic and drawn cell
 
@@ -254,11 +255,12 @@ These stand in signoff/pending with their reasons and recorded attempts (doc/des
 
 | Item | Best figure | Limit |
 |---|---|---|
-| Cell-gate swing at the driver's 1 dB compression (project row) | 0.33 V at ss_hot | at least 0.45 V |
-| Whole CI run, user CPU | 215 core-minutes | at most 130 (plan) |
-| P1dB at the crossings of the ranges, outside CI at the second cut (doc/crossings.md) | 15.50 dBm at ss_hot_bcs, 15.84 at ff_cold_wcs, 14.65 at ff_hot_low | at least 16 dBm |
-| Smallest state step at the crossings, outside CI at the second cut | 0.88 dB at ff_cold_wcs | at least 1 dB |
-| Largest sg13_lv drain-source voltage with vddh arriving late, outside CI at the second cut | 1.31 V | at most 1.3 V |
+| Cell-gate swing at the driver's 1 dB compression (project row), out of reach inside the quiescent budget | 0.349 V at ss_hot | at least 0.45 V |
+| P1dB, all on, design point | 16.26 dBm at ss_hot | at least 16.5 dBm (plan; 16 dBm, the specification's, is met) |
+| Small-signal gain in state 1 | 13.77 dB at ss_hot | at least 14 dB (plan; 13 dB, the specification's, is met) |
+| Idle current per side in state 1 | 4.28 mA at ff_hot, 1.13 times tt | at most 1.1 times tt (plan) |
+| Cascode-gate loop gain at ss_hot_bcs, outside CI (doc/crossings.md) | 1.9 dB, vcas up to 37 mV off its level | a working loop, 30 mV (plan) |
+| Whole CI run, user CPU | 160.5 core-minutes | at most 130 (plan) |
 | Band with pa_cell's schematic netlist, outside CI at 94a5eea | 1.21 dB at ss_hot | at most 1 dB |
 | P1dB at tt, stretch goal | 17.37 dBm | at least 19 dBm |
 | AM-PM at P1dB, stretch goal | 8.4 deg at ff_cold | at most 8 deg |
