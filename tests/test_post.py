@@ -646,62 +646,6 @@ def test_compress_drift_is_the_top_level(folder, capsys, ratio):
     assert found["onset_drift_abs_db"] == pytest.approx(abs(20 * np.log10(ratio)), abs=1e-3)
 
 
-# Compression: the sweep and the top level's drift after the RF starts
-
-PIN_COMPRESS = np.array([-20.0, -13.0, -9.0, -6.0, -3.0, 0.0])
-DROP_COMPRESS = np.array([0.0, 0.0, 0.2, 0.6, 1.5, 3.0])
-
-
-def onset_run(pin, pout, ratio, step=25e-9):
-    """A 40 ns level whose output steps by the amplitude ratio at step."""
-    time = np.arange(4001) * 10e-12
-    angle = 2 * np.pi * F0 * time
-    emf = amplitude(pin, 4 * post.R_SOURCE)
-    output = amplitude(pout, post.R_LOAD) * np.where(time < step, 1 / ratio, 1.0)
-    vectors = {"time": time, "v(src_p)": emf / 2 * np.cos(angle), "v(src_n)": -emf / 2 * np.cos(angle),
-               "v(rf_out)": output * np.cos(angle), "v(xdut.mid)": 0.4 + 0.05 * np.cos(angle),
-               "v(vddpa)": np.full_like(time, VDD), "i(vpa)": np.full_like(time, -0.2)}
-    for cell in post.CELLS:
-        vectors[f"v(xdut.out{cell}_p)"] = VDD - 0.9 * np.cos(angle)
-        vectors[f"v(xdut.out{cell}_n)"] = VDD + 0.9 * np.cos(angle)
-    return plot(vectors)
-
-
-@pytest.mark.parametrize("ratio", [1.1, 1 / 1.1])
-def test_onset_drift_of_a_step(ratio):
-    drift = post.onset_drift(onset_run(0.0, 15.0, ratio))
-    assert drift == pytest.approx(20 * np.log10(ratio), abs=1e-3)
-
-
-@pytest.mark.parametrize("step, counted", [(9e-9, False), (20e-9, True), (30e-9, True)])
-def test_onset_drift_reads_only_its_windows(step, counted):
-    # a step before 10 ns moves both windows alike
-    drift = post.onset_drift(onset_run(0.0, 15.0, 1.25, step))
-    assert drift == pytest.approx(20 * np.log10(1.25) if counted else 0.0, abs=1e-3)
-
-
-def test_onset_drift_of_a_short_record_raises():
-    run = onset_run(0.0, 15.0, 1.1)
-    short = plot({name: values[:3601] for name, values in run.vectors.items()})
-    with pytest.raises(MeasureError, match="outside the record"):
-        post.onset_drift(short)
-
-
-@pytest.mark.parametrize("ratio", [1.05, 0.9])
-def test_compress_drift_is_the_top_level(folder, capsys, ratio):
-    # the top level comes first and the lowest one drifts the other way
-    pout = PIN_COMPRESS + 20.0 - DROP_COMPRESS
-    ratios = [1 / ratio] + [1.0] * 4 + [ratio]
-    runs = [onset_run(*level) for level in zip(PIN_COMPRESS, pout, ratios)]
-    write_raw(folder / "compress.raw", runs[::-1])
-    post.compress()
-    found = figures(capsys.readouterr().out)
-    # 1 dB point 0.4 / 0.9 of the way from -6 to -3 dBm
-    assert found["p1db_dbm"] == pytest.approx(-6.0 + 3.0 * 0.4 / 0.9 + 19.0, abs=0.03)
-    assert found["onset_drift_db"] == pytest.approx(20 * np.log10(ratio), abs=1e-3)
-    assert found["onset_drift_abs_db"] == pytest.approx(abs(20 * np.log10(ratio)), abs=1e-3)
-
-
 # Compression: lowest drain over the window
 
 def drains_run(lowest, cell):
