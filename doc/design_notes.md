@@ -154,6 +154,8 @@ The constant-gm core raises the cells' idle current as mobility falls and as rpp
 
 **The cap's level.** The cells draw more current per microamp of reference at ff than at ss (23.6 against 21.6 at 105 C, vcas_loop bench), which the reference does not follow, so the cap is a compromise between state-1 gain at ss_hot and the 1.1 times tt budget at ff_hot_low. With the cap sink at 6 um, ss_hot gave 3.82 mA and ff_hot_low 4.27 mA. At 5.6 um with a smaller boost, state 1 at ss_hot fell to 3.69 mA and its gain to 13.72 dB, under the 14 dB budget. At 5.8 um with the boost kept, the cells idle at 3.73 (ss_hot), 3.92 (ss_hot_bcs), 4.13 (ff_hot) and 4.18 mA (ff_hot_low) a side in state 4, that is at most 1.106 times tt, and state-1 gain at ss_hot is 14.04 dB. In state 1 the boost puts ff_hot and ff_hot_low at 4.34 and 4.38 mA, 1.15 and 1.16 times tt, over the budget. The compress bench then gave P1dB of 16.26 dBm at ss_hot (16.14 before), 17.47 at ff_hot (16.28), 16.21 at ff_hot_low (14.65) and 16.50 at ss_hot_bcs (15.50).
 
+**P1dB at ss_hot stays under the plan's 16.5 dBm.** Three changes moved it, each with the compress bench at ss_hot on the extracted cell: the cap, which takes the cells from 3.93 to 3.69 mA a side there and deepens their class AB, 16.14 to 16.26 dBm; the RF-onset fix, about 0.05 dB; and a higher level, 1.72 V against 1.70 V, 16.18 dBm on the cut before the cap (Bias, setting the high level). The drains are still 0.53 V from ground at P1dB, so the knee does not set it, and the OTA has almost no loop gain left above 1.72 V from a 2.85 V vddh. The CI run at cab2546 gives 16.26 dBm, over the specification's 16 dBm, and the plan's design point stands in signoff/pending.
+
 ## Cascode-gate level without vddh
 
 The loop took its offset from vddh, so at ss_hot with vddh at 3.15 V the high level fell from 1.702 to 1.644 V and P1dB to 15.91 dBm (Design review, fourth review). The offset now comes from vx, two sg13_hv pMOS diodes on a copy of the core current (Bias, cascode-gate level). Unless a note names another bench, the figures are from the vcas_loop bench and an operating-point deck of pa_bias alone, on the schematic of pa_bias with the extracted pa_cell.
