@@ -40,27 +40,27 @@ The locked corners are:
 
 ## Per state at the typical corner
 
-The transistor benches measure P1dB with all cells on (compress) and with one (backoff), and the band with all on. The model gives every state. Its P1dB is within 0.05 dB of the transistors with all cells on and 2.1 dB low with one, where the compression is soft and the 1 dB point moves far with a small change in the curve. States 1 and 2 run at the low cascode-gate level, whose lower knee shows in their model P1dB. The model's drive of -5 dBm is near the all-on input P1dB. In back-off, one cell at its own P1dB runs at 2.7 times the drain efficiency of four cells at the same output.
+The transistor benches measure P1dB with all cells on (compress) and with one (backoff), and the band with all on. The model gives every state. Its P1dB is within 0.03 dB of the transistors with all cells on and 2.1 dB low with one, where the compression is soft and the 1 dB point moves far with a small change in the curve. States 1 and 2 run at the low cascode-gate level, whose lower knee shows in their model P1dB. The model's drive of -5 dBm is near the all-on input P1dB. In back-off, one cell at its own P1dB runs at 2.7 times the drain efficiency of four cells at the same output.
 
 | Figure | Source | State 1 | State 2 | State 3 | State 4 |
 |---|---|---|---|---|---|
 | Small-signal gain at 2.2 GHz (dB) | transistors, smallsig | 17.92 | 21.34 | 22.93 | 23.88 |
-| Small-signal gain at 2.2 GHz (dB) | model, records | 18.44 | 21.84 | 23.46 | 24.48 |
+| Small-signal gain at 2.2 GHz (dB) | model, records | 18.37 | 21.70 | 23.26 | 24.24 |
 | Small-signal gain at 1.8 / 2.5 GHz (dB) | transistors, smallsig at cfcde13 | 5.9 / 14.4 | 11.8 / 18.8 | 15.0 / 20.7 | 16.9 / 21.5 |
-| Small-signal gain at 1.8 / 2.5 GHz (dB) | model, records | 6.1 / 14.1 | 11.9 / 18.8 | 14.9 / 21.0 | 16.8 / 21.9 |
+| Small-signal gain at 1.8 / 2.5 GHz (dB) | model, records | 6.4 / 14.1 | 12.1 / 18.8 | 15.0 / 20.9 | 16.8 / 21.9 |
 | Output P1dB (dBm) | transistors, backoff and compress | 5.14 |  |  | 17.44 |
-| Output P1dB (dBm) | model, records | 2.95 | 8.37 | 14.79 | 17.32 |
+| Output P1dB (dBm) | model, records | 2.99 | 8.67 | 15.06 | 17.47 |
 | Drain efficiency at P1dB (%) | transistors, backoff and compress | 16.6 |  |  | 30.3 |
-| Drain efficiency at P1dB (%) | model, records | 12.3 | 17.5 | 27.8 | 31.1 |
+| Drain efficiency at P1dB (%) | model, records | 12.3 | 18.2 | 28.5 | 32.0 |
 | Drain efficiency in back-off, at the one-cell P1dB output (%) | transistors, backoff | 16.6 |  |  | 6.1 |
 | Output at -5 dBm (dBm) | transistors, model bench | 7.30 | 12.02 | 15.93 | 17.62 |
 | Output at -5 dBm (dBm) | model, model bench | 7.14 | 11.92 | 15.94 | 17.73 |
-| Drain efficiency at -5 dBm (%) | model, records | 19.6 | 25.7 | 31.5 | 32.9 |
+| Drain efficiency at -5 dBm (%) | model, records | 19.7 | 25.8 | 31.7 | 33.1 |
 | Output at +6 dBm (dBm) | transistors, states | 7.71 | 12.56 | 16.63 | 18.41 |
 | Output at +6 dBm, 1.8 / 2.2 / 2.5 GHz (dBm) | transistors, band |  |  |  | 18.64 / 18.43 / 17.57 |
-| Output at +6 dBm, 1.8 / 2.2 / 2.5 GHz (dBm) | model, records | 6.63 / 7.70 / 7.19 | 11.64 / 12.66 / 12.13 | 15.96 / 16.73 / 16.23 | 17.97 / 18.50 / 18.08 |
+| Output at +6 dBm, 1.8 / 2.2 / 2.5 GHz (dBm) | model, records | 6.71 / 7.73 / 7.23 | 11.71 / 12.70 / 12.18 | 15.96 / 16.76 / 16.26 | 17.99 / 18.52 / 18.11 |
 | Band deviation (dB) | transistors, band |  |  |  | 0.86 |
-| Band deviation (dB) | model, records | 1.07 | 1.02 | 0.77 | 0.54 |
+| Band deviation (dB) | model, records | 1.02 | 0.99 | 0.80 | 0.53 |
 | Output noise (dBm/Hz) | transistors, .noise in the model bench | -150.4 | -147.3 | -145.9 | -145.0 |
 | Rollett K, lowest over 0.1 to 10 GHz (at GHz) | transistors, smallsig raw at cfcde13 | 121.1 (2.24) | 44.3 (2.24) | 23.0 (2.24) | 13.3 (2.00) |
 | Rollett \|delta\|, highest over 0.1 to 10 GHz (at GHz) | transistors, smallsig raw at cfcde13 | 0.9995 (0.10) | 0.9995 (0.10) | 0.9995 (0.10) | 0.9995 (0.10) |
@@ -97,7 +97,7 @@ Saturated output at one fixed drive of +6 dBm available, about 10 dB past the in
 | Output at 2.5 GHz (dBm) | 17.57 | 16.37 | 17.20 | 17.53 | 17.97 |  |
 | Larger deviation from 2.2 GHz (dB) | 0.86 | 0.99 | 0.88 | 0.94 | 0.90 | at most 1 |
 
-The model's sweep from 1.6 to 2.7 GHz (`make records` at tt) moves its 2.2 GHz figure by the ratio that the driver's small-signal sweep, the cell's own output admittance and a shared drain-voltage knee give. At tt it reads 18.10 / 18.50 / 18.01 dBm at 1.8, 2.2 and 2.5 GHz with all cells on, against 18.61 / 18.47 / 17.60 dBm from the band bench. It gives about half of the drop at 2.5 GHz and reads 0.4 dB low at 1.8 GHz, where the transistors gain 0.14 dB, so its band figures are rough, within about 0.5 dB of the transistors with all cells on. Its figures for states 1 to 3 are in doc/model_records.md.
+The model's sweep from 1.6 to 2.7 GHz (`make records` at tt) moves its 2.2 GHz figure by the ratio that the driver's small-signal sweep, the cell's own output admittance and a shared drain-voltage knee give. At tt it reads 17.99 / 18.52 / 18.11 dBm at 1.8, 2.2 and 2.5 GHz with all cells on, against 18.64 / 18.43 / 17.57 dBm from the band bench. It gives less than half of the drop at 2.5 GHz and reads 0.65 dB low at 1.8 GHz, where the transistors gain 0.21 dB, so its band figures are rough, within about 0.7 dB of the transistors with all cells on. Its figures for states 1 to 3 are in doc/model_records.md.
 
 ![Gain and saturated output from 1.6 to 2.7 GHz at tt, model](plots/model_sweep_tt.png)
 
