@@ -107,7 +107,10 @@ XMp3 qgate pcap vdd vdd sg13_hv_pmos w=80u l=2u ng=8 ad=15.2p as=18.2p pd=83.2u 
 * start-up, an eighth of the current against a 0.3 uA pull-up, as in the core
 * A full copy let go at a fraction of the final current, and the reference then crept up for 2 us
 * at ss_cold.
-XMs2 start qgate vss vss sg13_lv_nmos w=0.5u l=16u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMs2 sense qgate vss vss sg13_lv_nmos w=0.5u l=16u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* sg13_hv cascode, as in the core: until the reference runs, start sits at vdd, and without it the
+* sg13_lv sense device held 1.64 V while vddh arrived late
+XMs4 start vdd sense vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMs3 start vss vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMs1 pcap start vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 

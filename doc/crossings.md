@@ -51,7 +51,12 @@ The quiescent row holds at tt alone, so the power at the crossings is for inform
 
 Bench benches/vddh_late.sp, at tt: vdd, vddpa and the enables of cells 1 and 2 ramp up in 100 ns with the RF drive of the states bench on, and vddh starts its own 100 ns ramp 1 us later. Until vddh is up no follower has a supply, so every cascode gate stays at 0 V, no cell conducts and no switch closes.
 
-VDDH_LATE_TABLE
+| Figure | Value | Limit |
+|---|---|---|
+| Largest sg13_lv Vds over the 1.4 us run (V) | 1.637 (missed), the cap reference's start-up sense device XMs2 | at most 1.3 |
+| Largest sg13_hv Vds over the 1.4 us run (V) | 3.011 | at most 3.3 |
+
+This run was made on the circuits of cab2546 after the CI run, alone on the machine (`make build/crossings/tt-vddh_late.log`, extracted pa_cell). The sg13_lv figure is the cap reference's start-up sense device, whose drain sat at vdd until the reference ran, because it had no cascode. The core's start-up has one for the same reason. An sg13_hv cascode with its gate on vdd (XMs4) was added after this run. It leaves the quiescent and startup figures at tt, ss_cold and ff_hot as they were (quiescent power 95.618 mW at tt, the startup row 518 ns at ss_cold), but the vddh-late run was not repeated with it, because one run takes about 35 minutes of CPU. In the second cut the largest sg13_lv figure of this run was 1.31 V, the midpoint of an enabled cell once vddh is up, and no device of the switches, shifters or followers went past its limit while vddh was missing or ramping. The sg13_hv figure shows the same here.
 
 ## Not run
 

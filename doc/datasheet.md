@@ -26,7 +26,7 @@ Unless a line says otherwise, every figure comes from the clean-clone run of `ba
 | Frequency | 2.2 GHz, band edges 1.8 and 2.5 GHz |
 | Source and load | 100 ohm differential, 50 ohm |
 
-vddh must be up before RF and before any enable. With vddh arriving 1 us after the other supplies, the enables and the RF, an sg13_lv device reached 1.31 V (doc/crossings.md, listed in signoff/pending). The bias reference starts on its own from a supply ramp (start-up time below).
+vddh must be up before RF and before any enable. With vddh arriving 1 us after the other supplies, the enables and the RF, an sg13_lv device reached 1.637 V, the cap reference's start-up sense device, which has since been cascoded; the run was not repeated (doc/crossings.md, listed in signoff/pending). The bias reference starts on its own from a supply ramp (start-up time below).
 
 The locked corners are:
 

@@ -156,6 +156,8 @@ The constant-gm core raises the cells' idle current as mobility falls and as rpp
 
 **P1dB at ss_hot stays under the plan's 16.5 dBm.** Three changes moved it, each with the compress bench at ss_hot on the extracted cell: the cap, which takes the cells from 3.93 to 3.69 mA a side there and deepens their class AB, 16.14 to 16.26 dBm; the RF-onset fix, about 0.05 dB; and a higher level, 1.72 V against 1.70 V, 16.18 dBm on the cut before the cap (Bias, setting the high level). The drains are still 0.53 V from ground at P1dB, so the knee does not set it, and the OTA has almost no loop gain left above 1.72 V from a 2.85 V vddh. The CI run at cab2546 gives 16.26 dBm, over the specification's 16 dBm, and the plan's design point stands in signoff/pending.
 
+**The cap reference's start-up sense had no cascode.** Until the reference runs, its start node sits at vdd, and the sg13_lv sense device XMs2 held 1.637 V in the run with vddh arriving late (doc/crossings.md). The core's start-up has an sg13_hv cascode for this reason, and the cap's now has one too (XMs4, gate on vdd). The compress and states runs start from an operating point with the reference running, so their stress scans did not see it.
+
 ## Cascode-gate level without vddh
 
 The loop took its offset from vddh, so at ss_hot with vddh at 3.15 V the high level fell from 1.702 to 1.644 V and P1dB to 15.91 dBm (Design review, fourth review). The offset now comes from vx, two sg13_hv pMOS diodes on a copy of the core current (Bias, cascode-gate level). Unless a note names another bench, the figures are from the vcas_loop bench and an operating-point deck of pa_bias alone, on the schematic of pa_bias with the extracted pa_cell.
