@@ -19,7 +19,7 @@ pa_cell is drawn (layout/pa_cell.py) and every whole-amplifier bench simulates i
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/bamco.toml` in the clean-clone run of `bash .ci/run` at commit cab2546, worst case over the five locked corners. pa_cell is simulated from its extraction inside the whole amplifier, and pa_bias, pa_select, pa_driver and the passive blocks from their schematics. signoff's status column reads "on the schematic" for these rows although pa_cell in them is its extraction; its notes list pa_bias, pa_select and pa_driver as the blocks simulated from their netlists. The model row compares the model with those same transistor runs. The run ended SIGNOFF OPEN: the one row that fails, driver_swing, is listed in signoff/pending, together with the plan's budgets that this revision still misses (P1dB of 16.5 dBm at ss_hot, 14 dB of state-1 gain at ss_hot, the state-1 idle current at ff_hot, the cascode-gate loop at ss_hot_bcs) and the CI time. doc/datasheet.md gives the figures corner by corner and per state, and doc/crossings.md the crossings of the specification's ranges, where P1dB now holds 16 dBm at all six.
+The table is spec/table.md of `signoff run signoff/bamco.toml` in the clean-clone run of `bash .ci/run` at commit cab2546, worst case over the five locked corners. pa_cell is simulated from its extraction inside the whole amplifier, and pa_bias, pa_select, pa_driver and the passive blocks from their schematics. signoff's status column reads "on the schematic" for these rows although pa_cell in them is its extraction; its notes list pa_bias, pa_select and pa_driver as the blocks simulated from their netlists. The model row compares the model with those same transistor runs. The run ended SIGNOFF OPEN: the one row that fails, driver_swing, is listed in signoff/pending, together with the plan's budgets that this revision still misses (P1dB of 16.5 dBm at ss_hot, 14 dB of state-1 gain at ss_hot, the state-1 idle current at ff_hot, the cascode-gate loop at ss_hot_bcs) and the CI time. doc/datasheet.md gives the figures corner by corner and per state, and doc/crossings.md the crossings of the specification's ranges, where P1dB now holds 16 dBm at all six. One device was added after that run, an sg13_hv cascode on the cap reference's start-up sense, whose sg13_lv device had held 1.64 V in the run with vddh arriving late. The quiescent and startup benches at tt, ss_cold and ff_hot gave the same figures with it (`signoff sim`), and the whole run was not repeated.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|

@@ -260,6 +260,7 @@ These stand in signoff/pending with their reasons and recorded attempts (doc/des
 | Small-signal gain in state 1 | 13.77 dB at ss_hot | at least 14 dB (plan; 13 dB, the specification's, is met) |
 | Idle current per side in state 1 | 4.28 mA at ff_hot, 1.13 times tt | at most 1.1 times tt (plan) |
 | Cascode-gate loop gain at ss_hot_bcs, outside CI (doc/crossings.md) | 1.9 dB, vcas up to 37 mV off its level | a working loop, 30 mV (plan) |
+| Largest sg13_lv drain-source voltage with vddh arriving late, outside CI at cab2546, before the cap's start-up got its cascode | 1.637 V | at most 1.3 V |
 | Whole CI run, user CPU | 160.5 core-minutes | at most 130 (plan) |
 | Band with pa_cell's schematic netlist, outside CI at 94a5eea | 1.21 dB at ss_hot | at most 1 dB |
 | P1dB at tt, stretch goal | 17.37 dBm | at least 19 dBm |
