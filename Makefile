@@ -1,33 +1,49 @@
 # BAMCO: generated views, tests and sign-off
-PYTHON ?= python3
+HOST_PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# signoff runs the benches' post scripts and the model bench as `python3`, so it must find the venv's first
+WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
 .PHONY: all setup build tables combiner probes layout extracted test signoff plots records clean crossings
 
 all: build
 
-setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt || \
-	$(PYTHON) -m pip install --quiet --no-cache-dir --user -r requirements.txt
+# the project's Python packages live in a venv of their own, because Debian's python3 refuses pip
+setup: $(VENV)/requirements.stamp
+
+$(VENV)/requirements.stamp: requirements.txt
+	@$(HOST_PYTHON) -c 'import venv, ensurepip' 2> /dev/null || { \
+		echo "setup: $(HOST_PYTHON) has no venv module, installing python3-venv"; \
+		apt-get update -qq && apt-get install -y -qq python3-venv; }
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+$(VENV)/matplotlib.stamp: $(VENV)/requirements.stamp
+	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	touch $@
 
 # generated files, committed beside their generators, and the pa_cell layout (built, never committed)
 build: tables combiner probes extracted
 
-tables:
+tables: setup
 	$(PYTHON) -m bamco.devices --write
 
-combiner:
+combiner: setup
 	$(PYTHON) -m bamco.combiner --write circuits/pa_combiner_values.sp > /dev/null
 
-probes:
+probes: setup
 	$(PYTHON) -m bamco.probes --write
 
-layout:
+layout: setup
 	$(PYTHON) layout/pa_cell.py
 
 # Magic's netlist of the drawn cell with its fingers merged, which the whole-amplifier benches simulate
 extracted: layout
-	signoff extract signoff/pa_cell.toml pa_cell
+	$(WITH_VENV) signoff extract signoff/pa_cell.toml pa_cell
 	$(PYTHON) -m bamco.extraction build/extracted/pa_cell.spice build/extracted/pa_cell_merged.spice
 
 test: setup
@@ -36,23 +52,21 @@ test: setup
 signoff: setup build
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		$(WITH_VENV) signoff run $$config || exit 1; \
 	done
 
 clean:
 	rm -rf build .pytest_cache
 
 # datasheet plots from the tt runs of the last sign-off
-plots:
-	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib || $(PYTHON) -m pip install --quiet --no-cache-dir --user matplotlib
+plots: $(VENV)/matplotlib.stamp
 	$(PYTHON) -m bamco.plots
 	$(PYTHON) layout/pa_cell.py --png doc/plots/pa_cell_layout.png
 
 # model records too long for CI: the 1.6 to 2.7 GHz sweep and the state transfer, from a model
 # fitted by the model bench at tt (its run folder is build/model)
-records: setup build
-	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib || $(PYTHON) -m pip install --quiet --no-cache-dir --user matplotlib
-	signoff sim signoff/bamco.toml model --corner tt --out build/model
+records: $(VENV)/matplotlib.stamp build
+	$(WITH_VENV) signoff sim signoff/bamco.toml model --corner tt --out build/model
 	$(PYTHON) -m bamco.model records build/model/spec/model/tt/model.json doc/plots > doc/model_records.md
 
 # crossings of the ranges outside the locked corners, run outside CI (make -j crossings);
@@ -66,5 +80,5 @@ crossings: $(CROSSING_RUNS)
 
 build/crossings/%.log: setup
 	@mkdir -p build/crossings
-	-signoff sim crossings/crossings.toml $(lastword $(subst -, ,$*)) --corner $(firstword $(subst -, ,$*)) \
+	-$(WITH_VENV) signoff sim crossings/crossings.toml $(lastword $(subst -, ,$*)) --corner $(firstword $(subst -, ,$*)) \
 		--out build/crossings/$* > $@ 2>&1

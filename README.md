@@ -91,9 +91,13 @@ Set-up and the tests:
 
     make test
 
-`.ci/run` installs what is missing (make, patch and git from Debian, numpy, pytest and gdstk from PyPI), regenerates the device tables, the combiner values and the probe list and checks them against the committed copies, draws pa_cell and extracts it, runs the tests and then `signoff run` on each configuration. While designing, one bench at one corner is run with `signoff sim signoff/bamco.toml BENCH --corner tt`.
+`.ci/run` installs make, patch and git from Debian where they are missing. `make setup`, which every target that runs Python calls first, builds a virtual environment in .venv with the python3 found first on the PATH and installs numpy, pytest and gdstk into it from PyPI. Debian's own python3 refuses pip outside a virtual environment, and where its venv module is missing, set-up installs Debian's python3-venv first. A second `make setup` does nothing until requirements.txt changes. `.ci/run` then regenerates the device tables, the combiner values and the probe list and checks them against the committed copies, draws pa_cell and extracts it, runs the tests and then `signoff run` on each configuration.
 
-Three targets run outside CI. `make -j6 crossings` runs each block's shortest bench, with compress and states, at the crossings of the specification's ranges that the locked corners leave out, and the run with vddh arriving late (results in doc/crossings.md). `make plots` draws the datasheet's plots from the last sign-off run. `make records` runs the model bench at tt and writes the model's records (doc/model_records.md and three plots in doc/plots), which are too long for CI.
+Every target runs Python from .venv, and puts .venv/bin first on the PATH of `signoff`, whose benches call their post scripts and the model as `python3`. A bench run by hand needs the same PATH. While designing, one bench at one corner is run with:
+
+    PATH=$PWD/.venv/bin:$PATH signoff sim signoff/bamco.toml BENCH --corner tt
+
+Three targets run outside CI. `make -j6 crossings` runs each block's shortest bench, with compress and states, at the crossings of the specification's ranges that the locked corners leave out, and the run with vddh arriving late (results in doc/crossings.md). `make plots` draws the datasheet's plots from the last sign-off run. `make records` runs the model bench at tt and writes the model's records (doc/model_records.md and three plots in doc/plots), which are too long for CI. `make plots` and `make records` install matplotlib into .venv.
 
 ## Layout of the repository
 
