@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # signoff runs the benches' post scripts and the model bench as `python3`, so it must find the venv's first
 WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all setup build tables combiner probes layout extracted test signoff plots records clean crossings
+.PHONY: all setup build tables combiner probes layout extracted test signoff plots records clean crossings driver_band
 
 all: build
 
@@ -68,6 +68,15 @@ plots: $(VENV)/matplotlib.stamp
 records: $(VENV)/matplotlib.stamp build
 	$(WITH_VENV) signoff sim signoff/bamco.toml model --corner tt --out build/model
 	$(PYTHON) -m bamco.model records build/model/spec/model/tt/model.json doc/plots > doc/model_records.md
+
+# the driver bench at 1.8 and 2.5 GHz, outside CI, which runs 2.2 GHz alone, with its figures in
+# doc/driver_band.md (more corners with DRIVER_BAND_CORNERS=tt,ss_hot,ss_cold,ff_hot,ff_cold)
+DRIVER_BAND_CORNERS ?= tt
+
+driver_band: setup build
+	rm -rf build/driver_band
+	$(WITH_VENV) signoff sim crossings/crossings.toml driver_band --corner $(DRIVER_BAND_CORNERS) -j 2 --out build/driver_band
+	$(PYTHON) -m bamco.driver_band build/driver_band doc/driver_band.md
 
 # crossings of the ranges outside the locked corners, run outside CI (make -j crossings);
 # each run's figures land in build/crossings/CORNER-BENCH.log, recorded in doc/crossings.md

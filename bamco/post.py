@@ -534,14 +534,33 @@ def quiescent():
 
 # driver
 
-DRIVER_BAND = (2.2e9, 1.8e9, 2.5e9)
+# The frequencies of each driver deck, in the order that it runs them. CI takes 2.2 GHz alone, and
+# make driver_band runs the band edges.
+DRIVER_FREQS = {"driver": (2.2e9,), "driver_band": (1.8e9, 2.5e9)}
 DRIVER_LEVELS = 5
+FREQ_TOLERANCE = 0.01
+
+
+def source_frequency(plot):
+    """Frequency of the source over the Fourier window, from its rising zero crossings."""
+    time = plot["time"]
+    inside = time >= window(time)[0]
+    time, source = time[inside], (plot["v(src_p)"] - plot["v(src_n)"])[inside]
+    rising = np.flatnonzero((source[:-1] < 0) & (source[1:] >= 0))
+    if rising.size < 3:
+        raise BenchError("the source makes no tone over the Fourier window")
+    step = source[rising + 1] - source[rising]
+    crossings = time[rising] - source[rising] * (time[rising + 1] - time[rising]) / step
+    return (rising.size - 1) / (crossings[-1] - crossings[0])
 
 
 def driver_at(plots, freq):
     """Cell-gate swing per side and the driver's lowest drain, at the driver's own 1 dB compression."""
     pin, swing, bottom = [], [], []
     for plot in plots:
+        found = source_frequency(plot)
+        if abs(found / freq - 1) > FREQ_TOLERANCE:
+            raise BenchError(f"a run meant for {freq / 1e9:.1f} GHz has its source at {found / 1e9:.3f} GHz")
         gates = measure.fourier(plot["time"], plot["v(xdut.g1_p)"] - plot["v(xdut.g1_n)"], freq, PERIODS)
         pin.append(source_tone(plot, freq)[1])
         swing.append(abs(gates) / 2)
@@ -551,22 +570,31 @@ def driver_at(plots, freq):
     return 10 ** (result.pout_db / 20), result.pin_db, result.at_p1db(bottom)
 
 
-def driver():
-    folder = run_folder()
-    plots = load_plots(folder, "driver.raw", count=DRIVER_LEVELS * len(DRIVER_BAND))
-    swings, bottoms = [], []
-    for index, freq in enumerate(DRIVER_BAND):
-        swing, pin, bottom = driver_at(plots[index * DRIVER_LEVELS:(index + 1) * DRIVER_LEVELS], freq)
+def driver_figures(folder, bench):
+    """Swing, input at compression and lowest drain at each frequency that the bench's deck runs."""
+    freqs = DRIVER_FREQS[bench]
+    plots = load_plots(folder, "driver.raw", count=DRIVER_LEVELS * len(freqs))
+    return {freq: driver_at(plots[index * DRIVER_LEVELS:(index + 1) * DRIVER_LEVELS], freq)
+            for index, freq in enumerate(freqs)}
+
+
+def driver(bench="driver"):
+    figures = driver_figures(run_folder(), bench)
+    print("frequencies read: " + ", ".join(f"{freq / 1e9:.1f} GHz" for freq in figures))
+    for freq, (swing, pin, bottom) in figures.items():
         label = ghz_label(freq)
         emit(f"swing_{label}_v", swing)
         emit(f"pin_p1db_{label}_dbm", pin)
         emit(f"driver_bottom_{label}_v", bottom)
-        swings.append(swing)
-        bottoms.append(bottom)
-    swing, index = measure.min_value(swings)
+    freqs = list(figures)
+    swing, index = measure.min_value([figures[freq][0] for freq in freqs])
     emit("swing_v", swing)
-    print(f"smallest swing at {DRIVER_BAND[index] / 1e9:.1f} GHz")
-    emit("driver_bottom_v", measure.min_value(bottoms)[0])
+    print(f"smallest swing at {freqs[index] / 1e9:.1f} GHz")
+    emit("driver_bottom_v", measure.min_value([figures[freq][2] for freq in freqs])[0])
+
+
+def driver_band():
+    driver("driver_band")
 
 
 # startup
@@ -621,7 +649,7 @@ def startup():
 
 
 BENCHES = {
-    "backoff": backoff, "band": band, "compress": compress, "driver": driver,
+    "backoff": backoff, "band": band, "compress": compress, "driver": driver, "driver_band": driver_band,
     "mismatch": mismatch, "quiescent": quiescent, "smallsig": smallsig, "startup": startup,
     "states": states, "vddh_late": vddh_late,
 }

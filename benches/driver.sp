@@ -16,8 +16,12 @@ let drop = v(vdd) - (v(xdut.drv_p) + v(xdut.drv_n)) / 2
 echo "drop_v = $&drop"
 
 * Per frequency, five levels of 20 ns, -16 to +5 dB around the input that would put 0.55 V on each cell
-* gate on the small-signal gain. The post script reads the runs in this order.
-foreach freq 2.2g 1.8g 2.5g
+* gate on the small-signal gain. CI runs 2.2 GHz alone, and benches/driver_band.sp sets the band edges.
+* The post script reads the runs in this order.
+if $?driver_freqs = 0
+  set driver_freqs = ( 2.2g )
+end
+foreach freq $driver_freqs
   alterparam amp = 0
   alterparam fin = $freq
   reset

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bamco import post
+from bamco import driver_band, post
 from bamco.measure import MeasureError
 from bamco.post import BenchError
 from bamco.rawfile import Plot
@@ -755,34 +755,113 @@ def driver_run(pin, gain_db, bottom, freq):
                  "v(xdut.drv_n)": 1.1 + (1.1 - bottom) * np.cos(angle)})
 
 
-def driver_runs(gains):
+def driver_runs(freqs, gains):
     runs = []
-    for freq, gain in zip(post.DRIVER_BAND, gains):
+    for freq, gain in zip(freqs, gains):
         bottoms = np.linspace(0.6, 0.2, len(PIN_DRIVER))
         runs += [driver_run(pin, gain - drop, bottom, freq)
                  for pin, drop, bottom in zip(PIN_DRIVER, DROP_DRIVER, bottoms)]
     return runs
 
 
-@pytest.mark.parametrize("gains, worst", [((3.0, 2.0, 4.0), 1.8), ((2.0, 4.0, 3.0), 2.2)])
-def test_driver_swing_is_the_smallest_over_the_band(folder, capsys, gains, worst):
-    write_raw(folder / "driver.raw", driver_runs(gains))
+# 1 dB point 0.6 of the way from -9 to -7 dBm: -7.8 dBm in, swing 20 log = -7.8 + gain - 1
+def driver_swing(gain):
+    return 10 ** ((-8.8 + gain) / 20)
+
+
+def test_driver_reads_2p2ghz_alone(folder, capsys):
+    write_raw(folder / "driver.raw", driver_runs((2.2e9,), (2.0,)))
     post.driver()
     output = capsys.readouterr().out
     found = figures(output)
-    # 1 dB point 0.6 of the way from -9 to -7 dBm: -7.8 dBm in, swing 20 log = -7.8 + gain - 1
+    assert "frequencies read: 2.2 GHz\n" in output
     assert found["pin_p1db_2p2ghz_dbm"] == pytest.approx(-7.8, abs=0.01)
-    assert found["swing_v"] == pytest.approx(10 ** ((-8.8 + 2.0) / 20), rel=2e-3)
-    assert found["swing_2p5ghz_v"] == pytest.approx(10 ** ((-8.8 + gains[2]) / 20), rel=2e-3)
-    assert f"smallest swing at {worst:.1f} GHz\n" in output
+    assert found["swing_2p2ghz_v"] == pytest.approx(driver_swing(2.0), rel=2e-3)
+    assert found["swing_v"] == pytest.approx(driver_swing(2.0), rel=2e-3)
     # the driver's lowest drain, 0.6 of the way from 0.4 to 0.3 V
     assert found["driver_bottom_v"] == pytest.approx(0.34, abs=2e-3)
+    assert not any("1p8ghz" in name or "2p5ghz" in name for name in found)
+
+
+@pytest.mark.parametrize("gains, worst", [((3.0, 4.0), 1.8), ((4.0, 3.0), 2.5)])
+def test_driver_band_takes_the_smaller_edge(folder, capsys, gains, worst):
+    write_raw(folder / "driver.raw", driver_runs((1.8e9, 2.5e9), gains))
+    post.driver_band()
+    output = capsys.readouterr().out
+    found = figures(output)
+    assert "frequencies read: 1.8 GHz, 2.5 GHz\n" in output
+    assert found["swing_1p8ghz_v"] == pytest.approx(driver_swing(gains[0]), rel=2e-3)
+    assert found["swing_2p5ghz_v"] == pytest.approx(driver_swing(gains[1]), rel=2e-3)
+    assert found["swing_v"] == pytest.approx(driver_swing(3.0), rel=2e-3)
+    assert f"smallest swing at {worst:.1f} GHz\n" in output
+    assert "swing_2p2ghz_v" not in found
 
 
 def test_driver_needs_every_run(folder):
-    write_raw(folder / "driver.raw", driver_runs((3.0, 2.0, 4.0))[:-1])
-    with pytest.raises(BenchError, match="14 runs, 15 expected"):
+    write_raw(folder / "driver.raw", driver_runs((2.2e9,), (2.0,))[:-1])
+    with pytest.raises(BenchError, match="4 runs, 5 expected"):
         post.driver()
+    write_raw(folder / "driver.raw", driver_runs((1.8e9, 2.5e9), (3.0, 4.0))[:-1])
+    with pytest.raises(BenchError, match="9 runs, 10 expected"):
+        post.driver_band()
+
+
+def test_driver_refuses_a_run_at_another_frequency(folder):
+    write_raw(folder / "driver.raw", driver_runs((1.8e9,), (2.0,)))
+    with pytest.raises(BenchError, match="meant for 2.2 GHz has its source at 1.800 GHz"):
+        post.driver()
+    write_raw(folder / "driver.raw", driver_runs((2.5e9, 1.8e9), (3.0, 4.0)))
+    with pytest.raises(BenchError, match="meant for 1.8 GHz"):
+        post.driver_band()
+
+
+def test_driver_needs_its_raw_file(folder):
+    with pytest.raises(BenchError, match="driver.raw was not written"):
+        post.driver()
+
+
+def test_source_frequency_needs_a_tone():
+    run = driver_run(-10.0, 2.0, 0.4, 2.2e9)
+    silent = np.zeros_like(run["time"])
+    with pytest.raises(BenchError, match="no tone"):
+        post.source_frequency(plot({**run.vectors, "v(src_p)": silent, "v(src_n)": silent}))
+
+
+def band_run_folder(root, gains_by_corner):
+    for corner, gains in gains_by_corner.items():
+        folder = root / "spec" / "driver_band" / corner
+        folder.mkdir(parents=True)
+        write_raw(folder / "driver.raw", driver_runs((1.8e9, 2.5e9), gains))
+    return root
+
+
+@pytest.mark.parametrize("gains, worst", [({"tt": (3.0, 4.0), "ss_hot": (2.0, 5.0)}, "1.8 GHz at ss_hot"),
+                                          ({"tt": (1.0, 4.0), "ss_hot": (2.0, 5.0)}, "1.8 GHz at tt")])
+def test_driver_band_record(tmp_path, gains, worst):
+    figures = driver_band.corner_figures(band_run_folder(tmp_path, gains))
+    assert list(figures) == ["tt", "ss_hot"]
+    text = driver_band.record(figures, "abc1234")
+    assert "on the circuits of abc1234" in text
+    rows = {}
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 5 and cells[0] in gains:
+            rows[cells[0], cells[1]] = [float(cell) for cell in cells[2:]]
+    assert list(rows) == [("tt", "1.8"), ("tt", "2.5"), ("ss_hot", "1.8"), ("ss_hot", "2.5")]
+    assert rows["ss_hot", "2.5"] == pytest.approx([driver_swing(5.0), -7.8, 0.34], abs=2e-3)
+    assert rows["tt", "1.8"][0] == pytest.approx(driver_swing(gains["tt"][0]), abs=2e-3)
+    assert f"at {worst}." in text
+
+
+def test_driver_band_record_needs_its_runs(tmp_path):
+    with pytest.raises(BenchError, match="run make driver_band first"):
+        driver_band.corner_figures(tmp_path)
+    (tmp_path / "spec" / "driver_band").mkdir(parents=True)
+    with pytest.raises(BenchError, match="holds no corner"):
+        driver_band.corner_figures(tmp_path)
+    (tmp_path / "spec" / "driver_band" / "tt").mkdir()
+    with pytest.raises(BenchError, match="driver.raw was not written"):
+        driver_band.corner_figures(tmp_path)
 
 
 # vddh arriving late
