@@ -132,6 +132,42 @@ def moving_average(t, x, span):
     return averaged
 
 
+def envelope(t, v, freq, periods=2):
+    """Peak amplitude of the freq component of v over the periods before each sample."""
+    t, v = _waveform(t, v)
+    if not freq > 0 or periods < 1 or int(periods) != periods:
+        raise MeasureError("freq must be positive and periods a whole number of at least one")
+    if t[-1] - t[0] < periods / freq:
+        raise MeasureError(f"record of {t[-1] - t[0]:.4g} s is shorter than {periods} periods")
+    turn = np.exp(-2j * np.pi * freq * t)
+    span = periods / freq
+    real = moving_average(t, v * turn.real, span)
+    imaginary = moving_average(t, v * turn.imag, span)
+    return 2.0 * np.hypot(real, imaginary)
+
+
+def settled_after(t, y, final, band, t_start, t_end):
+    """Time from t_start after which y stays within band of final up to t_end; 0 if it never leaves."""
+    t, y = _waveform(t, y)
+    if not band > 0:
+        raise MeasureError("the band must be positive")
+    if not t[0] <= t_start < t_end <= t[-1]:
+        raise MeasureError("the window lies outside the record")
+    inside = (t >= t_start) & (t <= t_end)
+    times, values = t[inside], y[inside]
+    if times.size < 2:
+        raise MeasureError("the window holds fewer than two samples")
+    outside = np.flatnonzero(np.abs(values - final) > band)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == times.size - 1:
+        raise MeasureError("y is outside the band at the end of the window")
+    edge = final + np.sign(values[last] - final) * band
+    fraction = (values[last] - edge) / (values[last] - values[last + 1])
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - t_start)
+
+
 def crossing_time(t, y, level, after, falling):
     """First time after t = after that y crosses level in the given direction, interpolated."""
     t, y = _waveform(t, y)

@@ -292,6 +292,21 @@ def states():
     for state in (1, 2, 3, 4):
         emit(f"pout_s{state}_dbm", levels[STATE_SEQUENCE.index(state)])
 
+    later = time >= DWELL / 2
+    envelope = (time[later], measure.dbm(measure.envelope(time, plot["v(rf_out)"], F0)[later], R_LOAD))
+    times = {True: [], False: []}
+    for index in range(1, len(STATE_SEQUENCE)):
+        settled, events = step_timing(plot, envelope, index, levels[index])
+        up = STATE_SEQUENCE[index] > STATE_SEQUENCE[index - 1]
+        times[up].append(settled)
+        described = ", ".join(f"{name} {1e9 * value:.2f}" for name, value in events)
+        print(f"step {STATE_SEQUENCE[index - 1]} to {STATE_SEQUENCE[index]}: output within "
+              f"{STEP_BAND_DB} dB at {1e9 * settled:.2f} ns; {described} (ns from the enable edge)")
+    emit("step_up_max_ns", 1e9 * max(times[True]))
+    emit("step_down_max_ns", 1e9 * max(times[False]))
+    emit("step_time_max_ns", 1e9 * max(times[True] + times[False]))
+    emit("extra_switch_edges", sum(extra_switch_edges(plot, index) for index in range(1, len(STATE_SEQUENCE))))
+
     gaps = []
     for cell in (2, 3, 4):
         vcas, gap = vcas_at_switch_open(plot, cell, (cell - 1) * DWELL)
@@ -343,6 +358,76 @@ VCAS_SETTLE = 5e-9
 VCAS_BAND = 0.03
 SWITCH_CLOSED = 1.2
 BIAS_OFF = 1.0
+
+
+# A step has settled once the output's envelope over two periods of f0 stays within STEP_BAND_DB of
+# the dwell's reading, and that must happen before the reading window opens.
+STEP_BAND_DB = 0.5
+VCAS_READY_BAND = 0.05
+
+
+def step_timing(plot, envelope, index, reading_dbm):
+    """Time from the enable edge of step index until the output's envelope (time, dBm) stays near the
+    dwell's reading, and the times of the events
+    on the way (s): for a joining cell its vcas within VCAS_READY_BAND of vcas_ref, the sensed
+    ready, its switch gate under vdd and the sensed open; for a leaving cell its switch gate past
+    vdd + SWITCH_CLOSED and open going low; and the level's step where the state changes it."""
+    time = plot["time"]
+    before, after = STATE_SEQUENCE[index - 1], STATE_SEQUENCE[index]
+    up = after > before
+    cell = max(before, after)
+    vdd = float(np.interp(index * DWELL, time, plot["v(vdd)"]))
+    vddh = float(np.interp(index * DWELL, time, plot["v(vddh)"]))
+    edge = measure.crossing_time(time, plot[f"v(en{cell})"], vdd / 2, index * DWELL - DWELL / 4,
+                                 falling=not up)
+    reading = (index + 1) * DWELL - STATE_PERIODS / F0
+    try:
+        settled = measure.settled_after(*envelope, reading_dbm, STEP_BAND_DB, edge, reading)
+    except measure.MeasureError as error:
+        raise BenchError(f"dwell {index + 1}: the output is not within {STEP_BAND_DB} dB of its reading "
+                         f"when the reading window opens ({error})") from error
+
+    def when(node, level, falling):
+        return measure.crossing_time(time, plot[node], level, edge, falling) - edge
+
+    events = []
+    if up:
+        span = VCAS_SPAN
+        gap = (measure.moving_average(time, plot[f"v(xdut.xcell{cell}.vcas)"], span)
+               - measure.moving_average(time, plot["v(xdut.vcas_ref)"], span))
+        near = np.flatnonzero((time >= edge) & (np.abs(gap) <= VCAS_READY_BAND))
+        if near.size == 0:
+            raise BenchError(f"dwell {index + 1}: cell {cell} vcas never comes within "
+                             f"{1000 * VCAS_READY_BAND:.0f} mV of vcas_ref")
+        events.append(("vcas near its level", float(time[near[0]]) - edge))
+        events.append(("ready", when(f"v(xdut.xcell{cell}.ready)", vdd / 2, False)))
+        events.append(("switch gate under vdd", when(f"v(xdut.xcell{cell}.swg)", vdd, True)))
+        events.append(("open", when(f"v(xdut.open{cell})", vdd / 2, False)))
+    else:
+        events.append(("switch gate past vdd + 1.2 V", when(f"v(xdut.xcell{cell}.swg)", vdd + SWITCH_CLOSED, False)))
+        events.append(("open low", when(f"v(xdut.open{cell})", vdd / 2, True)))
+    high = plot["v(xdut.high_p)"]
+    if (np.interp(edge, time, high) > vddh / 2) != (np.interp(reading, time, high) > vddh / 2):
+        events.append(("level", when("v(xdut.high_p)", vddh / 2, not up)))
+    return settled, events
+
+
+def extra_switch_edges(plot, index):
+    """Switch-gate crossings of vddh/2 in the dwell of step index beyond the one of the cell that
+    joins or leaves. The gate carries the drains' 2f0, so it is averaged over VCAS_SPAN first."""
+    time = plot["time"]
+    inside = (time >= index * DWELL) & (time <= (index + 1) * DWELL)
+    cell = max(STATE_SEQUENCE[index - 1], STATE_SEQUENCE[index])
+    extra = 0
+    for other in CELLS:
+        gate = measure.moving_average(time, plot[f"v(xdut.xcell{other}.swg)"], VCAS_SPAN)
+        above = gate[inside] > 0.5 * plot["v(vddh)"][inside]
+        edges = int(np.count_nonzero(above[1:] != above[:-1]))
+        expected = 1 if other == cell else 0
+        if edges != expected:
+            print(f"dwell {index + 1}: cell {other} switch gate crosses vddh/2 {edges} times, {expected} expected")
+        extra += max(edges - expected, 0)
+    return extra
 
 
 def dwell_stress(plot, text, index):

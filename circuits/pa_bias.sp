@@ -78,7 +78,7 @@ Xcascode vdd vddh vss ngate vpd vcas_gate vcas_ref high_n pa_bias_cascode_amp
 XCstep vcas_gate high_p cap_cmim w=39.6u l=39.6u
 
 * replica follower, a quarter of a cell's at a quarter of its current
-XMvfp vrfd vss vddh vddh sg13_hv_pmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XMvfp vrfd vss vddh vddh sg13_hv_pmos w=20u l=0.45u ng=2 ad=3.8p as=6.8p pd=21.36u ps=41.36u
 XMvf vrfd vcas_gate vcas_ref vss sg13_hv_nmos w=80u l=0.45u ng=8 ad=15.2p as=18.2p pd=83.2u ps=103.8u
 XRvs vcas_ref vss vss rppd w=1u l=104u
 .ends pa_bias

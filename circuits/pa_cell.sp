@@ -37,68 +37,89 @@ XRsw swd swg vss rppd w=1u l=3.4u
 * switch's resistance from 9.2 to 10.7 ohm at ss_hot.
 XMse cs vdd swg vddh sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 * cascode on the sink: swg overshoots to 3.6 V at ff_cold as the switch opens, and cs follows it
-XMsc cs vdd csk vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMsk csk shortb vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMon open cs vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMop open cs vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMsc cs vdd csk vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMsk csk go vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMon open cs vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMop open cs vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * enable buffer
 XMi1n enb en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMi1p enb en vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMi2n ena enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMi2p ena enb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMi2n ena enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMi2p ena enb vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
-* sequencing delay, about 15 ns on both edges at tt and 24 ns at ss_cold with the drawn cell's
-* wiring; vb stays up in an idle cell, so only vcas has to settle before the switch opens
-XRd ena dly vss rhigh w=0.5u l=7u
-XCd dly vss cap_cmim w=18u l=18u
-XMi3n dlyb dly vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMi3p dlyb dly vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMi4n end dlyb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMi4p end dlyb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* vcas ready sense
+* XMrs is one finger of the follower beside it, on the same gate line and source. While vcas is
+* still charging it sinks more than XRrs can feed from vfd, rdy stays near vcas and XMq holds rq
+* high. Once the follower's current falls to about three times its standing 0.2 mA, rdy rises to
+* vfd, XMq turns off and ena's sink pulls rq down. The sense follows the follower's own devices
+* and current over the corners, and it draws nothing while the cell is off.
+XMrs rdy vcas_gate vcas vss sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XRrs vfd rdy vss rppd w=0.5u l=52u
+XMq rqh rdy vddh vddh sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* cascodes on both sides: rq swings from vss to vddh, and XMq alone took 3.28 V at ff_cold.
+* XMqp's gate is on vss because with it on vdd the sink won against the pair as the cell woke up.
+XMqp rq vss rqh vddh sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMqc rq vdd rqk vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMqk rqk ena vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMrn ready rq vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMrp ready rq vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
-* idle = nor(ena, end, open)
-* The bias leaves on the last edge down and never before the cell's own switch gate is sensed high,
-* whatever the delays do over the corners.
-XMo1n idle ena vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMo2n idle end vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* enable delayed on its falling edge
+* On a step down the switch must stay open until the other cells' vcas has come down to the low
+* level, about 5 ns at ff_cold. enx rises through XRend into XCend and falls at once, so end follows
+* ena up within a nanosecond and down about 6 ns later at ff_cold and 10 ns at ss_hot. The RC is
+* kept off the latch's own nodes because the opening edge must not wait for it.
+XMe1n enx ena vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMe1p enxp ena vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRend enxp enx vss rhigh w=0.5u l=5u
+XCend enx vss cap_cmim w=12u l=12u
+XMe2n end enx vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMe2p end enx vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* go = end and (ready or go), a latch that only the falling enable clears
+* The joining cell's own open raises the level by 0.2 V, which takes every on cell's vcas out of
+* the sense window for a few nanoseconds; without the latch the switches would close again.
+XMg1n short end g1 vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMg2n g1 ready vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMg3n g1 go vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMg1p short end vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMg2p g2 ready vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMg3p short go g2 vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMs1n go short vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMs1p go short vdd vdd sg13_hv_pmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+
+* idle = nor(ena, go, open)
+* The bias leaves on the last edge down and never before the cell's own switch gate is sensed high.
+XMo1n idle ena vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMo2n idle go vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMo3n idle open vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMo1p nor1 ena vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMo2p nor2 end nor1 vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMo2p nor2 go nor1 vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMo3p idle open nor2 vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMb1n active idle vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMb1p active idle vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-
-* short = nand(ena, end): the switch opens on the last edge up and closes on the first edge down
-* Weak pull-ups and XCshort delay the closing edge by about 4 ns at tt. On a step down pa_select
-* lowers the other cells' vcas first, and the switch waits for that while the cell still drives its
-* primary. The opening edge goes through the nMOS and keeps its speed.
-XMa1p short ena vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMa2p short end vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMa1n short ena nand1 vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMa2n nand1 end vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XCshort short vss cap_cmim w=8u l=8u
-XMs1n shortb short vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMs1p shortb short vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMb1n active idle vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMb1p active idle vdd vdd sg13_hv_pmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * level shifter of short to vddh, pull-downs four times the cross-coupled loads
-XMl1n lsa short vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMl2n lsb shortb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMl1p lsa lsb vddh vddh sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMl2p lsb lsa vddh vddh sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* lsb carries no gate load, so the falling shortb kicked it 0.4 V below vss through XMl2n.
-* 40 fF holds it, like the buffer gates on lsa.
-XClsb lsb vss cap_cmim w=5.2u l=5.2u
+XMl1n lsa short vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMl2n lsb go vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMl1p lsa lsb vddh vddh sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMl2p lsb lsa vddh vddh sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* lsb falls first as the switch opens, so the driver is taken from it through XMx1
+XMx1n swx lsb vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMx1p swx lsb vddh vddh sg13_hv_pmos w=24u l=0.45u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+* 40 fF on lsa, which has no other load: the rising short kicked it below vss through XMl1n
+XClsa lsa vss cap_cmim w=5.2u l=5.2u
 
 * switch-gate driver on vddh
-XMgn swd lsa vss vss sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-XMgp swd lsa vddh vddh sg13_hv_pmos w=60u l=0.45u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
+XMgn swd swx vss vss sg13_hv_nmos w=40u l=0.45u ng=8 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMgp swd swx vddh vddh sg13_hv_pmos w=60u l=0.45u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
 
 * level shifter of idle to vddh, for the vcas buffer's supply switch
 * The pull-downs are three times those of the switch-gate shifter because hib also carries XCcomp
 * and the 40 um supply switch. With 4 um, vcas took 20 ns to come within 50 mV at ss_hot.
 XMh1n hia idle vss vss sg13_hv_nmos w=12u l=0.45u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
-XMh2n hib active vss vss sg13_hv_nmos w=12u l=0.45u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMh2n hib active vss vss sg13_hv_nmos w=24u l=0.45u ng=4 ad=4.56p as=6.06p pd=26.28u ps=36.88u
 XMh1p hia hib vddh vddh sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMh2p hib hia vddh vddh sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * 40 fF on each side: the falling idle kicked the unloaded hia to -0.41 V through XMh1n,
@@ -110,7 +131,7 @@ XChib hib vss cap_cmim w=12u l=12u
 * vcas_ref loop in pa_bias (same finger, same current density, same supply switch)
 * It is wide for its 0.2 mA so that its Vgs stays near 1.0 V at ss_hot. At 40 um it needed
 * 1.165 V, and vcas could not reach 1.70 V below a vddh of 2.85 V.
-XMfp vfd hib vddh vddh sg13_hv_pmos w=40u l=0.45u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+XMfp vfd hib vddh vddh sg13_hv_pmos w=80u l=0.45u ng=8 ad=15.2p as=18.2p pd=83.2u ps=103.8u
 * Local bypass of the shared gate line, with a cap to hib that cancels the follower's gate charge.
 * Without it each follower that switched on kicked the line, and every cell's vcas, up by 0.1 V
 * until the loop pulled it back. At 20 um square XCcomp over-cancelled and each enable kicked the

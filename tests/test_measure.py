@@ -430,3 +430,55 @@ def test_moving_average_failures():
         moving_average([0.0, 1.0], [1.0, float("nan")], 0.5)
     with pytest.raises(MeasureError, match="monotonic"):
         moving_average([1.0, 0.0], [1.0, 2.0], 0.5)
+
+
+# Envelope and settling after a step
+
+def test_envelope_of_a_tone_with_a_harmonic_and_a_step():
+    time = np.arange(0, 40e-9, 5e-12)
+    amplitude = np.where(time < 20e-9, 0.5, 2.0)
+    wave = amplitude * np.cos(2 * np.pi * FREQ * time + 0.3) + 0.4 * np.cos(4 * np.pi * FREQ * time)
+    found = measure.envelope(time, wave, FREQ)
+    span = 2 / FREQ
+    early = (time > span) & (time < 20e-9)
+    late = time > 20e-9 + span
+    assert found[early] == pytest.approx(0.5, rel=2e-3)
+    assert found[late] == pytest.approx(2.0, rel=2e-3)
+
+
+def test_envelope_failures():
+    time = np.linspace(0, 0.5e-9, 50)
+    with pytest.raises(MeasureError, match="shorter"):
+        measure.envelope(time, np.cos(2 * np.pi * FREQ * time), FREQ)
+    with pytest.raises(MeasureError):
+        measure.envelope(time, np.cos(2 * np.pi * FREQ * time), FREQ, periods=0)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settled_after_an_exponential_from_either_side(sign):
+    time = np.linspace(0, 100e-9, 10001)
+    tau = 5e-9
+    y = 10.0 + sign * 3.0 * np.exp(-np.maximum(time - 20e-9, 0) / tau)
+    # 3 exp(-x / tau) = 0.5 at x = tau ln 6
+    found = measure.settled_after(time, y, 10.0, 0.5, 20e-9, 100e-9)
+    assert found == pytest.approx(tau * np.log(6), rel=1e-3)
+
+
+def test_settled_after_takes_the_last_exit():
+    time = np.linspace(0, 50e-9, 5001)
+    y = np.where((time > 12e-9) & (time < 13e-9), 1.0, 0.0) + np.where(time < 5e-9, 2.0, 0.0)
+    assert measure.settled_after(time, y, 0.0, 0.5, 0.0, 50e-9) == pytest.approx(13e-9, abs=2e-11)
+    assert measure.settled_after(time, y, 0.0, 0.5, 20e-9, 50e-9) == 0.0
+
+
+def test_settled_after_failures():
+    time = np.linspace(0, 50e-9, 501)
+    rising = time / 50e-9
+    with pytest.raises(MeasureError, match="end of the window"):
+        measure.settled_after(time, rising, 0.0, 0.1, 0.0, 50e-9)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.settled_after(time, rising, 1.0, 0.1, 10e-9, 60e-9)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.settled_after(time, rising, 1.0, 0.0, 0.0, 50e-9)
+    with pytest.raises(MeasureError):
+        measure.settled_after(time, rising * np.nan, 1.0, 0.1, 0.0, 50e-9)

@@ -229,13 +229,17 @@ def test_stress_figures_worst_over_runs(swap):
 LEVELS_DBM = [10.0, 15.0, 18.0, 20.0, 18.5, 15.0, 10.0]
 
 
-def states_run(down=None, dwells=7, gaps=None, close=None, off=None):
+def states_run(down=None, dwells=7, gaps=None, close=None, off=None, output_delay=None):
     """One run through STATE_SEQUENCE; down maps a cell to dwells (from 0) where it stays off."""
     time = np.arange(round(dwells * post.DWELL / 10e-12) + 1) * 10e-12
     # the sample at a dwell's end still belongs to that dwell
     dwell = np.clip(np.ceil(np.round(time / post.DWELL, 9)) - 1, 0, 6).astype(int)
     state = np.array(post.STATE_SEQUENCE)[dwell]
-    rf_out = amplitude(LEVELS_DBM, post.R_LOAD)[dwell] * np.cos(2 * np.pi * F0 * time)
+    # each dwell's output keeps the level before it for its delay after the enable edge
+    delay = np.array([0.0] + [(output_delay or OUTPUT_DELAY)[index] for index in range(1, 7)])
+    lagging = (time - dwell * post.DWELL < delay[dwell]) & (dwell > 0)
+    shown = np.where(lagging, np.maximum(dwell - 1, 0), dwell)
+    rf_out = amplitude(LEVELS_DBM, post.R_LOAD)[shown] * np.cos(2 * np.pi * F0 * time)
     # the level is high from cell 3's switch opening until its enable falls
     high = (time >= 2 * post.DWELL + SWITCH_DELAY) & (time < 5 * post.DWELL)
     vectors = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(rf_out)": rf_out,
@@ -256,6 +260,10 @@ def states_run(down=None, dwells=7, gaps=None, close=None, off=None):
         closing = np.clip((time - fall - (close or CLOSE_DELAY)[cell]) / 1e-9, 0, 1)
         opening = np.clip(0.5 - (since - SWITCH_DELAY) / 1e-9, 0, 1)
         vectors[f"v(xdut.xcell{cell}.swg)"] = VDDH * np.where(time < fall, opening, closing)
+        ready = (since >= READY_DELAY) & (time < fall)
+        vectors[f"v(xdut.xcell{cell}.ready)"] = VDD * ready
+        sensed = (since >= SWITCH_DELAY + OPEN_SENSE) & (time < fall + (close or CLOSE_DELAY)[cell] + OPEN_SENSE)
+        vectors[f"v(xdut.open{cell})"] = VDD * sensed
         final = VCAS_REF + (gaps or VCAS_GAPS)[cell]
         leaving = 1 - np.clip((time - fall - (off or OFF_DELAY)[cell]) / 1e-9, 0, 1)
         vectors[f"v(xdut.xcell{cell}.vcas)"] = final * np.clip(since / (SWITCH_DELAY / 2), 0, 1) * leaving
@@ -282,6 +290,9 @@ VCAS_GAPS = {2: 0.01, 3: -0.025, 4: 0.015}
 CLOSE_DELAY = {2: 4e-9, 3: 3e-9, 4: 5e-9}
 OFF_DELAY = {2: 12e-9, 3: 10e-9, 4: 11e-9}
 LOW_DELAY = 2e-9
+READY_DELAY = 6e-9
+OPEN_SENSE = 1e-9
+OUTPUT_DELAY = {1: 12e-9, 2: 17e-9, 3: 13e-9, 4: 6e-9, 5: 8e-9, 6: 7e-9}
 
 
 def test_states_levels_and_smallest_step(folder, capsys):
@@ -394,6 +405,58 @@ def test_states_last_leaving_bias_past_the_run_counts_to_its_end(folder, capsys)
     # cell 2's gate passes 2.7 V 4.9 ns after the last step, and the run ends 40 ns after it
     assert figures(output)["bias_off_lead_min_ns"] == pytest.approx(11.2933 - 5.9, abs=0.02)
     assert "its vcas under 1.0 V at 40.00 ns" in output
+
+
+@pytest.mark.parametrize("output_delay, up, down", [
+    ({1: 12e-9, 2: 17e-9, 3: 13e-9, 4: 6e-9, 5: 8e-9, 6: 7e-9}, 17e-9, 8e-9),
+    ({1: 19e-9, 2: 4e-9, 3: 13e-9, 4: 6e-9, 5: 3e-9, 6: 11e-9}, 19e-9, 11e-9),
+])
+def test_states_step_time_takes_the_slowest_step(folder, capsys, output_delay, up, down):
+    write_states(folder, states_run(output_delay=output_delay))
+    post.states()
+    output = capsys.readouterr().out
+    found = figures(output)
+    # the envelope, averaged over two periods, reaches the 0.5 dB band within them
+    span = 2e9 / F0
+    assert 1e9 * up < found["step_up_max_ns"] < 1e9 * up + span
+    assert 1e9 * down < found["step_down_max_ns"] < 1e9 * down + span
+    assert found["step_time_max_ns"] == found["step_up_max_ns"]
+    assert found["extra_switch_edges"] == 0
+    # cell 3 joins: ready at 6 ns, its gate through vddh/2 = vdd and the level at 10 ns, less the
+    # 5 ps from the enable's step to its crossing
+    line = next(text for text in output.splitlines() if text.startswith("step 2 to 3"))
+    assert "ready 6.00" in line and "open 11.00" in line and "switch gate under vdd 9.99" in line
+    assert "level 9.99" in line
+
+
+def test_states_output_unsettled_at_the_reading_raises(folder):
+    delay = dict(OUTPUT_DELAY)
+    delay[4] = post.DWELL - post.STATE_PERIODS / F0 + 1e-9
+    write_states(folder, states_run(output_delay=delay))
+    with pytest.raises(BenchError, match="dwell 5: the output is not within 0.5 dB"):
+        post.states()
+
+
+def test_states_switch_edges_ignore_the_gate_ripple(folder, capsys):
+    run = states_run()
+    ripple = 0.3 * np.cos(4 * np.pi * F0 * run["time"])
+    for cell in (2, 3, 4):
+        run.vectors[f"v(xdut.xcell{cell}.swg)"] = run[f"v(xdut.xcell{cell}.swg)"] + ripple
+    write_states(folder, run)
+    post.states()
+    assert figures(capsys.readouterr().out)["extra_switch_edges"] == 0
+
+
+def test_states_counts_a_second_switch_edge(folder, capsys):
+    run = states_run()
+    # cell 2 closes for 2 ns as cell 3 joins
+    glitch = (run["time"] > 2 * post.DWELL + 11e-9) & (run["time"] < 2 * post.DWELL + 13e-9)
+    run.vectors["v(xdut.xcell2.swg)"] = np.where(glitch, VDDH, run["v(xdut.xcell2.swg)"])
+    write_states(folder, run)
+    post.states()
+    output = capsys.readouterr().out
+    assert figures(output)["extra_switch_edges"] == 2
+    assert "dwell 3: cell 2 switch gate crosses vddh/2 2 times, 0 expected" in output
 
 
 def test_states_switch_that_never_opens_raises(folder):
