@@ -89,6 +89,20 @@ def window(time, periods=PERIODS, freq=F0):
     return end - periods / freq, end
 
 
+# A window that begins before 10 ns of a run still reads the RF onset, by 0.02 dB and more at
+# ss_hot, so the shortened benches refuse a run that is too short to put its window later.
+SETTLED = 10e-9
+
+
+def settled_window(plot, freq=F0):
+    """window() of a run, refused if it begins before SETTLED."""
+    start, end = window(plot["time"], freq=freq)
+    if start < SETTLED:
+        raise BenchError(f"the run ends at {end * 1e9:.2f} ns, too short for {PERIODS} periods of "
+                         f"{freq / 1e9:g} GHz after {SETTLED * 1e9:g} ns")
+    return start, end
+
+
 def source_tone(plot, freq=F0):
     """Phasor of the source's differential EMF and the power it makes available (dBm)."""
     source = measure.fourier(plot["time"], plot["v(src_p)"] - plot["v(src_n)"], freq, PERIODS)
@@ -256,6 +270,7 @@ def band():
     plots = load_plots(folder, "band.raw", count=len(BAND))
     power = {}
     for plot, freq in zip(plots, BAND):
+        settled_window(plot, freq)
         _, pout, _ = tone(plot, freq)
         power[freq] = pout
         emit(f"pout_{ghz_label(freq)}_dbm", pout)
@@ -446,6 +461,8 @@ BACKOFF_ONE_LEVELS = 6
 def backoff():
     folder = run_folder()
     plots = load_plots(folder, "backoff.raw", count=BACKOFF_ONE_LEVELS + 2)
+    for plot in plots:
+        settled_window(plot)
     one, four = plots[:BACKOFF_ONE_LEVELS], plots[BACKOFF_ONE_LEVELS:]
     pin, pout, _, efficiency_one = drive_levels(one)
     result = measure.compression(pin, pout)
@@ -469,7 +486,7 @@ def mismatch():
     folder = run_folder()
     plot = load_plots(folder, "mismatch.raw", count=1)[0]
     time = plot["time"]
-    pairs = half_currents(plot, winding_half_resistance(folder), *window(time))
+    pairs = half_currents(plot, winding_half_resistance(folder), *settled_window(plot))
     split, cell = measure.worst_split(pairs)
     emit("split_pct", split)
     print(f"worst split in cell {cell + 1}")

@@ -149,6 +149,47 @@ def test_supply_power_as_delivered():
     assert post.supply_power(run, "vpa", "v(vddpa)") == pytest.approx(-0.15, rel=1e-3)
 
 
+@pytest.mark.parametrize("freq, end, start", [(2.2e9, 20e-9, 20e-9 - 20 / 2.2e9),
+                                               (1.8e9, 22e-9, 22e-9 - 20 / 1.8e9)])
+def test_settled_window(freq, end, start):
+    run = plot({"time": np.linspace(0.0, end, 2001)})
+    assert post.settled_window(run, freq) == pytest.approx((start, end), abs=1e-15)
+
+
+@pytest.mark.parametrize("freq, end", [(2.2e9, 19e-9), (1.8e9, 21e-9)])
+def test_settled_window_of_a_short_run_raises(freq, end):
+    run = plot({"time": np.linspace(0.0, end, 2001)})
+    with pytest.raises(BenchError, match="too short"):
+        post.settled_window(run, freq)
+
+
+# Band
+
+def band_run(freq, pout, end=22e-9):
+    time = np.linspace(0.0, end, 8001)
+    angle = 2 * np.pi * freq * time
+    return plot({"time": time, "v(src_p)": 0.5 * np.cos(angle), "v(src_n)": -0.5 * np.cos(angle),
+                 "v(rf_out)": amplitude(pout, post.R_LOAD) * np.cos(angle - 1.0)})
+
+
+@pytest.mark.parametrize("low, high, deviation", [(18.6, 17.5, 1.0), (17.6, 18.8, 0.9)])
+def test_band_deviation_is_the_largest_edge(folder, capsys, low, high, deviation):
+    write_raw(folder / "band.raw", [band_run(2.2e9, 18.5), band_run(1.8e9, low), band_run(2.5e9, high)])
+    post.band()
+    found = figures(capsys.readouterr().out)
+    assert found["pout_2p2ghz_dbm"] == pytest.approx(18.5, abs=0.01)
+    assert found["pout_1p8ghz_dbm"] == pytest.approx(low, abs=0.01)
+    assert found["deviation_db"] == pytest.approx(deviation, abs=0.01)
+
+
+def test_band_short_run_raises(folder):
+    # at 1.8 GHz the last 20 periods of a 21 ns run begin at 9.9 ns
+    write_raw(folder / "band.raw", [band_run(2.2e9, 18.5), band_run(1.8e9, 18.6, end=21e-9),
+                                    band_run(2.5e9, 17.5)])
+    with pytest.raises(BenchError, match="too short"):
+        post.band()
+
+
 # Two-port
 
 FREQ = np.array([0.1e9, 2.2e9, 10e9])
@@ -417,8 +458,12 @@ GAIN_ONE = np.array([20.0, 20.0, 19.9, 19.6, 18.6, 17.0])
 EFFICIENCY_ONE = np.array([2.0, 8.0, 15.0, 22.0, 35.0, 45.0])
 
 
-def level_run(pin, pout, efficiency):
-    time = tone_time()
+# 50 periods of f0, 22.7 ns, so that the last 20 begin after post.SETTLED
+SETTLED_PERIODS = 50
+
+
+def level_run(pin, pout, efficiency, periods=SETTLED_PERIODS):
+    time = tone_time(periods)
     angle = 2 * np.pi * F0 * time
     emf = amplitude(pin, 4 * post.R_SOURCE)
     pdc = 10 ** ((pout - 30) / 10) / (efficiency / 100)
@@ -428,9 +473,10 @@ def level_run(pin, pout, efficiency):
                  "v(vddpa)": np.full_like(time, VDD), "i(vpa)": np.full_like(time, -pdc / VDD)})
 
 
-def backoff_runs(pout_four, efficiency_four=(12.0, 24.0)):
+def backoff_runs(pout_four, efficiency_four=(12.0, 24.0), periods_four=SETTLED_PERIODS):
     one = [level_run(*level) for level in zip(PIN_ONE, PIN_ONE + GAIN_ONE, EFFICIENCY_ONE)]
-    four = [level_run(-10.0, pout, efficiency) for pout, efficiency in zip(pout_four, efficiency_four)]
+    four = [level_run(-10.0, pout, efficiency, periods_four)
+            for pout, efficiency in zip(pout_four, efficiency_four)]
     return one + four
 
 
@@ -452,10 +498,17 @@ def test_backoff_pair_must_bracket(folder, pout_four):
         post.backoff()
 
 
+def test_backoff_four_segments_too_short_raise(folder):
+    # 40 periods end at 18.2 ns, so the window would begin at 9.1 ns
+    write_raw(folder / "backoff.raw", backoff_runs([10.2, 12.2], periods_four=40))
+    with pytest.raises(BenchError, match="too short"):
+        post.backoff()
+
+
 # Mismatch
 
-def mismatch_run(currents):
-    time = tone_time()
+def mismatch_run(currents, periods=SETTLED_PERIODS):
+    time = tone_time(periods)
     angle = 2 * np.pi * F0 * time
     vectors = {"time": time, "v(rf_out)": np.cos(angle) + 0.01 * np.cos(2 * angle + 1.0)}
     for cell, (current_a, current_b) in enumerate(currents, start=1):
@@ -480,6 +533,12 @@ def test_mismatch_split_and_worst_cell(folder, capsys, currents, cell):
     found = figures(output)
     assert found["split_pct"] == pytest.approx(100 * 0.001 / 0.0095, rel=1e-4)
     assert found["hd2_dbc"] == pytest.approx(-40.0, abs=0.05)
+
+
+def test_mismatch_too_short_raises(folder):
+    write_raw(folder / "mismatch.raw", [mismatch_run([(0.010, 0.010)] * 4, periods=40)])
+    with pytest.raises(BenchError, match="too short"):
+        post.mismatch()
 
 
 def test_winding_half_resistance(folder):
