@@ -14,12 +14,13 @@ option interp
 let amplitude = sqrt(800 * 10^((6 - 30) / 10))
 set amplitude = $&amplitude
 
-* the post script reads the runs in this order
+* The post script reads the runs in this order. 22 ns is the shortest run whose last 20 periods
+* at 1.8 GHz read within 0.02 dB of a 40 ns run at ss_hot, where the RF onset settles slowest.
 foreach freq 2.2g 1.8g 2.5g
   alterparam amp = $amplitude
   alterparam fin = $freq
   reset
-  tran 10p 40n 0 10p
+  tran 10p 22n 0 10p
   write band.raw all
   destroy all
 end
