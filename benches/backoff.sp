@@ -35,7 +35,8 @@ foreach offset -14 -7 -3 0 3 6
 end
 
 * four segments: two levels, 5 dB below and 2 dB above the input that gives 5 dBm on the
-* four-segment small-signal gain
+* four-segment small-signal gain. Only the one-segment levels must last 40 ns, and at this drive
+* the four segments settle from the RF onset well within their 20 ns.
 alterparam upper = 1
 alterparam amp = 0
 reset
@@ -49,7 +50,7 @@ foreach offset -5 2
   let amplitude = sqrt(800 * 10^((pin - 30) / 10))
   alterparam amp = $&amplitude
   reset
-  tran 10p 40n 0 10p
+  tran 10p 20n 0 10p
   write backoff.raw v(src_p) v(src_n) v(rf_out) v(vddpa) i(vpa)
   destroy all
 end
