@@ -14,17 +14,18 @@ from bamco import measure
 from bamco.model import (CELLS, DRIVE_DBM, F0, R_LOAD, ROOT, SATURATING_DBM, STATES, Fit, ModelError, StateFit,
                          amplitude_of, cell_load, dbm_of, network_from_params, read_params)
 from bamco.model_fit import fit_curve, fit_driver, fit_knee, fit_phase, fit_table
+from bamco.post import SETTLED
 from bamco.rawfile import RawFileError, read_raw
 
 # gate drive levels of the cell fit, differential EMF behind 40 ohm a side (V)
 CELL_LEVELS = (0.1, 0.75, 1.1, 1.45, 2.0)
 
-# Each run starts from its operating point. The blocks settle within 10 ns of the RF onset, but
-# in the whole amplifier the driver's drain common mode steps down as it compresses, the coupling
-# caps carry that step onto the cell gates, and the gate bias recovers through vb over some 20 ns.
-CELL_STOP = 10e-9
-DRIVER_STOP = 7e-9
-AMPLIFIER_STOP = 20e-9
+# Each run starts from its operating point and is read over its last PERIODS. The lengths are the
+# shortest whose figures stay within 0.02 dB and 1 mV of runs of 10, 7 and 20 ns at tt and ss_hot.
+# At 14 ns the whole amplifier's state 4 read 0.03 dB low at ss_hot.
+CELL_STOP = 9e-9
+DRIVER_STOP = 6e-9
+AMPLIFIER_STOP = 16e-9
 TRAN_STEP = 10e-12
 PERIODS = 8
 
@@ -196,6 +197,19 @@ def run_deck(corner, deck, raw, count):
     return plots, text
 
 
+def window_start(plot, stop, deck, settled=0.0):
+    """Start of a transient's last PERIODS, refused if the run stopped short of `stop` or the window
+    begins before `settled`."""
+    end = float(plot["time"][-1])
+    if end < stop * (1 - 1e-6):
+        raise ModelError(f"{deck}: a run ends at {end * 1e9:.3g} ns, short of its {stop * 1e9:.3g} ns")
+    start = end - PERIODS / F0
+    if start < settled:
+        raise ModelError(f"{deck}: the last {PERIODS} periods begin at {start * 1e9:.3g} ns, "
+                         f"before {settled * 1e9:.3g} ns")
+    return start
+
+
 def phasor(plot, node, negative=None, periods=PERIODS):
     wave = plot[node] if negative is None else plot[node] - plot[negative]
     return measure.fourier(plot["time"], wave, F0, periods)
@@ -248,7 +262,7 @@ def simulate_cells(corner, net, values, off_admittance, on_admittance):
             phases.append(math.degrees(np.angle(current / gate)))
             rl = abs(phasor(plot, f"v(xload{state}.x.rl)"))
             pout.append(state * rl ** 2 / (2 * R_LOAD / state))
-            start, end = plot["time"][-1] - PERIODS / F0, plot["time"][-1]
+            start, end = window_start(plot, CELL_STOP, deck.name), plot["time"][-1]
             supply.append(-measure.mean_over(plot["time"], plot[f"i(vpa{state})"], start, end))
             vcas.append(measure.mean_over(plot["time"], plot[f"v(xcell{state}.vcas)"], start, end))
         curves[state] = tuple(np.array(values) for values in (gates, currents, own, phases, pout, supply, vcas))
@@ -273,6 +287,8 @@ def simulate_driver(corner, net, values, state, off_admittance, emfs):
         raise ModelError(f"driver{state}.raw has no single point at {F0:g} Hz")
     small = complex(gains[centre[0]])
     sweep = [[float(f), float(g.real), float(g.imag)] for f, g in zip(freq, gains)]
+    for plot in plots[1:]:
+        window_start(plot, DRIVER_STOP, deck.name)
     gates = [abs(phasor(plot, "v(g1_p)", "v(g1_n)")) for plot in plots[1:]]
     sources = [abs(phasor(plot, "v(src_p)", "v(src_n)")) for plot in plots[1:]]
     return small, sources, gates, sweep
@@ -324,6 +340,8 @@ def simulate_amplifier(corner, emf):
         raise ModelError("amp.sp did not run on ngspice's Sparse solver, so its .noise is not trusted")
     results = {}
     for state, plot in zip(STATES, plots):
+        # the window must come after the RF onset has settled, as in the whole-amplifier benches
+        window_start(plot, AMPLIFIER_STOP, deck.name, SETTLED)
         match = re.search(rf"^noise_state{state} = (\S+)", log, re.MULTILINE)
         if not match:
             raise ModelError(f"amp.sp printed no noise density for state {state}")

@@ -1,6 +1,8 @@
+import numpy as np
 import pytest
 
-from bamco import model, model_bench
+from bamco import model, model_bench, post
+from bamco.rawfile import Plot
 
 
 def test_worst_error_is_the_largest_magnitude_in_either_order():
@@ -62,3 +64,30 @@ def test_rppd_check_without_the_kit_fails(tmp_path):
     # an empty header has no rppd model, so ngspice cannot run the check
     with pytest.raises(model.ModelError):
         model_bench.check_rppd_noise(corner_in(tmp_path))
+
+
+# transient windows
+
+def transient(end):
+    return Plot("bench", "Transient Analysis", {"time": np.linspace(0.0, end, 1601)})
+
+
+def test_window_start_is_the_last_periods():
+    start = model_bench.window_start(transient(16e-9), 16e-9, "amp.sp", 10e-9)
+    assert start == pytest.approx(16e-9 - 8 / 2.2e9, abs=1e-15)
+
+
+def test_the_amplifier_run_holds_its_window_after_the_onset():
+    stop = model_bench.AMPLIFIER_STOP
+    assert model_bench.window_start(transient(stop), stop, "amp.sp", post.SETTLED) >= post.SETTLED
+
+
+def test_a_run_short_of_its_stop_fails():
+    with pytest.raises(model.ModelError, match="short of"):
+        model_bench.window_start(transient(12e-9), 16e-9, "amp.sp")
+
+
+def test_a_window_before_the_onset_has_settled_fails():
+    # 8 periods of a 13 ns run begin at 9.4 ns
+    with pytest.raises(model.ModelError, match="begin at"):
+        model_bench.window_start(transient(13e-9), 13e-9, "amp.sp", 10e-9)

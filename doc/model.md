@@ -17,9 +17,9 @@ For the combiner, each transformer has Z11 = R_P + j w L_P, Z22 = R_S + j w L_S 
 | Block deck | What it runs | What the model takes from it |
 |---|---|---|
 | switch.sp | One cell with its bias, an AC test current across its drains, disabled and then enabled | Off admittance (the switch resistance and capacitance), on admittance |
-| cells.sp | Four cells, cells 1 and 2 on a pa_bias held at the low cascode-gate level and cells 3 and 4 on one held at the high level, as in the states they stand for, each driven at its gates through 40 ohm a side and the driver-to-cell wire, cell N into the load of state N, five drive levels of 10 ns | Per state: drain current against gate amplitude, the cell's own current with its admittance's share added back, AM-PM, DC current from vddpa |
-| driver.sp, one per state | Input match, driver, wires, interstage and the four cells of the state with pa_bias and pa_select, so that the level follows the state, the on cells into their state's load and the off cells into their own primaries, AC from 1.6 to 2.7 GHz and 7 ns transients at -5 and +6 dBm | Per state: small-signal gain to the gates over frequency, and the compressed gate swing at both drives |
-| amp.sp | The whole amplifier (benches/fixture.sp) in states 4, 3, 2 and 1, .noise at 2.2 GHz and one 20 ns transient at -5 dBm each | The transistor figures that the model is compared with, and the noise floor |
+| cells.sp | Four cells, cells 1 and 2 on a pa_bias held at the low cascode-gate level and cells 3 and 4 on one held at the high level, as in the states they stand for, each driven at its gates through 40 ohm a side and the driver-to-cell wire, cell N into the load of state N, five drive levels of 9 ns | Per state: drain current against gate amplitude, the cell's own current with its admittance's share added back, AM-PM, DC current from vddpa |
+| driver.sp, one per state | Input match, driver, wires, interstage and the four cells of the state with pa_bias and pa_select, so that the level follows the state, the on cells into their state's load and the off cells into their own primaries, AC from 1.6 to 2.7 GHz and 6 ns transients at -5 and +6 dBm | Per state: small-signal gain to the gates over frequency, and the compressed gate swing at both drives |
+| amp.sp | The whole amplifier (benches/fixture.sp) in states 4, 3, 2 and 1, .noise at 2.2 GHz and one 16 ns transient at -5 dBm each | The transistor figures that the model is compared with, and the noise floor |
 | rppd_noise.sp | The driver's rppd feed resistor with .noise | A check that rppd makes 4kTR of noise (model.rppd_noise_ratio), without which the noise floor would leave out the poly resistors |
 
 The load that a cell sees depends on the state. With n cells on in phase, the loop current is common to every secondary, so from one cell's secondary the rest of the loop looks 1/n as large: the load, the bond wires and the output cap scale by 1/n, and the 4 - n off transformers, with their shorted primaries, by (4 - n)/n. The cell deck builds that scaled network behind one real transformer, so one cell sees exactly what each on cell of the state sees. The bench prints model.network_check_db, the largest difference between the power in the scaled network and the Z-parameter solve for the same current. It stays near 0.15 dB, mostly the integration error of the transient in the resonant combiner, which the whole-amplifier run shares.
@@ -28,7 +28,7 @@ The cell curve is Rapp's, fitted by least log error with its gain from the lowes
 
 ## Agreement
 
-In the CI run at eddd273 the largest per-state difference was 0.15 dB at tt, 0.11 dB at ss_hot, 0.34 dB at ss_cold, 0.16 dB at ff_hot and 0.10 dB at ff_cold, against the row's 1 dB (doc/datasheet.md gives each state). The model's gate swing was within 1% of the whole amplifier's at every corner. The whole-amplifier runs last 20 ns, and the output then still rises slowly, because the cells' gate bias recovers from the driver's common-mode step over some 20 ns (doc/design_notes.md), so part of the difference is that the transistor figure has not quite settled.
+In the CI run at eddd273 the largest per-state difference was 0.15 dB at tt, 0.11 dB at ss_hot, 0.34 dB at ss_cold, 0.16 dB at ff_hot and 0.10 dB at ff_cold, against the row's 1 dB (doc/datasheet.md gives each state). The model's gate swing was within 1% of the whole amplifier's at every corner. The whole-amplifier runs lasted 20 ns then, and the output was still rising slowly, because the cells' gate bias recovered from the driver's common-mode step over some 20 ns, so part of the difference was a transistor figure that had not quite settled. The interstage's series caps have since taken that step off the cell gates. Each transient is read over its last 8 periods of f0, and the runs are now 9 ns for the cells, 6 ns for the driver and 16 ns for the whole amplifier, which read within 0.02 dB of the longer runs at tt and ss_hot (Design notes, shortened runs). The bench refuses a run that stops short of its length, or a whole-amplifier window that begins before 10 ns, where the RF onset still shows.
 
 With the interstage coil planted ten times too small, the model at tt fitted a state-4 gate swing of 0.058 V and predicted -4.98 dBm at -5 dBm of drive, against 0.861 V and 17.73 dBm without the fault, and still agreed with the transistors to 0.13 dB.
 
