@@ -133,3 +133,5 @@ CPU time of each bench at tt with the extracted pa_cell at the second cut (eddd2
 | vcas_loop | operating point, two loop-gain AC runs and a 3 us start-up transient of pa_bias with four pa_cells (28 s now) | 4 |
 | cell | operating point and AC of one cell | 5 |
 | mismatch | one 40 ns transient a sample, ten fixed-seed samples at tt only | 26 for the deck without mismatch |
+
+After the CI run at cab2546 the runs that the specification does not fix were shortened: band to 22 ns, the two four-segment levels of backoff to 20 ns, and the model bench's runs to 9 ns (cells), 6 ns (driver) and 16 ns (whole amplifier). With the benches run alone that saves about 9 to 13 core-minutes over the five corners (Design notes, shortened runs). Mismatch keeps 40 ns, because its second harmonic is not settled to 0.02 dB even inside the 40 ns run.

@@ -226,15 +226,15 @@ The figures before are the circuits of commit b996a1f run with the new post scri
 
 The specification fixes each compression level at 40 ns, so compress and the one-cell levels of backoff keep their length. For the other runs we compared a 9 ns window ending at a given time with the 31 to 40 ns window of the same run (compress bench, after the fix). A window ending at 20 ns read at most 0.018 dB low on the top level at every corner and 0.026 dB on the level nearest P1dB at ss_hot, and one ending at 25 ns at most 0.013 dB. Before the fix the window ending at 20 ns read 0.20 dB low at ss_hot. The band runs at ss_hot read 0.008 to 0.009 dB low at 25 ns at all three frequencies, so their deviation moves by about 0.001 dB.
 
-| Run | Today | With the fix |
+| Run | Before | Now |
 |---|---|---|
-| band, three frequencies | 40 ns, last 20 periods | 25 ns, reading 16 to 25 ns |
-| backoff, the two four-cell runs | 40 ns | 25 ns, reading 16 to 25 ns; their drive is lower than compress's top level |
-| mismatch, one run a sample | 40 ns | 25 ns, reading 16 to 25 ns (compress's top level at tt reads 0.006 dB low there) |
+| band, three frequencies | 40 ns, last 20 periods | 22 ns, set by the 11.1 ns window at 1.8 GHz |
+| backoff, the two four-cell runs | 40 ns | 20 ns, whose window begins at 10.9 ns; their drive is lower than compress's top level |
+| mismatch, one run a sample | 40 ns | 40 ns, because its second harmonic moves by up to 1.5 dB in a 25 ns run, which is not the onset |
 | states, first dwell | 40 ns | no longer set by the RF onset; every dwell is set by the enable step, which the plan gives 25 ns |
-| model, whole-amplifier runs | 20 ns, last 8 periods | 16 ns, where a 9 ns window reads within 0.034 dB at the top level and 0.048 dB near P1dB at ss_hot; the 8 periods sit later and read closer |
+| model, whole-amplifier runs | 20 ns, last 8 periods | 16 ns; at 14 ns state 4 read 0.03 dB low at ss_hot |
 
-Each cut still needs the check that the design review sets for the CI time: the bench at one corner before and after, with no figure moving by more than 0.02 dB or 5 mV.
+Each cut was checked with the bench before and after at one corner, and kept only where no figure that the bench prints moved by more than 0.02 dB or 5 mV (Shortened runs, below).
 
 ## Driver swing
 
@@ -257,3 +257,61 @@ The project row driver_swing takes the swing per side at the cell gates at the d
 At tt the 6.7 pF caps with 2.8 nH gave 0.507, 0.392 and 0.464 V, against 0.447, 0.400 and 0.443 V with the 20 pF caps. The step-up works where the bound says it should, at the centre: 0.370 to 0.434 V at 2.2 GHz. But it narrows the tank, so the swing at the band edges does not follow, and the band row, which compares the saturated output at 1.8 and 2.5 GHz with that at 2.2 GHz, fails as soon as the centre rises. Tuned back inside the band row, the best step-up (10 pF, 2.7 nH) gives 0.344 V against 0.342 V, with the state-1 gain at 14.12 dB instead of 14.33 dB and K at ff_cold falling with the caps. That is no gain worth the margins, so the 20 pF caps stay.
 
 **0.45 V is out of reach inside the budgets.** With today's ratios (0.88 of the bound at the centre, 0.92 of the centre at the worst edge), 0.45 V at the band edges needs a bound of 0.55 V, which at R_eq = 31 ohm and V_h = 0.43 V takes about 23 mA a side at n = 1.3, 1.7 times today's current. At the same drop that is about 19 mA more from vdd, near 28 mW at tt, and the quiescent row has under 5 mW left. A higher loaded Q would raise R_eq but fails the band row, as the trial shows. The best figure is 0.342 V at ss_hot.
+
+## Shortened runs
+
+The whole-amplifier runs that the specification does not fix at 40 ns were cut to the shortest length at which every figure that their bench prints stays within 0.02 dB, 5 mV or 0.02 percentage points of the longer run. The benches still read the last 20 periods of f0 (the model bench its last 8), so a shorter run moves the window towards the RF onset. The band, backoff and mismatch posts now refuse a run whose window begins before 10 ns, and the model bench refuses a run that stops short of its length or a whole-amplifier window that begins before 10 ns.
+
+We chose each length by reading the runs before the cut as if they had stopped earlier, and then ran the bench again at that length. The new runs gave the figures of those readings to within 0.0001 dB. All figures come from `signoff sim signoff/bamco.toml BENCH --corner CORNER` at commit 6ef082e and with the cut, with the extracted pa_cell and the other blocks from their schematics.
+
+| Run | Before | After |
+|---|---|---|
+| band, at 1.8, 2.2 and 2.5 GHz | 40 ns | 22 ns |
+| backoff, the two four-cell levels | 40 ns | 20 ns |
+| model, four cells at five levels | 10 ns | 9 ns |
+| model, driver at two levels in each state | 7 ns | 6 ns |
+| model, whole amplifier in each state | 20 ns | 16 ns |
+| mismatch, one run a sample | 40 ns | 40 ns, not cut |
+
+The CPU times below are the user time of `/usr/bin/time -v` around `signoff sim`. The machine's 8 cores were shared with other runs, so the load average is given beside each pair, and a before and an after run started together share the same load. The cuts took less CPU off than their share of simulated time, as every run keeps its operating point and set-up.
+
+**Band.** At 1.8 GHz the 20 periods last 11.1 ns, so that frequency sets the length. At ss_hot, where the settling is slowest, a 21 ns run read the 1.8 GHz output 0.021 dB low and a 22 ns run 0.017 dB. Every output reads a little low, and the deviation moves less because all three frequencies move together. At ss_hot it rises from 0.986 to 0.989 dB, against the limit of 1 dB.
+
+| Figure | tt, 40 ns | tt, 22 ns | ss_hot, 40 ns | ss_hot, 22 ns |
+|---|---|---|---|---|
+| pout_2p2ghz_dbm | 18.4318 | 18.4275 | 17.3593 | 17.3466 |
+| pout_1p8ghz_dbm | 18.6448 | 18.6363 | 17.3484 | 17.3311 |
+| pout_2p5ghz_dbm | 17.5714 | 17.5626 | 16.3733 | 16.3578 |
+| deviation_db | 0.8604 | 0.8649 | 0.9860 | 0.9888 |
+| CPU (s), tt and ss_hot side by side, load 0.6 to 4.2 before and 5.0 to 6.3 after | 172.6 | 127.7 | 156.3 | 115.4 |
+| CPU (s), before and after started together, load 3.1 to 8.0 | 219.0 | 129.7 | | |
+
+**Backoff.** The four-cell levels sit 5 dB below and 2 dB above the input that gives 5 dBm, far from their own compression, and at 20 ns their outputs read 0.003 and 0.015 dB low at tt. The bench interpolates their efficiency at the one-cell P1dB, so the two readings largely cancel. The printed figures held down to 12 ns, but there the window would begin at 2.9 ns, inside the onset, so 20 ns is the shortest run whose window begins after 10 ns.
+
+| Figure (tt) | 40 ns | 20 ns |
+|---|---|---|
+| gain_one_db, gain_four_db (AC) | 18.634, 24.232 | 18.634, 24.232 |
+| p1db_one_dbm | 5.14318 | 5.14318 |
+| efficiency_one_pct | 16.6349 | 16.6349 |
+| efficiency_four_pct | 6.06246 | 6.06078 |
+| efficiency_ratio | 2.74391 | 2.74467 |
+| CPU (s), started together, load 6.6 to 3.5 | 333.9 | 297.8 |
+| CPU (s), apart, load 4.2 to 6.8 before and 5.8 to 6.6 after | 364.2 | 352.4 |
+
+**Model.** The block runs set the fit and the whole-amplifier runs the figures that it is compared with. Read alone at tt, the cell runs held 0.016 dB at 9 ns and not at 8 ns (0.028 dB), the driver runs 0.003 dB at 6 ns and not at 5 ns (0.028 dB and 7 mV on the gate swing), and the whole amplifier 0.018 dB at 14 ns. At ss_hot the whole amplifier's state 4 read 0.030 dB low at 14 ns and 0.017 dB at 16 ns, so it runs 16 ns. The noise and vcas figures do not depend on the transients' length.
+
+| Figure | tt, before | tt, after | ss_hot, before | ss_hot, after |
+|---|---|---|---|---|
+| state4_model_dbm | 17.7278 | 17.7095 | 15.4048 | 15.3905 |
+| state4_transistor_dbm | 17.6172 | 17.6066 | 15.6233 | 15.6059 |
+| state3_transistor_dbm | 15.9290 | 15.9201 | 13.9026 | 13.8867 |
+| state1_model_dbm | 7.1430 | 7.1350 | 5.5374 | 5.5274 |
+| pout_error_db | 0.1540 | 0.1591 | 0.3021 | 0.3019 |
+| largest move of any dBm figure | | 0.018 | | 0.017 |
+| largest move of a gate swing (mV) | | 0.9 | | 0.3 |
+| CPU (s), tt started together, load 3.5 to 7.1 | 359.5 | 325.0 | | |
+| CPU (s), apart, load 4 to 7 | 452.0 | | 372.7 | 281.7 |
+
+**Mismatch was not cut.** Its figures are not settled to the bench's tolerance even inside the 40 ns run. A second harmonic 59 to 75 dB under the carrier moves with the window, by 0.16 dB between windows that end at 36 and at 40 ns in one sample and by 0.95 dB between 28 and 40 ns, and the split by about 0.01 percentage points. In a 25 ns run of all ten samples at tt the second harmonic moved by up to 1.50 dB (sample 8, -67.46 to -68.97 dBc) and the split by up to 0.029 points (sample 8, 2.609 to 2.639%), although the run took 381 s of CPU instead of 564 s (ten samples one at a time, load 5 to 7). The worst split over the samples moved from 4.758 to 4.743% and the worst second harmonic from -58.87 to -59.00 dBc.
+
+Over the five corners the three cuts should save about 9 to 13 core-minutes when the benches run alone (the band pairs above, 36 s of backoff and 35 s of model per corner), and somewhat more in a CI run, where each bench spends more CPU. A CI run has not been made with them.
