@@ -281,8 +281,8 @@ def band():
 # states
 
 STATE_SEQUENCE = (1, 2, 3, 4, 3, 2, 1)
-DWELL = 40e-9
-STATE_PERIODS = 22
+DWELL = 30e-9
+STATE_PERIODS = 16
 
 
 def states():
@@ -385,7 +385,7 @@ def step_timing(plot, envelope, index, reading_dbm):
     """Time from the enable edge of step index until the output's envelope (time, dBm) stays near the
     dwell's reading, and the times of the events
     on the way (s): for a joining cell its vcas within VCAS_READY_BAND of vcas_ref, the sensed
-    ready, its switch gate under vdd and the sensed open; for a leaving cell its switch gate past
+    ready, the latch set, its switch gate under vdd and the sensed open; for a leaving cell its switch gate past
     vdd + SWITCH_CLOSED and open going low; and the level's step where the state changes it."""
     time = plot["time"]
     before, after = STATE_SEQUENCE[index - 1], STATE_SEQUENCE[index]
@@ -416,6 +416,7 @@ def step_timing(plot, envelope, index, reading_dbm):
                              f"{1000 * VCAS_READY_BAND:.0f} mV of vcas_ref")
         events.append(("vcas near its level", float(time[near[0]]) - edge))
         events.append(("ready", when(f"v(xdut.xcell{cell}.ready)", vdd / 2, False)))
+        events.append(("latched", when(f"v(xdut.xcell{cell}.go)", vdd / 2, False)))
         events.append(("switch gate under vdd", when(f"v(xdut.xcell{cell}.swg)", vdd, True)))
         events.append(("open", when(f"v(xdut.open{cell})", vdd / 2, False)))
     else:

@@ -1,7 +1,7 @@
 * BAMCO state stepping 1, 2, 3, 4, 3, 2, 1 in one run at a fixed saturating drive
 .include $ROOT/benches/fixture.sp
 .option klu
-.param dwell=40n edge=200p
+.param dwell=30n edge=200p
 
 * enables with real edges: en1 stays up, en2 to en4 step up and back down, one dwell each
 Ven1 en1s 0 {vdd}
@@ -39,7 +39,7 @@ alter @ven2[dc] = 0
 alter @ven3[dc] = 0
 alter @ven4[dc] = 0
 
-tran 10p 280n 0 10p
+tran 10p 210n 0 10p
 write states.raw all
 .endc
 .end

@@ -72,7 +72,7 @@ XMrp ready rq vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u 
 * kept off the latch's own nodes because the opening edge must not wait for it.
 XMe1n enx ena vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMe1p enxp ena vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRend enxp enx vss rhigh w=0.5u l=5u
+XRend enxp enx vss rhigh w=0.5u l=4u
 XCend enx vss cap_cmim w=12u l=12u
 XMe2n end enx vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMe2p end enx vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -94,11 +94,11 @@ XMs1p go short vdd vdd sg13_hv_pmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.5
 XMo1n idle ena vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMo2n idle go vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMo3n idle open vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMo1p nor1 ena vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMo2p nor2 go nor1 vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMo3p idle open nor2 vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMb1n active idle vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMb1p active idle vdd vdd sg13_hv_pmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+XMo1p nor1 ena vdd vdd sg13_hv_pmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+XMo2p nor2 go nor1 vdd sg13_hv_pmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+XMo3p idle open nor2 vdd sg13_hv_pmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+XMb1n active idle vss vss sg13_hv_nmos w=16u l=0.45u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+XMb1p active idle vdd vdd sg13_hv_pmos w=32u l=0.45u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
 
 * level shifter of short to vddh, pull-downs four times the cross-coupled loads
 XMl1n lsa short vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
@@ -116,12 +116,13 @@ XMgn swd swx vss vss sg13_hv_nmos w=40u l=0.45u ng=8 ad=7.6p as=10.6p pd=41.52u 
 XMgp swd swx vddh vddh sg13_hv_pmos w=60u l=0.45u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
 
 * level shifter of idle to vddh, for the vcas buffer's supply switch
-* The pull-downs are three times those of the switch-gate shifter because hib also carries XCcomp
-* and the 40 um supply switch. With 4 um, vcas took 20 ns to come within 50 mV at ss_hot.
-XMh1n hia idle vss vss sg13_hv_nmos w=12u l=0.45u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
-XMh2n hib active vss vss sg13_hv_nmos w=24u l=0.45u ng=4 ad=4.56p as=6.06p pd=26.28u ps=36.88u
-XMh1p hia hib vddh vddh sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMh2p hib hia vddh vddh sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* hib carries XCcomp and the 80 um supply switch, so the pull-downs are wide (with 4 um, vcas took
+* 20 ns to come within 50 mV at ss_hot). With 1 um loads the bias left 25 ns after the switch had
+* closed at ss_hot, and the other cells' output still moved with it at the end of a 30 ns dwell.
+XMh1n hia idle vss vss sg13_hv_nmos w=32u l=0.45u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
+XMh2n hib active vss vss sg13_hv_nmos w=32u l=0.45u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
+XMh1p hia hib vddh vddh sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMh2p hib hia vddh vddh sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * 40 fF on each side: the falling idle kicked the unloaded hia to -0.41 V through XMh1n,
 * 3.56 V across XMh1p at ff_cold
 XChia hia vss cap_cmim w=5.2u l=5.2u
@@ -142,7 +143,7 @@ XMf vfd vcas_gate vcas vss sg13_hv_nmos w=320u l=0.45u ng=32 ad=60.8p as=63.8p p
 * 7.5 kohm standing sink, 0.2 mA at 1.5 V
 XRfs vcas vss vss rppd w=1u l=26u
 * pull-down when idle, and the bypass that holds vcas against the drains' 2f0 common mode
-XMpd vcas idle vss vss sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+XMpd vcas idle vss vss sg13_hv_nmos w=40u l=0.45u ng=8 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 * pull-down for a step to the low level, driven by pa_select's pulse
 * The follower only pulls up, and its own sink would take 8 ns for the 0.2 V step.
 XMdn vcas drop vss vss sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -303,6 +305,7 @@ def states_run(down=None, dwells=7, gaps=None, close=None, off=None, output_dela
         vectors[f"v(xdut.xcell{cell}.swg)"] = VDDH * np.where(time < fall, opening, closing)
         ready = (since >= READY_DELAY) & (time < fall)
         vectors[f"v(xdut.xcell{cell}.ready)"] = VDD * ready
+        vectors[f"v(xdut.xcell{cell}.go)"] = VDD * ((since >= READY_DELAY + LATCH_DELAY) & (time < fall))
         sensed = (since >= SWITCH_DELAY + OPEN_SENSE) & (time < fall + (close or CLOSE_DELAY)[cell] + OPEN_SENSE)
         vectors[f"v(xdut.open{cell})"] = VDD * sensed
         final = VCAS_REF + (gaps or VCAS_GAPS)[cell]
@@ -332,6 +335,7 @@ CLOSE_DELAY = {2: 4e-9, 3: 3e-9, 4: 5e-9}
 OFF_DELAY = {2: 12e-9, 3: 10e-9, 4: 11e-9}
 LOW_DELAY = 2e-9
 READY_DELAY = 6e-9
+LATCH_DELAY = 0.5e-9
 OPEN_SENSE = 1e-9
 OUTPUT_DELAY = {1: 12e-9, 2: 17e-9, 3: 13e-9, 4: 6e-9, 5: 8e-9, 6: 7e-9}
 
@@ -418,7 +422,8 @@ def test_states_vcas_is_judged_against_the_level_of_the_state(folder, capsys):
     assert found["vcas_low_v"] == pytest.approx(VCAS_REF - 0.02)
     assert found["vcas_high_v"] == pytest.approx(VCAS_REF)
     assert "dwell 1, state 1" in output and "cell 1 +20.0\n" in output
-    assert "dwell 4, state 4: 19.99 dBm, sg13_lv 0.716 V, vcas against its level (mV) cell 1 +0.0," in output
+    line = next(text for text in output.splitlines() if text.startswith("dwell 4, state 4: 19.99 dBm"))
+    assert "sg13_lv 0.716 V" in line and line.endswith("0.0, cell 2 +10.0, cell 3 -25.0, cell 4 +15.0")
     # cell 2 sits 10 mV over the high level, 30 mV over the low one
     assert found["vcas_dwell_max_mv"] == pytest.approx(30.0, abs=0.1)
 
@@ -445,7 +450,7 @@ def test_states_last_leaving_bias_past_the_run_counts_to_its_end(folder, capsys)
     assert "cell 2 vcas is still over 1 V at the end of the run\n" in output
     # cell 2's gate passes 2.7 V 4.9 ns after the last step, and the run ends 40 ns after it
     assert figures(output)["bias_off_lead_min_ns"] == pytest.approx(11.2933 - 5.9, abs=0.02)
-    assert "its vcas under 1.0 V at 40.00 ns" in output
+    assert f"its vcas under 1.0 V at {1e9 * post.DWELL:.2f} ns" in output
 
 
 @pytest.mark.parametrize("output_delay, up, down", [
@@ -466,8 +471,12 @@ def test_states_step_time_takes_the_slowest_step(folder, capsys, output_delay, u
     # cell 3 joins: ready at 6 ns, its gate through vddh/2 = vdd and the level at 10 ns, less the
     # 5 ps from the enable's step to its crossing
     line = next(text for text in output.splitlines() if text.startswith("step 2 to 3"))
-    assert "ready 6.00" in line and "open 11.00" in line and "switch gate under vdd 9.99" in line
-    assert "level 9.99" in line
+    events = dict((name, float(value)) for name, value in re.findall(r"([a-z][a-z +.0-9]*?) (\d+\.\d+)", line.split(";")[1]))
+    assert events["ready"] == pytest.approx(6.0, abs=0.02)
+    assert events["latched"] == pytest.approx(6.5, abs=0.02)
+    assert events["switch gate under vdd"] == pytest.approx(10.0, abs=0.02)
+    assert events["open"] == pytest.approx(11.0, abs=0.02)
+    assert events["level"] == pytest.approx(10.0, abs=0.02)
 
 
 def test_states_output_unsettled_at_the_reading_raises(folder):

@@ -317,3 +317,23 @@ The CPU times below are the user time of `/usr/bin/time -v` around `signoff sim`
 **Mismatch was not cut.** Its figures are not settled to the bench's tolerance even inside the 40 ns run. A second harmonic 59 to 75 dB under the carrier moves with the window, by 0.16 dB between windows that end at 36 and at 40 ns in one sample and by 0.95 dB between 28 and 40 ns, and the split by about 0.01 percentage points. In a 25 ns run of all ten samples at tt the second harmonic moved by up to 1.50 dB (sample 8, -67.46 to -68.97 dBc) and the split by up to 0.029 points (sample 8, 2.609 to 2.639%), although the run took 381 s of CPU instead of 564 s (ten samples one at a time, load 5 to 7). The worst split over the samples moved from 4.758 to 4.743% and the worst second harmonic from -58.87 to -59.00 dBc.
 
 Over the five corners the three cuts should save about 9 to 13 core-minutes when the benches run alone (the band pairs above, 36 s of backoff and 35 s of model per corner), and somewhat more in a CI run, where each bench spends more CPU. A CI run has not been made with them.
+
+## Enable steps
+
+In the third cut a joining cell's switch opened after an rhigh and cap_cmim delay from its enable. That delay followed the resistor corner and the logic, not the follower that charges vcas, so it was 9.3 ns at ff_hot and 25 ns at ss_cold while vcas took 8.3 to 12.8 ns. With the switch gate's fall and its sense after it, the level rose 37 ns after the enable at ss_hot, and the states run read state 3 before it had settled (14.74 dBm at ss_hot at the end of its dwell, 16.00 dBm after the step down). The switch now opens on a sensed condition, every step settles within 19.3 ns, and the dwells are 30 ns.
+
+**The ready sense.** XMrs is one finger of the follower on the same gate line and source, with its drain pulled up from vfd through XRrs. While vcas charges, the follower and XMrs run at several times their standing current and rdy stays near vcas. Once the follower's current falls to about three times its standing 0.2 mA, rdy rises to vfd, XMq turns off and ena's sink pulls rq down. The threshold is a ratio of two rppd currents and one device's Vgs, so it moves with the follower over the corners. It draws nothing in an idle cell, where vfd and vcas are both at 0 V.
+
+**The latch.** go = end and (ready or go), so the joining cell's own open, which raises the level and takes every cell's vcas out of the sense window for a few nanoseconds, does not close the switch again. Only the falling enable clears it. end is the enable delayed on its falling edge by XRend into XCend, which holds the switch open on a step down until the other cells' vcas has reached the low level.
+
+Failures on the way, each in the steps deck (states 1, 2, 3, 2, 1 with 30 ns dwells) on the schematic or in the states bench with the extracted cell:
+
+1. The first sense tripped 90 mV before vcas settled at ss_hot, averaged over two periods, but the switch still opened only 7 mV away, because the latch, the shifter and the gate took 3.7 ns more. The averaged figure lags the follower's slew, so the bench judges vcas at the switch edge instead (vcas_gap_max_mv).
+2. XRshort and XCshort on the latch node itself slowed the opening edge (ready to go 2.3 ns at ss_hot), and the level shifter flipped late on the slow ramp of short on a step down (12 ns after it crossed vdd/2 at ss_hot). The RC moved ahead of the latch, onto the enable's falling edge.
+3. A weak pMOS pull-up as the closing delay gave 3 ns at ff_cold and 9 ns at ss_hot. An rhigh and cap_cmim RC spans about 1.6 to 1 over the corners, and 5 um of rhigh gives a closing edge of 8.0 ns at ff_cold, 3.7 ns after the other cells' vcas reached the low level, and 16.4 ns at ss_hot (states bench, extracted cell).
+4. The pa_cell shifter's output was lsa, which rises through a 1 um pMOS into 80 um of driver gates. The driver now follows lsb, which falls through the nMOS as the switch opens, through one inverter (swx). In pa_select lsb only drives a small inverter, so XMl2p lifts it within a nanosecond on a step up as well. The level then rises 4.3 ns after open at ss_hot on the schematic instead of 6.5 ns.
+5. The drawn cell's wiring added 30 to 70 fF to each logic net, and the schematic's 9.3 ns from enable to the switch gate under vdd at ss_hot became 14.7 ns. The latch, the shifter, the swx inverter, the driver's pull-down and the open sense were widened about twice.
+6. XMq alone took 3.28 V across it at ff_cold once rq was pulled to vss. It has a pMOS cascode now. With that cascode's gate on vdd, the sink won against the pair as the cell woke up, and ready came 2.3 ns after the enable at tt, 122 mV from the level at ss_hot. The cascode's gate is on vss.
+7. The switch gate carries the drains' 2f0 of about 0.3 V, and as it falls through vddh/2 it crossed three times in 0.2 ns. The bench counts switch edges on the gate averaged over two periods of f0.
+
+The follower's supply switch went from 40 to 80 um (and the replica's in pa_bias from 10 to 20 um), and the idle shifter's pull-down XMh2n from 12 to 24 um, so that vcas is within 50 mV of its level 9.0 ns after the enable at ss_hot (12.8 ns before).
