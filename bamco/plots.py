@@ -65,14 +65,24 @@ def gain(pyplot, note):
 
 def states(pyplot, note):
     plot = raw("states", "states.raw")[0]
-    time, output = plot["time"], plot["v(rf_out)"]
+    time = plot["time"]
     drive = post.source_tone(plot)[1]
-    ends = np.arange(4e-9, time[-1], 1e-9)
-    level = [measure.dbm(abs(measure.fourier(time[time <= end + 1e-13], output[time <= end + 1e-13],
-                                             post.F0, 4)), post.R_LOAD) for end in ends]
+    levels = post.dwell_levels(plot)
+    envelope = post.output_envelope(plot)
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(5, 5), sharex=True)
-    upper.plot(ends * 1e9, level)
-    upper.set_ylabel("output, 4-period window (dBm)")
+    upper.plot(envelope[0] * 1e9, envelope[1], lw=0.8, label="2-period envelope")
+    for index, level in enumerate(levels):
+        end = (index + 1) * post.DWELL
+        start = end - post.STATE_PERIODS / post.F0
+        upper.plot([start * 1e9, end * 1e9], [level, level], color="black", lw=2,
+                   label="reading" if index == 0 else None)
+        if index:
+            settled, _ = post.step_timing(plot, envelope, index, level)
+            edge = index * post.DWELL
+            upper.plot((edge + settled) * 1e9, level, "v", color="tab:red", ms=4,
+                       label="within 0.5 dB" if index == 1 else None)
+    upper.set_ylabel("output (dBm)")
+    upper.legend(fontsize=7, loc="upper left")
     upper.set_title(f"States 1, 2, 3, 4, 3, 2, 1 at {drive:+.0f} dBm drive\n({note})", fontsize=9)
     for cell in range(1, 5):
         vcas = measure.moving_average(time, plot[f"v(xdut.xcell{cell}.vcas)"], post.VCAS_SPAN)

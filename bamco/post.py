@@ -285,9 +285,8 @@ DWELL = 30e-9
 STATE_PERIODS = 16
 
 
-def states():
-    folder = run_folder()
-    plot = load_plots(folder, "states.raw", count=1)[0]
+def dwell_levels(plot):
+    """Output (dBm) of each dwell over its last STATE_PERIODS, after checking its enables."""
     time = plot["time"]
     on_level = 0.5 * float(np.max(plot["v(vdd)"]))
     levels = []
@@ -302,13 +301,27 @@ def states():
         inside = time <= end + 1e-13
         output = measure.fourier(time[inside], plot["v(rf_out)"][inside], F0, STATE_PERIODS)
         levels.append(measure.dbm(abs(output), R_LOAD))
+    return levels
+
+
+def output_envelope(plot):
+    """Time and output envelope (dBm) over two periods of f0, from half a dwell on."""
+    time = plot["time"]
+    later = time >= DWELL / 2
+    return time[later], measure.dbm(measure.envelope(time, plot["v(rf_out)"], F0)[later], R_LOAD)
+
+
+def states():
+    folder = run_folder()
+    plot = load_plots(folder, "states.raw", count=1)[0]
+    time = plot["time"]
+    levels = dwell_levels(plot)
     steps, smallest = measure.step_min_db(levels)
     emit("step_min_db", smallest)
     for state in (1, 2, 3, 4):
         emit(f"pout_s{state}_dbm", levels[STATE_SEQUENCE.index(state)])
 
-    later = time >= DWELL / 2
-    envelope = (time[later], measure.dbm(measure.envelope(time, plot["v(rf_out)"], F0)[later], R_LOAD))
+    envelope = output_envelope(plot)
     times = {True: [], False: []}
     for index in range(1, len(STATE_SEQUENCE)):
         settled, events = step_timing(plot, envelope, index, levels[index])
