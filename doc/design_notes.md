@@ -202,6 +202,72 @@ The model (bamco/model.py) and its bench (bamco/model_bench.py) are described in
 
 **The cap, the new level and the interstage's series caps cost CPU.** They add 27 transistors to pa_bias, and a fifth coil and two caps to the gain chain. The compress bench at tt (AC and six 40 ns transients, extracted pa_cell) took 288 s of user CPU against 267 s at b996a1f. The two runs went side by side on the same machine while two other single-thread runs shared it, so each is somewhat above what it takes alone.
 
+## CPU of a whole-amplifier transient
+
+The specification fixes each compression level at 40 ns, so the compress bench, an AC point and six such levels, can only get cheaper with each 40 ns transient. We measured where that goes on the top drive level of the compress bench at tt (+0.24 dBm available, extracted pa_cell), run alone with `rusage all` on a copy of the bench's deck at commit 6ef082e.
+
+| Part of the transient analysis | CPU (s) |
+|---|---|
+| Device load | 35.2 |
+| Matrix factor | 3.9 |
+| Matrix solve | 1.0 |
+| Truncation error | 1.1 |
+| Output and the rest | 1.4 |
+| Total | 42.6 |
+
+The run took 17,637 Newton iterations over 5,114 time points, of which 4,506 were accepted and 608 rejected. The 10 ps step limit alone makes 4,000 points, and the rest are steps that the truncation error cut or threw away. Device load is 83% of the CPU at about 2 ms an iteration (the PSP103 and r3_cmc instances are all OSDI models), so the CPU follows the iterations, and a cut has to come from fewer of them. The CPU time of one deck moves by up to 40% with the load that other runs put on the machine (the same deck took 42.6 s and 61.1 s), so the trials are compared by their iterations, which repeat exactly, and CPU times are given from runs made side by side.
+
+**The bench's own step error.** We ran the compress bench at tt with a 2.5 ps step limit and print step, once with gear and once with trap. The two agree to 0.001 dB in P1dB and 0.001 deg in AM-PM, so we take them as the converged answer. Against it the bench reads P1dB 0.075 dB low (17.440 against 17.515 dBm), the gain 0.083 dB low and AM-PM 0.49 deg high (4.906 against 4.415 deg). About 0.025 dB of the low readings comes from reading the waveforms at 10 ps through linear interpolation (ngspice's interp, then post), which puts the source's available power 0.025 dB low on the top level. The rest is the numerical damping of gear at 10 ps.
+
+**The trials.** Each trial ran the compress bench at tt (`signoff sim signoff/bamco.toml compress --corner tt`, extracted pa_cell) and its top level alone. A trial is kept only where no figure of the bench moves by more than 0.02 dB or 5 mV. We read efficiency as a ratio in dB, and AM-PM against 0.13 deg, the phase that 0.02 dB is in amplitude.
+
+| Trial | Iterations, top level | Points accepted, rejected | P1dB (dBm) | Efficiency (%) | AM-PM (deg) | Other figures that moved | Kept |
+|---|---|---|---|---|---|---|---|
+| Before | 17,637 | 4,506, 608 | 17.440 | 30.35 | 4.906 | | |
+| vntol = 1e-5 | 17,325 | 4,506, 609 | 17.440 | 30.34 | 4.894 | | no, 1e-4 saves more |
+| vntol = 1e-4 | 16,669 | 4,506, 606 | 17.444 | 30.35 | 4.882 | drain_min -0.5 mV, vds_lv +0.4 mV | yes |
+| reltol = 2e-3 | 15,629 | 4,228, 346 | 17.438 | 30.31 | 4.431 | | no, AM-PM |
+| trtol = 14 | 15,922 | 4,228, 346 | 17.434 | 30.30 | 4.437 | | no, AM-PM |
+| chgtol = 1e-13 | 14,244 | 4,011, 0 | 17.432 | 30.28 | 4.414 | drain_min +1.0 mV | no, AM-PM |
+| trtol = 14, chgtol = 1e-13 | 14,222 | 4,008, 0 | 17.432 | 30.28 | 4.414 | vds_lv -3.6 mV, drain_min +1.1 mV | no, AM-PM |
+| trap | 15,573 | 4,173, 287 | 17.498 | 30.70 | 4.404 | gain +0.071 dB | no |
+| trap, chgtol = 1e-13 | 14,154 | 4,008, 0 | 17.491 | 30.65 | 4.404 | gain +0.071 dB | no |
+| trap, 15 ps limit, no interp | 12,618 | 3,021, 475 | 17.470 | 30.56 | 4.469 | gain +0.077 dB | no |
+| trap, chgtol = 1e-13, 20 ps limit, no interp | 8,779 | 2,048, 117 | 17.420 | 30.25 | 4.384 | gain +0.083 dB, pin_p1db -0.103 dB, drain_min +2.1 mV, vds_lv +3.5 mV | no |
+| Converged, 2.5 ps | | | 17.515 | 30.87 | 4.415 | | reference |
+
+Trials that the table leaves out, on the top level alone:
+
+- vntol = 3e-4 and 1e-3 took 16,643 iterations, hardly fewer than 1e-4, because reltol sets the tolerance on every node above 0.1 V.
+- abstol = 1e-10 saved 106 iterations, and 1e-9 with vntol = 1e-4 another 303. That is under 2% for a tolerance that the bias references' sub-microamp branches feel, so neither was kept.
+- maxord = 3 gave the same run as the default, to the iteration.
+- Gear with a 15 ps or 20 ps limit took 17,207 and 18,885 iterations, with 1,143 and 1,725 rejected points, so a longer limit saves nothing with gear.
+- `option noopiter` skips the plain Newton attempt at each operating point, which fails here before gmin stepping finds the point. It saved 101 iterations a level, under 0.6%, and would change how the other benches find the bistable bias references, so it was not kept. `option noinit` only drops the printout of the initial solution.
+- Saving only the fixture's own nets, without benches/probes.inc, took the same iterations and cut the output part from 1.4 to 1.1 s. The stress scan needs every probe, so they stay.
+
+One trap was met on the way. With `option interp`, a step limit above the print step (`tran 10p 40n 0 20p`) wrote a raw file in which rf_out ran to 179 V, while the same run without interp was sound, to the iteration. So a longer step limit needs interp off, and post then reads the accepted points, up to 20 ps apart, through linear interpolation, which alone puts the source a further 0.023 dB low on the top level. The trap trials ran at tt, and the one with a 20 ps limit at ss_hot too, without a "timestep too small" stop.
+
+**Kept: vntol = 1e-4 on the fixture.** Every whole-amplifier deck includes benches/fixture.sp, so the option sits there. Newton then stops at 100 uV on a node near 0 V, where it stopped at 1 uV before, with the same time points. The bench figures before and after, each from one `signoff sim` run with the extracted pa_cell:
+
+| Figure | compress, tt, before | after | compress, ss_hot, before | after |
+|---|---|---|---|---|
+| p1db_dbm | 17.4404 | 17.4436 | 16.2593 | 16.2668 |
+| pin_p1db_dbm | -5.7377 | -5.7346 | -3.2309 | -3.2234 |
+| gain_db | 24.178 | 24.178 | 20.490 | 20.490 |
+| efficiency_pct | 30.346 | 30.350 | 26.240 | 26.248 |
+| am_pm_deg | 4.906 | 4.882 | 3.313 | 3.269 |
+| expansion_db | 0.9324 | 0.9349 | 0.9270 | 0.9271 |
+| drain_min_v | 0.47777 | 0.47730 | 0.52788 | 0.52779 |
+| onset_drift_db | 0.01545 | 0.01552 | 0.02199 | 0.02100 |
+| vds_lv_max_v | 1.09466 | 1.09510 | 1.12525 | 1.12533 |
+| vds_hv_max_v | 3.01413 | 3.01413 | 2.86590 | 2.86591 |
+
+The states bench is the longest transient that the option reaches, so it was checked at tt too. step_min_db went from 1.7580 to 1.7591 dB, the state outputs moved by at most 0.005 dB (state 1, 7.7148 to 7.7197 dBm), every vcas figure by at most 0.13 mV (vcas_dwell_max_mv 14.72 to 14.85), low_lead_min_ns by 0.004 ns, and vds_lv_max_v from 1.1804 to 1.1809 V with vds_hv_max_v unchanged at 3.1044 V. The largest sg13_lv drain-source voltage of the fifth dwell moved most, from 1.1756 to 1.1707 V.
+
+The top level alone took 16,669 iterations against 17,637, 5.5% fewer, over the same 4,506 accepted points. In three pairs run side by side its transient analysis took 34.6, 46.3 and 54.2 s against 44.7, 52.6 and 58.3 s before, with the machine's load average between 0.8 and 5.8. The whole compress bench took 245 s of CPU before (load 0.4 to 4.2) and 238 s after (load 4.0 to 7.2) at tt, and 256 s against 249 s at ss_hot.
+
+**The budget is out of reach within the rule.** One 40 ns transient alone took 42.6 to 44.7 s before this change with a load average of 1 to 4, against 25 s in the plan. Only the trials that cut the number of time points save more than a few percent, and every one of them moves AM-PM by about 0.5 deg at tt, toward the converged answer, or the gain and P1dB by more than 0.02 dB. The largest cut, trap with chgtol = 1e-13 and a 20 ps limit without interp, halves the iterations (20.2 s of transient analysis alone, load average 2). The compress bench took 139 s of CPU with it at tt, and 160 s at ss_hot, where gear with trtol = 14 and chgtol = 1e-13, run beside it, took 244 s. At ss_hot it moved P1dB by -0.012 dB, the gain by +0.081 dB, pin_p1db by -0.093 dB and AM-PM by -0.18 deg. Part of the gain and pin_p1db moves comes from post reading the coarser raw file, so taking that cut needs post to read the waveforms in another way as well.
+
 ## RF onset
 
 The compress bench prints `onset_drift_db`, the output of its top drive level over 31 to 40 ns less that over 10 to 19 ns at 2.2 GHz, positive when the output rises, and its magnitude `onset_drift_abs_db`. The figures in this section come from single runs of `signoff sim signoff/bamco.toml BENCH` with the extracted pa_cell, outside CI. Trials that changed the extracted netlist itself ran the compress bench's top level alone on a copy of its deck.
