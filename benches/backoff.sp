@@ -1,6 +1,6 @@
 * BAMCO back-off: one segment to its P1dB, then four segments at the same output, 2.2 GHz
 .include $ROOT/benches/fixture.sp
-.option klu
+.option klu vntol=1e-4
 .param upper=0
 
 * en1 always on, en2 to en4 follow the parameter upper

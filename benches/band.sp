@@ -1,6 +1,6 @@
 * BAMCO saturated output at 1.8, 2.2 and 2.5 GHz at one fixed drive, all segments on
 .include $ROOT/benches/fixture.sp
-.option klu
+.option klu vntol=1e-4
 
 .include $ROOT/benches/all_on.sp
 

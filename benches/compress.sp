@@ -1,6 +1,9 @@
 * BAMCO compression at 2.2 GHz, all segments on
 .include $ROOT/benches/fixture.sp
-.option klu
+* vntol: Newton stops at 100 uV on a node near 0 V instead of 1 uV, while reltol still sets the
+* tolerance above 0.1 V. That takes 5% of the iterations out of a 40 ns transient. The slow
+* bias benches keep the default, because the start-up ramp moved with it.
+.option klu vntol=1e-4
 
 .include $ROOT/benches/all_on.sp
 

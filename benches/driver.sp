@@ -1,6 +1,6 @@
 * BAMCO driver and its networks loaded by the four cells: cell-gate swing at the driver's own 1 dB compression
 .include $ROOT/benches/fixture.sp
-.option klu
+.option klu vntol=1e-4
 
 .include $ROOT/benches/all_on.sp
 .save v(xdut.drv_p) v(xdut.drv_n) v(xdut.g1_p) v(xdut.g1_n)

@@ -2,10 +2,6 @@
 .include $ROOT/circuits/bamco_pa.sp
 .param amp=0 fin=2.2g supply_start=1 supply_ramp=100n vddh_hold=0
 
-* Newton stops at 100 uV on a node instead of 1 uV. reltol still sets the tolerance on every node
-* above 0.1 V, and the transients take about 5% fewer iterations for the same time points.
-.option vntol=1e-4
-
 * supplies start at supply_start times their value and ramp up over supply_ramp, vddh after vddh_hold
 Vdd vdd 0 dc {vdd} pwl(0 {vdd * supply_start} {supply_ramp} {vdd})
 Vpa vddpa 0 dc {vdd} pwl(0 {vdd * supply_start} {supply_ramp} {vdd})

@@ -1,6 +1,6 @@
 * BAMCO mismatch sample near P1dB: current split of each cell's halves and second harmonic
 .include $ROOT/benches/fixture.sp
-.option klu
+.option klu vntol=1e-4
 
 .include $ROOT/benches/all_on.sp
 

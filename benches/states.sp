@@ -1,6 +1,6 @@
 * BAMCO state stepping 1, 2, 3, 4, 3, 2, 1 in one run at a fixed saturating drive
 .include $ROOT/benches/fixture.sp
-.option klu
+.option klu vntol=1e-4
 .param dwell=40n edge=200p
 
 * enables with real edges: en1 stays up, en2 to en4 step up and back down, one dwell each

@@ -247,7 +247,7 @@ Trials that the table leaves out, on the top level alone:
 
 One trap was met on the way. With `option interp`, a step limit above the print step (`tran 10p 40n 0 20p`) wrote a raw file in which rf_out ran to 179 V, while the same run without interp was sound, to the iteration. So a longer step limit needs interp off, and post then reads the accepted points, up to 20 ps apart, through linear interpolation, which alone puts the source a further 0.023 dB low on the top level. The trap trials ran at tt, and the one with a 20 ps limit at ss_hot too, without a "timestep too small" stop.
 
-**Kept: vntol = 1e-4 on the fixture.** Every whole-amplifier deck includes benches/fixture.sp, so the option sits there. Newton then stops at 100 uV on a node near 0 V, where it stopped at 1 uV before, with the same time points. The bench figures before and after, each from one `signoff sim` run with the extracted pa_cell:
+**Kept: vntol = 1e-4 on the RF transient benches.** The option sits on the `.option klu` line of the compress, backoff, band, states, mismatch and driver decks. Newton then stops at 100 uV on a node near 0 V, where it stopped at 1 uV before, with the same time points. The bench figures before and after, each from one `signoff sim` run with the extracted pa_cell:
 
 | Figure | compress, tt, before | after | compress, ss_hot, before | after |
 |---|---|---|---|---|
@@ -263,6 +263,8 @@ One trap was met on the way. With `option interp`, a step limit above the print 
 | vds_hv_max_v | 3.01413 | 3.01413 | 2.86590 | 2.86591 |
 
 The states bench is the longest transient that the option reaches, so it was checked at tt too. step_min_db went from 1.7580 to 1.7591 dB, the state outputs moved by at most 0.005 dB (state 1, 7.7148 to 7.7197 dBm), every vcas figure by at most 0.13 mV (vcas_dwell_max_mv 14.72 to 14.85), low_lead_min_ns by 0.004 ns, and vds_lv_max_v from 1.1804 to 1.1809 V with vds_hv_max_v unchanged at 3.1044 V. The largest sg13_lv drain-source voltage of the fifth dwell moved most, from 1.1756 to 1.1707 V.
+
+We first put the option in benches/fixture.sp, which the slow bias benches include too. The quiescent bench at tt gave the same figures with it, but in the start-up bench the cap reference's overshoot at the end of the supply ramp went from 7.7% to 8.5% of its 76.8 mV, and settle_cap_ns from 57.0 to 74.7 ns (settle_ns, set by the core reference, moved by 0.15 ns). The bias benches therefore keep the default.
 
 The top level alone took 16,669 iterations against 17,637, 5.5% fewer, over the same 4,506 accepted points. In three pairs run side by side its transient analysis took 34.6, 46.3 and 54.2 s against 44.7, 52.6 and 58.3 s before, with the machine's load average between 0.8 and 5.8. The whole compress bench took 245 s of CPU before (load 0.4 to 4.2) and 238 s after (load 4.0 to 7.2) at tt, and 256 s against 249 s at ss_hot.
 
