@@ -47,6 +47,23 @@ Two crossings are outside the plan's budgets, though inside the specification's 
 
 The quiescent row holds at tt alone, so the power at the crossings is for information.
 
+### States with the sensed switch opening
+
+The states bench was run again at the six crossings on the circuits of commit 345ce73, where the switch opens on the sensed follower current and the dwells are 30 ns (`signoff sim crossings/crossings.toml states`, extracted pa_cell). The other rows above were not run again.
+
+| Figure | ss_hot_bcs | ff_cold_wcs | ff_hot_low | ss_cold_high | ss_hot_vddh_high | ff_cold_vddh_low | Limit |
+|---|---|---|---|---|---|---|---|
+| Slowest step up, enable edge to output within 0.5 dB (ns) | 18.3 | 10.0 | 13.9 | 12.0 | 20.4 | 8.8 | at most 25 (project row) |
+| Slowest step down (ns) | 20.5 | 11.1 | 13.8 | 16.3 | 17.2 | 9.5 | at most 25 (project row) |
+| vcas against vcas_ref when a switch opens, largest (mV) | 15 | 19 | 33 | 17 | 7 | 13 | at most 50 (project row) |
+| Switch edges beyond the joining or leaving cell's own | 0 | 0 | 0 | 0 | 0 | 0 | none |
+| Smallest state step (dB) | 1.80 | 1.46 | 1.75 | 1.75 | 1.62 | 1.72 | at least 1 |
+| Largest sg13_lv Vds, states (V) | 1.294 | 1.033 | 1.144 | 1.216 | 1.198 | 1.157 | at most 1.3 |
+| Largest sg13_hv Vds, states (V) | 2.945 | 3.260 | 2.944 | 3.189 | 3.239 | 3.171 | at most 3.3 |
+| On cells' vcas against the level of the state, largest (mV) | 41 | 25 | 22 | 18 | 23 | 16 | at most 30 (plan) |
+
+Every step settles within 20.5 ns (ss_hot_bcs), inside the 25 ns of the plan and before each dwell's reading window opens. At ss_hot_bcs the sg13_lv midpoints of states 3 and 4 reach 1.294 V and the on cells' vcas strays 41 mV from its level (1.288 V and 37 mV in the run above). Both stay outside the plan's budgets there because the cascode-gate loop has no gain left (above).
+
 ## vddh arriving late
 
 Bench benches/vddh_late.sp, at tt: vdd, vddpa and the enables of cells 1 and 2 ramp up in 100 ns with the RF drive of the states bench on, and vddh starts its own 100 ns ramp 1 us later. Until vddh is up no follower has a supply, so every cascode gate stays at 0 V, no cell conducts and no switch closes.

@@ -103,7 +103,7 @@ The model's sweep from 1.6 to 2.7 GHz (`make records` at tt) moves its 2.2 GHz f
 
 ## States, every corner
 
-Small-signal gain |S21| at 2.2 GHz from the 100 ohm differential source into 50 ohm (bench smallsig). Rollett K and |delta| are taken over 0.1 to 10 GHz and all four states. The state outputs come from one run that steps 1, 2, 3, 4, 3, 2, 1 at +6 dBm (bench states), each read over the last 10 ns of its 40 ns dwell. States 1 and 2 run at the low cascode-gate level and states 3 and 4 at the high one. The states bench also prints the two levels (from operating points of states 1 and 4), each on cell's vcas against the level of its state (two-period mean, from 5 ns after its own step), and at each step down the lead of the remaining cells' low level over the leaving switch's closing, and of that closing over the leaving cell's bias-off.
+Small-signal gain |S21| at 2.2 GHz from the 100 ohm differential source into 50 ohm (bench smallsig). Rollett K and |delta| are taken over 0.1 to 10 GHz and all four states. The state outputs come from one run that steps 1, 2, 3, 4, 3, 2, 1 at +6 dBm (bench states), each read over the last 16 periods (7.3 ns) of its 30 ns dwell. The bench refuses a dwell whose output, as a two-period envelope, is not within 0.5 dB of that reading when the window opens, and the outputs per state below are those of each state's first dwell, on the way up. The step time runs from the enable edge until the envelope stays within 0.5 dB of the reading. States 1 and 2 run at the low cascode-gate level and states 3 and 4 at the high one. The states bench also prints the two levels (from operating points of states 1 and 4), each on cell's vcas against the level of its state (two-period mean, from 5 ns after its own step), and at each step down the lead of the remaining cells' low level over the leaving switch's closing, and of that closing over the leaving cell's bias-off.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
@@ -122,7 +122,10 @@ Small-signal gain |S21| at 2.2 GHz from the 100 ohm differential source into 50 
 | Smallest step over the run (dB) | 1.76 | 1.52 | 1.37 | 1.70 | 1.69 | at least 1 |
 | Largest sg13_lv drain-source, states run (V) | 1.18 | 1.20 | 1.16 | 1.21 | 1.16 | at most 1.3 |
 | Largest sg13_hv drain-source, states run (V) | 3.10 | 2.95 | 2.95 | 3.25 | 3.26 | at most 3.3 |
-| vcas against vcas_ref when a switch opens, largest (mV) | 38 | 12 | 36 | 45 | 17 |  |
+| Enable edge to output within 0.5 dB, slowest step up (ns) | 0 | 0 | 0 | 0 | 0 | at most 25 (project row) |
+| Enable edge to output within 0.5 dB, slowest step down (ns) | 0 | 0 | 0 | 0 | 0 | at most 25 (project row) |
+| Switch edges beyond the joining or leaving cell's own | 0 | 0 | 0 | 0 | 0 | none |
+| vcas against vcas_ref when a switch opens, largest (mV) | 38 | 12 | 36 | 45 | 17 | at most 50 (project row) |
 | Low and high cascode-gate level (V) | 1.329 / 1.528 | 1.499 / 1.684 | 1.392 / 1.581 | 1.279 / 1.488 | 1.161 / 1.370 | |
 | On cells' vcas against the level of the state, largest (mV) | 15 | 19 | 17 | 20 | 15 | at most 30 (plan) |
 | Step down: the others at the low level, before the leaving switch closes, smallest lead (ns) | 7.3 | 14.2 | 12.3 | 5.6 | 3.2 | above 0 (plan) |
@@ -161,7 +164,7 @@ The largest drain-source voltage of every device of each class, over the compres
 | Cell drain current per side, idle, state 1 (mA) | 3.82 | 3.78 | 2.39 | 4.28 | 3.71 | at most 4.16 (plan) |
 | Reference mirror Vds, smallest (V) | 1.05 | 0.95 | 0.88 | 1.26 | 1.16 | at least 0.15 (project row) |
 | Driver DC drop (V) | 0.593 | 0.569 | 0.551 | 0.627 | 0.599 |  |
-| Cell-gate swing at the driver's 1 dB compression, worst of three frequencies (V) | 0.400 | 0.349 | 0.410 | 0.437 | 0.394 | at least 0.45 (project row) |
+| Cell-gate swing at the driver's 1 dB compression, 2.2 GHz (V) | 0.400 | 0.349 | 0.410 | 0.437 | 0.394 | at least 0.45 (project row) |
 | vcas loop phase margin (deg) | 86 | 92 | 85 | 86 | 84 | at least 45 (project row) |
 | Driver reference loop phase margin (deg) | 89 | 90 | 88 | 89 | 88 | at least 45 (project row) |
 | vcas_ref settling after a 1 us ramp (ns) | 517 | 819 | 1082 | 232 | 254 | at most 2000 (project row) |

@@ -204,6 +204,8 @@ The model (bamco/model.py) and its bench (bamco/model_bench.py) are described in
 
 **The driver bench ran the whole band in CI.** Its 1.8 and 2.5 GHz runs cost twice its 2.2 GHz run and serve only the row driver_swing, so CI now runs 2.2 GHz alone and `make driver_band` runs the band edges outside CI (the same deck with the frequency list set, written to the driver band record). At tt on the circuits of a26a699 the bench took 145 s of user CPU against 423 s for the three frequencies, the two run side by side with other runs on the machine. The 2.2 GHz figures did not move (0.447 V of swing, -4.31 dBm at the driver's 1 dB point), and the row's figure at tt rose from 0.400 V (1.8 GHz) to 0.447 V. At ss_hot the bench now reads 0.385 V in 138 s. The band edges at tt took about 300 s from `make driver_band`, so all five corners would take about 25 core-minutes.
 
+**The sensed switch opening costs CPU.** It adds ten transistors to each cell (58 against 48) and four to pa_select, 44 in all, to every whole-amplifier run. The compress bench at tt, with vntol at 100 uV in both, took 298.7 s of user CPU against 261.5 s on the circuits of 32092a2, 14% more, the two run side by side while a third single-thread run shared the machine. P1dB read 17.458 against 17.444 dBm.
+
 ## CPU of a whole-amplifier transient
 
 The specification fixes each compression level at 40 ns, so the compress bench, an AC point and six such levels, can only get cheaper with each 40 ns transient. We measured where that goes on the top drive level of the compress bench at tt (+0.24 dBm available, extracted pa_cell), run alone with `rusage all` on a copy of the bench's deck at commit 6ef082e.
@@ -405,3 +407,5 @@ Failures on the way, each in the steps deck (states 1, 2, 3, 2, 1 with 30 ns dwe
 7. The switch gate carries the drains' 2f0 of about 0.3 V, and as it falls through vddh/2 it crossed three times in 0.2 ns. The bench counts switch edges on the gate averaged over two periods of f0.
 
 The follower's supply switch went from 40 to 80 um (and the replica's in pa_bias from 10 to 20 um), and the idle shifter's pull-down XMh2n from 12 to 24 um, so that vcas is within 50 mV of its level 9.0 ns after the enable at ss_hot (12.8 ns before).
+
+**The states dwells went from 40 to 30 ns.** The slowest step settles within 19.8 ns and the bench reads the last 16 periods (7.3 ns) of a dwell, so 30 ns leaves 2.9 ns of margin at ss_hot. Run on the same circuits at tt, 30 ns against 40 ns (`signoff sim` of the states bench and of a copy of it with 40 ns dwells, extracted cell) moved step_min_db from 1.7796 to 1.7713 dB, the state outputs by at most 0.008 dB, the sg13_lv figure by 0.6 mV, the sg13_hv figure not at all and every vcas figure by at most 0.5 mV. A 22-period reading window in place of the 16 periods moved step_min_db by 0.010 dB at tt on the 40 ns run. At ss_hot the step-down dwells still move at the end of a 30 ns dwell: the leaving cell's bias has gone under 1 V only at 26 ns, and its gates still load the interstage as they come down. Those dwells read 0.16 to 0.23 dB higher than with 40 ns (states 3, 2 and 1 after the steps down), within the 0.5 dB settling band, and step_min_db at ss_hot reads 1.65 dB against 1.79 dB. The outputs per state come from the dwells on the way up, which moved by at most 0.012 dB at ss_hot. Before the bias-off was sped up (the idle shifter's loads from 1 to 4 um, the enable NOR's pMOS and XMpd twice as wide) the bias went at 43 ns at ss_hot and the step-down dwells read up to 0.4 dB high at 30 ns.
