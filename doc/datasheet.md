@@ -238,17 +238,17 @@ This comparison belongs to the second cut, before the level by state, and was no
 
 ## Area
 
-pa_cell as drawn by layout/pa_cell.py is 62,273 um2 (308.0 x 202.2 um), of which the MIM capacitors take about a quarter. The networks and the combiner are not drawn. `python3 -m bamco.area` estimates each coil as a square spiral of 10 um TopMetal2 lines at 2 um spacing, sized by the modified Wheeler expression of Mohan and others ("Simple Accurate Expressions for Planar Spiral Inductances", the modified Wheeler expression and its table I), with a 20 um keep-out ring. Each combiner secondary is a single turn stacked under its primary, so the primary sets the area. pa_bias and pa_driver are neither drawn nor estimated.
+pa_cell as drawn by layout/pa_cell.py is 69,554 um2 (310.0 x 224.3 um), of which the MIM capacitors take about a quarter. The networks and the combiner are not drawn. `python3 -m bamco.area` estimates each coil as a square spiral of 10 um TopMetal2 lines at 2 um spacing, sized by the modified Wheeler expression of Mohan and others ("Simple Accurate Expressions for Planar Spiral Inductances", the modified Wheeler expression and its table I), with a 20 um keep-out ring. Each combiner secondary is a single turn stacked under its primary, so the primary sets the area. pa_bias and pa_driver are neither drawn nor estimated.
 
 | Item | Count | Inductance (nH) | Turns | Area (um2) |
 |---|---|---|---|---|
-| pa_cell, drawn | 4 | | | 249,092 |
+| pa_cell, drawn | 4 | | | 278,216 |
 | input match coil | 1 | 5.25 | 3 | 116,740 |
 | interstage coils | 5 | 8.40 | 3 | 1,090,122 |
 | interstage MIM capacitors | 2 |  |  | 26,621 |
 | combiner transformers | 4 | 4.31 | 2 | 927,707 |
 | combiner MIM capacitors | 5 |  |  | 2,835 |
-| total, before routing and pads | | | | 2,413,116 |
+| total, before routing and pads | | | | 2,442,240 |
 
 ![pa_cell layout](plots/pa_cell_layout.png)
 

@@ -158,6 +158,8 @@ The constant-gm core raises the cells' idle current as mobility falls and as rpp
 
 **The cap reference's start-up sense had no cascode.** Until the reference runs, its start node sits at vdd, and the sg13_lv sense device XMs2 held 1.637 V in the run with vddh arriving late (doc/crossings.md). The core's start-up has an sg13_hv cascode for this reason, and the cap's now has one too (XMs4, gate on vdd). The compress and states runs start from an operating point with the reference running, so their stress scans did not see it.
 
+**The cascode left the sense node floating.** With XMs4 in, the node between XMs2 and XMs4 floats once both are off, and in the vddh-late run on the circuits of 345ce73 XMs2's long gate kicked it to 5.36 V at 138 ns, as qgate rose during the reference's start. 40 fF on the node (XCs) hold it at 0.99 V in the first 400 ns of the same run (a copy of the deck cut to 400 ns, outside CI). The larger node takes the cap reference's start-up from 70 to 359 ns at tt and from 133 to 293 ns at ff_hot (startup bench, before in the first clean-clone run of this revision and after in single runs), and the row, set by the core at ss_cold, reads 526 ns against 521 ns. That run now reads 1.364 V on the cap reference's sg13_lv diode XMq, whose gate and drain the mirror lifts as the reference overshoots at start, against 1.3 V. The whole 1.4 us run was not repeated with the fix.
+
 ## Cascode-gate level without vddh
 
 The loop took its offset from vddh, so at ss_hot with vddh at 3.15 V the high level fell from 1.702 to 1.644 V and P1dB to 15.91 dBm (Design review, fourth review). The offset now comes from vx, two sg13_hv pMOS diodes on a copy of the core current (Bias, cascode-gate level). Unless a note names another bench, the figures are from the vcas_loop bench and an operating-point deck of pa_bias alone, on the schematic of pa_bias with the extracted pa_cell.
