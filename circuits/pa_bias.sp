@@ -111,9 +111,6 @@ XMs2 sense qgate vss vss sg13_lv_nmos w=0.5u l=16u ng=1 ad=0.17p as=0.17p pd=1.6
 * sg13_hv cascode, as in the core: until the reference runs, start sits at vdd, and without it the
 * sg13_lv sense device held 1.64 V while vddh arrived late
 XMs4 start vdd sense vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* 40 fF on sense, which floats while both devices are off: as the reference started with vddh
-* still missing, XMs2's long gate kicked it to 5.4 V
-XCs sense vss cap_cmim w=5.2u l=5.2u
 XMs3 start vss vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMs1 pcap start vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
