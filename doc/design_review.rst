@@ -212,24 +212,24 @@ The fourth review read the states run of the third cut at all five corners and c
    * - 37. The step up waits on an rhigh and cap_cmim delay that does not track the follower, and the states bench read state 3 before it had settled (14.74 dBm at ss_hot, 16.00 dBm after the step down).
      - misses the plan's 25 ns, and misstates the per-state outputs
      - The switch opens on a sense of the follower's own current (XMrs, one finger of the follower) that sets a latch (Design notes, enable steps). The states bench prints for every step the time from the enable edge until the output stays within 0.5 dB of the dwell's reading, with the events on the way, and refuses a dwell whose output is not there when its reading window opens.
-     - Project row ``state_step_time`` at every corner. Fixed: @STEPS@ (@CI@). The per-state outputs in the datasheet are readings of the first dwell of each state, which settled by @UPMAX@ ns.
+     - Project row ``state_step_time`` at every corner. Fixed: the slowest step up and the slowest step down take 19.8 and 19.3 ns at ss_hot, 18.6 ns at ss_cold and 14.1 ns at tt, and 20.5 ns at the slowest crossing (ss_hot_bcs, run outside CI) (clean-clone CI at 4a34587). The per-state outputs in the datasheet are readings of the first dwell of each state, which settled by 19.8 ns.
    * - 38. CI took 46.8 minutes and 282 core-minutes at b996a1f.
      - risks every landing
      - The driver bench runs 2.2 GHz in CI and ``make driver_band`` the band edges. Band runs 22 ns, the four-cell backoff levels 20 ns, the model bench's runs 9, 6 and 16 ns and the states dwells 30 ns, each checked at one corner before and after (Design notes, shortened runs and enable steps). Mismatch keeps 40 ns, because its second harmonic moves by more than the rule in a shorter run.
-     - README's run time from the clean-clone run: @CITIME@.
+     - README's run time from the clean-clone run: 15.4 minutes of wall time and 96.9 core-minutes at 4a34587, alone on the machine. Fixed. The earlier clean-clone run of the same circuits without vntol took 26.8 minutes and 168.8 core-minutes while other runs shared the machine.
    * - 39. make setup fails where the distribution's python3 is an externally managed environment.
      - blocks a new user
      - make setup builds .venv, installing python3-venv where it is missing, and every target and every post script of signoff runs Python from it.
-     - ``.ci/run`` on a clean clone with an empty HOME and only the distribution's python3 on the PATH (@CI@). Fixed.
+     - ``.ci/run`` on a clean clone with an empty HOME and only the distribution's python3 on the PATH (clean-clone CI at 4a34587). Fixed.
    * - 41. The 25 ns step does not close at ss_hot with the third cut's pieces.
      - risks the enable budget
      - The follower's supply switch is twice as wide and its shifter's pull-downs wider. The latch, the shifters, the switch-gate driver and the open sense are sized for the drawn cell's wiring, and pa_select's shifter loads lsb with one small inverter.
-     - The states bench prints each piece at every step. At ss_hot (@CI@): @SSHOT@. Fixed.
+     - The states bench prints each piece at every step. At ss_hot (clean-clone CI at 4a34587): vcas within 50 mV of vcas_ref at 9.3 ns, the latch set 1.8 ns after that, the switch gate under vdd 1.9 ns after the latch, open sensed 0.8 ns after the gate, the output settled at 19.8 ns. Fixed.
    * - 42. A switch-open condition read from vcas fights the level step.
      - risks the states row and vds_hv_switching
      - The sense sets a latch (go) that only the cell's own falling enable clears.
-     - The states bench counts switch-gate crossings of vddh/2 per dwell, on the gate averaged over two periods, beyond the one of the joining or leaving cell (extra_switch_edges). Fixed: 0 at every corner (@CI@).
+     - The states bench counts switch-gate crossings of vddh/2 per dwell, on the gate averaged over two periods, beyond the one of the joining or leaving cell (extra_switch_edges). Fixed: 0 at every corner (clean-clone CI at 4a34587).
    * - 44. Cutting the runs alone does not reach the CI budget, so the CPU per transient must come down first.
      - risks the CI aim
      - Where the CPU of one 40 ns transient goes was measured with rusage: 83% device load, 3.9 Newton iterations per point. Step limit, saved vectors, tolerances and method were tried (Design notes, CPU of a whole-amplifier transient). Only vntol = 1e-4 on the RF benches' option line held the figures within the rule, for 5.5% fewer iterations. Every cut in time points moved AM-PM by about 0.5 deg or the gain by more than 0.02 dB.
-     - Still open and listed (ci_time) where the clean-clone run misses the budget; one transient alone takes about 42 s against the plan's 25 s.
+     - The clean-clone run meets both CI figures (case 38). The plan's 25 s for one 40 ns transient alone is still missed, at about 42 s, and is recorded in the design notes rather than listed, because the CI time that it serves is met.

@@ -1,6 +1,6 @@
 # BAMCO
 
-BAMCO is a segmented class-AB power amplifier for a 2.2 GHz radio transceiver on IHP SG13G2. An input L-match and an always-on, resistively fed driver feed four identical pseudodifferential cascode cells through series caps and a shunt-inductor interstage, whose fifth coil holds the driver's common-mode step off the cell gates. Each cell drives the centre-tapped primary of its own transformer, and the four secondaries are stacked in series with a cap_cmim capacitor and two 1 nH bond wires into the 50 ohm load. Output power steps with the number of cells that are on. An off cell's primary is shorted by an sg13_hv switch, so that the combiner keeps its efficiency in back-off. The bias caps the cells' idle current at the hot corners with a reference made of MOS devices alone, and sets the cascode-gate level from nodes that follow neither supply.
+BAMCO is a segmented class-AB power amplifier for a 2.2 GHz radio transceiver on IHP SG13G2. An input L-match and an always-on, resistively fed driver feed four identical pseudodifferential cascode cells through series caps and a shunt-inductor interstage, whose fifth coil holds the driver's common-mode step off the cell gates. Each cell drives the centre-tapped primary of its own transformer, and the four secondaries are stacked in series with a cap_cmim capacitor and two 1 nH bond wires into the 50 ohm load. Output power steps with the number of cells that are on. An off cell's primary is shorted by an sg13_hv switch, so that the combiner keeps its efficiency in back-off. The bias caps the cells' idle current at the hot corners with a reference made of MOS devices alone, and sets the cascode-gate level from nodes that follow neither supply. A joining cell's switch opens once a sense of its own cascode-gate follower's current shows the gate settled, and that sense sets a latch that only the cell's falling enable clears, so every state step settles within 20 ns.
 
 ```
             ┌──────────┐ iref_drv, iref1..4, vcas_gate
@@ -19,40 +19,42 @@ pa_cell is drawn (layout/pa_cell.py) and every whole-amplifier bench simulates i
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/bamco.toml` in the clean-clone run of `bash .ci/run` at commit cab2546, worst case over the five locked corners. pa_cell is simulated from its extraction inside the whole amplifier, and pa_bias, pa_select, pa_driver and the passive blocks from their schematics. signoff's status column reads "on the schematic" for these rows although pa_cell in them is its extraction; its notes list pa_bias, pa_select and pa_driver as the blocks simulated from their netlists. The model row compares the model with those same transistor runs. The run ended SIGNOFF OPEN: the one row that fails, driver_swing, is listed in signoff/pending, together with the plan's budgets that this revision still misses (P1dB of 16.5 dBm at ss_hot, 14 dB of state-1 gain at ss_hot, the state-1 idle current at ff_hot, the cascode-gate loop at ss_hot_bcs) and the CI time. doc/datasheet.md gives the figures corner by corner and per state, and doc/crossings.md the crossings of the specification's ranges, where P1dB now holds 16 dBm at all six. One device was added after that run, an sg13_hv cascode on the cap reference's start-up sense, whose sg13_lv device had held 1.64 V in the run with vddh arriving late. The quiescent and startup benches at tt, ss_cold and ff_hot gave the same figures with it (`signoff sim`), and the whole run was not repeated.
+The table is spec/table.md of `signoff run signoff/bamco.toml` in the clean-clone run of `bash .ci/run` at commit 4a34587, worst case over the five locked corners, run with an empty HOME and only the distribution's python3 on the PATH. pa_cell is simulated from its extraction inside the whole amplifier, and pa_bias, pa_select, pa_driver and the passive blocks from their schematics. signoff's status column reads "on the schematic" for these rows although pa_cell in them is its extraction; its notes list pa_bias, pa_select and pa_driver as the blocks simulated from their netlists. The model row compares the model with those same transistor runs. The run ended SIGNOFF OPEN: the one row that fails, driver_swing, is listed in signoff/pending, together with the plan's budgets that this revision still misses (P1dB of 16.5 dBm at ss_hot, 14 dB of state-1 gain at ss_hot, the state-1 idle current at ff_hot, the cascode-gate loop at ss_hot_bcs) and the floating start-up node found with vddh arriving late. The driver_swing row now reads 2.2 GHz alone; the band edges are in doc/driver_band.md. doc/datasheet.md gives the figures corner by corner and per state, and doc/crossings.md the crossings of the specification's ranges.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Output P1dB, all segments on, 2.2 GHz, 50 ohm | at least 16 dBm | 16.259 dBm | ss_hot | met |
-| Drain efficiency at P1dB, all segments on | at least 20 % | 26.239 % | ss_hot | met |
-| Largest drain-source voltage of any sg13_lv device over the compression run | at most 1.3 V | 1.1511 V | ff_hot | met |
-| Largest drain-source voltage of any sg13_hv device or off switch over the compression run | at most 3.3 V | 3.1662 V | ff_hot | met |
-| Largest drain-source voltage of any sg13_lv device while the states are stepped up and down | at most 1.3 V | 1.2058 V | ff_hot | met |
-| Largest drain-source voltage of any sg13_hv device or off switch while the states are stepped up and down | at most 3.3 V | 3.255 V | ff_cold | met |
-| Output P1dB at typical, stretch goal | at least 19 dBm | 17.439 dBm | tt | missed (stretch) |
-| AM-PM at P1dB, all segments on, stretch goal | at most 8 deg | 6.8878 deg | ff_cold | met (stretch) |
-| Drain efficiency of one segment at its P1dB over that of four segments at the same output | at least 1.5 | 2.1762 | ss_cold | met |
-| Saturated output at fixed drive at 1.8 and 2.5 GHz against 2.2 GHz, all segments on | at most 1 dB | 0.98708 dB | ss_hot | met |
-| Small-signal gain at 2.2 GHz, lowest over states 1 to 4 | at least 13 dB | 13.771 dB | ss_hot | met |
-| Rollett K, lowest over 0.1 to 10 GHz and states 1 to 4 (must exceed 1) | at least 1 | 6.8031 | ff_cold | met |
+| Output P1dB, all segments on, 2.2 GHz, 50 ohm | at least 16 dBm | 16.271 dBm | ss_hot | met |
+| Drain efficiency at P1dB, all segments on | at least 20 % | 26.241 % | ss_hot | met |
+| Largest drain-source voltage of any sg13_lv device over the compression run | at most 1.3 V | 1.153 V | ff_hot | met |
+| Largest drain-source voltage of any sg13_hv device or off switch over the compression run | at most 3.3 V | 3.1585 V | ff_hot | met |
+| Largest drain-source voltage of any sg13_lv device while the states are stepped up and down | at most 1.3 V | 1.2038 V | ff_hot | met |
+| Largest drain-source voltage of any sg13_hv device or off switch while the states are stepped up and down | at most 3.3 V | 3.2712 V | ff_cold | met |
+| Output P1dB at typical, stretch goal | at least 19 dBm | 17.458 dBm | tt | missed (stretch) |
+| AM-PM at P1dB, all segments on, stretch goal | at most 8 deg | 6.8851 deg | ff_cold | met (stretch) |
+| Drain efficiency of one segment at its P1dB over that of four segments at the same output | at least 1.5 | 2.1775 | ss_cold | met |
+| Saturated output at fixed drive at 1.8 and 2.5 GHz against 2.2 GHz, all segments on | at most 1 dB | 0.99344 dB | ss_hot | met |
+| Small-signal gain at 2.2 GHz, lowest over states 1 to 4 | at least 13 dB | 13.817 dB | ss_hot | met |
+| Rollett K, lowest over 0.1 to 10 GHz and states 1 to 4 (must exceed 1) | at least 1 | 6.8208 | ff_cold | met |
 | Rollett delta magnitude, highest over 0.1 to 10 GHz and states 1 to 4 (must stay below 1) | at most 1 | 0.99962 | ff_hot | met |
-| Quiescent supply power, all segments on, from a transient | at most 100 mW | 95.618 mW | tt | met |
-| Time from the end of a supply ramp until the bias reference is within 5% of its final value | at most 2000 ns | 518.52 ns | ss_cold | met |
-| Smallest output step between adjacent states, stepping up and down in one run, typical corner | at least 1 dB | 1.7589 dB | tt | met |
-| Smallest output step between adjacent states, stepping up and down in one run | at least 1 dB | 1.3705 dB | ss_cold | met |
-| Largest DC current split between the two halves of a cell, mismatch samples (reported; the specification sets no limit) | no limit | 2.7932 % | tt sample 1 | measured (stretch) |
-| Second harmonic at the output near P1dB, mismatch samples (reported; the specification sets no limit) | no limit | -63.325 dBc | tt sample 1 | measured (stretch) |
-| Largest per-state output power difference between the model and the transistors | at most 1 dB | 0.3021 dB | ss_hot | met |
-| Driver output swing per side at its own 1 dB compression, loaded by the four cells | at least 0.45 V | 0.34923 V | ss_hot | missed |
+| Quiescent supply power, all segments on, from a transient | at most 100 mW | 95.656 mW | tt | met |
+| Time from the end of a supply ramp until the bias reference is within 5% of its final value | at most 2000 ns | 521.1 ns | ss_cold | met |
+| Smallest output step between adjacent states, stepping up and down in one run, typical corner | at least 1 dB | 1.7713 dB | tt | met |
+| Smallest output step between adjacent states, stepping up and down in one run | at least 1 dB | 1.655 dB | ss_hot | met |
+| Largest DC current split between the two halves of a cell, mismatch samples (reported; the specification sets no limit) | no limit | 3.186 % | tt sample 1 | measured (stretch) |
+| Second harmonic at the output near P1dB, mismatch samples (reported; the specification sets no limit) | no limit | -59.403 dBc | tt sample 1 | measured (stretch) |
+| Largest per-state output power difference between the model and the transistors | at most 1 dB | 0.2968 dB | ss_hot | met |
+| Driver output swing per side at its own 1 dB compression, loaded by the four cells | at least 0.45 V | 0.38445 V | ss_hot | missed |
 | Differential on resistance of the shorting switch of an off cell, vddh = vdd + 1.45 V at ss | at most 10 ohm | 9.2479 ohm | ss_hot | met |
-| Smallest drain-source voltage of a cell's reference mirror output, all segments on | at least 0.15 V | 0.87966 V | ss_cold | met |
-| Phase margin of the cascode-gate loop that drives the cells' vcas followers | at least 45 deg | 84.287 deg | ff_cold | met |
+| Smallest drain-source voltage of a cell's reference mirror output, all segments on | at least 0.15 V | 0.87965 V | ss_cold | met |
+| Phase margin of the cascode-gate loop that drives the cells' vcas followers | at least 45 deg | 84.329 deg | ff_cold | met |
 | Phase margin of the loop that sets the driver's V/R reference current | at least 45 deg | 87.762 deg | ff_cold | met |
-| Time from the end of a supply ramp until vcas_ref is within 2% of its final value | at most 2000 ns | 1081.8 ns | ss_cold | met |
+| Time from an enable edge until the output stays within 0.5 dB of the new state's output, every step up and down | at most 25 ns | 19.751 ns | ss_hot | met |
+| Distance of a joining cell's vcas from vcas_ref when its switch gate falls through vddh/2 | at most 50 mV | 34.526 mV | ff_cold | met |
+| Time from the end of a supply ramp until vcas_ref is within 2% of its final value | at most 2000 ns | 1087.6 ns | ss_cold | met |
 
-The second cut's circuits, run whole at commit 94a5eea with pa_cell from its schematic netlist outside CI, missed the band row (1.21 dB at ss_hot) and gave every other row then present the same status as its drawn cell. doc/datasheet.md keeps that comparison, which was not run again for the level by state.
+The second cut's circuits, run whole at commit 94a5eea with pa_cell from its schematic netlist outside CI, missed the band row (1.21 dB at ss_hot) and gave every other row then present the same status as its drawn cell. doc/datasheet.md keeps that comparison, which was not run again.
 
-`signoff run signoff/pa_cell.toml` on the drawn cell ended SIGNOFF PASS in the same run: no DRC error, an LVS match, 62,273 um2, the switch's on resistance at most 9.28 ohm (ss_hot) on the extraction, and both of its faults caught. Both faults of bamco.toml were caught too: the driver's neutralization on the wrong side by Rollett K, and the interstage coil ten times too small by the gain row.
+`signoff run signoff/pa_cell.toml` on the drawn cell ended SIGNOFF PASS in the same run: no DRC error, an LVS match, 69,554 um2, the switch's on resistance at most 9.28 ohm (ss_hot) on the extraction, and both of its faults caught. Both faults of bamco.toml were caught too: the driver's neutralization on the wrong side by Rollett K, and the interstage coil ten times too small by the gain row.
 
 ## Ports
 
@@ -115,27 +117,23 @@ Four targets run outside CI. `make -j6 crossings` runs each block's shortest ben
 
 ## Run time
 
-`bash .ci/run` on a clean clone of commit cab2546 with an empty HOME took 28.9 minutes of wall time and 160.5 core-minutes (user CPU) on this 8-core machine, nearly all of it in `signoff run signoff/bamco.toml`. That is inside the specification's 30 minutes and over the plan's 130 core-minutes (listed in signoff/pending). For its first 20 minutes a crossing run outside CI (vddh arriving late) shared the machine. The clean-clone run at cfcde13 took 35.8 minutes and 215 core-minutes, and the second cut, at eddd273, 17.0 minutes and 95 core-minutes.
+`bash .ci/run` on a clean clone of commit 4a34587, with an empty HOME and only the distribution's python3 on the PATH, took 15.4 minutes of wall time and 96.9 core-minutes (user CPU) on this 8-core machine, alone on it. That meets the specification's 30 minutes and the plan's 130 core-minutes. The clean-clone run at cab2546 took 28.9 minutes and 160.5 core-minutes, and the first run of this revision, at f2abd01, 26.8 minutes and 168.8 core-minutes while other runs shared the machine, so a figure taken under load is well above one taken alone.
 
-The class-AB cap and the level independent of vddh added 27 transistors to pa_bias, and the interstage a fifth coil and two series caps. The compress bench at tt took 288 s of user CPU against 267 s at b996a1f, the two run side by side while two other single-thread runs shared the machine.
+The cuts since cab2546 are these (Design notes, run time, shortened runs, CPU of a whole-amplifier transient and enable steps): the driver bench runs 2.2 GHz alone in CI, band runs 22 ns, the four-cell levels of backoff 20 ns, the model bench's runs 9, 6 and 16 ns, the states dwells 30 ns instead of 40, and the RF benches use vntol = 1e-4. Each was checked by running its bench at one corner before and after, with no figure moving by more than 0.02 dB or 5 mV. The sensed switch opening added 44 transistors to every whole-amplifier run, which took the compress bench at tt from 261.5 to 298.7 s of CPU, the two run side by side. One 40 ns transient alone still takes about 42 s against the plan's 25 s.
 
-The level by state added about 90 transistors (pa_select, four more devices in each cell and the reference boost) to the 204 of every whole-amplifier run. With the same number of iterations each run costs more: the compress bench at tt on the schematic took 369 s of CPU against 292 s for the second cut, both measured while other runs shared the machine. The transient benches now use KLU, which took 14% off a 60 ns states run. With eight runs at a time the CI run spent about twice the CPU per bench that a run alone takes.
+Wall time of each bench in that run, summed over its five corners (the benches run eight at a time, so this is close to their CPU):
 
-CPU time of each bench at tt with the extracted pa_cell at the second cut (eddd273), measured with `/usr/bin/time signoff sim signoff/bamco.toml BENCH --corner tt` one at a time. They were not measured again, and the whole-amplifier benches now take about a quarter more:
-
-| Bench | What it runs | CPU (s) |
+| Bench | What it runs | Time (s) |
 |---|---|---|
-| compress | AC, then six 40 ns transients, all on | 117 |
-| backoff | eight 40 ns transients, one segment and then four | 190 |
-| band | three 40 ns transients at 1.8, 2.2 and 2.5 GHz | 95 |
-| states | operating points of states 1 and 4, then one 280 ns transient, states 1, 2, 3, 4, 3, 2, 1 | 333 |
-| driver | operating point, then per frequency an AC and five 20 ns transients, at 1.8, 2.2 and 2.5 GHz (2.2 GHz alone now, 145 s at tt against 423 s for the three on the circuits of a26a699) | 217 |
-| model | block decks (a cell's admittance, four cells at five levels of 10 ns, the driver per state at two levels of 7 ns), then the whole amplifier per state with .noise and a 20 ns transient | 129 |
-| smallsig | AC, 0.1 to 10 GHz, forward and reverse in four states | 9 |
-| quiescent | 2.3 us transient from a supply ramp, all on and then state 1 | 8 |
-| startup | operating point and a 3 us transient from a supply ramp | 8 |
-| vcas_loop | operating point, two loop-gain AC runs and a 3 us start-up transient of pa_bias with four pa_cells (28 s now) | 4 |
-| cell | operating point and AC of one cell | 5 |
-| mismatch | one 40 ns transient a sample, ten fixed-seed samples at tt only | 26 for the deck without mismatch |
-
-After the CI run at cab2546 the runs that the specification does not fix were shortened: band to 22 ns, the two four-segment levels of backoff to 20 ns, and the model bench's runs to 9 ns (cells), 6 ns (driver) and 16 ns (whole amplifier). With the benches run alone that saves about 9 to 13 core-minutes over the five corners (Design notes, shortened runs). Mismatch keeps 40 ns, because its second harmonic is not settled to 0.02 dB even inside the 40 ns run.
+| model | block decks (a cell's admittance, four cells at five levels of 9 ns, the driver per state at two levels of 6 ns), then the whole amplifier per state with .noise and a 16 ns transient | 1145 |
+| states | operating points of states 1 and 4, then one 210 ns transient, states 1, 2, 3, 4, 3, 2, 1 | 1079 |
+| backoff | six 40 ns transients of one segment and two 20 ns transients of four | 977 |
+| compress | AC, then six 40 ns transients, all on | 924 |
+| driver | operating point, an AC and five 20 ns transients at 2.2 GHz | 401 |
+| mismatch | one 40 ns transient a sample, ten fixed-seed samples at tt only | 345 |
+| band | three 22 ns transients at 1.8, 2.2 and 2.5 GHz | 316 |
+| smallsig | AC, 0.1 to 10 GHz, forward and reverse in four states | 112 |
+| vcas_loop | operating point, two loop-gain AC runs and a 3 us start-up transient of pa_bias with four pa_cells | 90 |
+| quiescent | 2.3 us transient from a supply ramp, all on and then state 1 | 59 |
+| startup | operating point and a 3 us transient from a supply ramp | 42 |
+| cell | operating point and AC of one cell | 7 |

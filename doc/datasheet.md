@@ -2,7 +2,7 @@
 
 BAMCO is a 2.2 GHz segmented class-AB power amplifier on IHP SG13G2. An always-on driver feeds four switchable pseudodifferential cascode cells, and a series transformer combiner adds their outputs into 50 ohm. Output power steps with the number of cells that are on (the state, 1 to 4), and the primary of every off cell is shorted so that the combiner keeps its efficiency in back-off.
 
-Unless a line says otherwise, every figure comes from the clean-clone run of `bash .ci/run` at commit cab2546 (`signoff run signoff/bamco.toml`, the locked corners). Transistor figures simulate the drawn pa_cell from its extraction inside the whole amplifier, with the other blocks from their schematics. Model figures come from the model (doc/model.md), fitted at each corner by the model bench of the same run, or, where a line says so, from `make records` at tt, a run of the same model bench outside CI. Figures that miss the specification are marked, and signoff/pending lists them with their reasons.
+Unless a line says otherwise, every figure comes from the clean-clone run of `bash .ci/run` at commit 4a34587 (`signoff run signoff/bamco.toml`, the locked corners). Transistor figures simulate the drawn pa_cell from its extraction inside the whole amplifier, with the other blocks from their schematics. Model figures come from the model (doc/model.md), fitted at each corner by the model bench of the same run, or, where a line says so, from `make records` at tt, a run of the same model bench outside CI. Figures that miss the specification are marked, and signoff/pending lists them with their reasons.
 
 ## Pins
 
@@ -26,7 +26,7 @@ Unless a line says otherwise, every figure comes from the clean-clone run of `ba
 | Frequency | 2.2 GHz, band edges 1.8 and 2.5 GHz |
 | Source and load | 100 ohm differential, 50 ohm |
 
-vddh must be up before RF and before any enable. With vddh arriving 1 us after the other supplies, the enables and the RF, an sg13_lv device reached 1.637 V, the cap reference's start-up sense device, which has since been cascoded; the run was not repeated (doc/crossings.md, listed in signoff/pending). The bias reference starts on its own from a supply ramp (start-up time below).
+vddh must be up before RF and before any enable. With vddh arriving 1 us after the other supplies, the enables and the RF, the node between the cap reference's start-up sense device and its cascode floats and was kicked to 5.36 V as the reference started, across an sg13_lv device (doc/crossings.md, Design notes, listed in signoff/pending). The bias reference starts on its own from a supply ramp (start-up time below).
 
 The locked corners are:
 
@@ -44,20 +44,20 @@ The transistor benches measure P1dB with all cells on (compress) and with one (b
 
 | Figure | Source | State 1 | State 2 | State 3 | State 4 |
 |---|---|---|---|---|---|
-| Small-signal gain at 2.2 GHz (dB) | transistors, smallsig | 17.92 | 21.34 | 22.93 | 23.88 |
+| Small-signal gain at 2.2 GHz (dB) | transistors, smallsig | 17.95 | 21.37 | 22.94 | 23.89 |
 | Small-signal gain at 2.2 GHz (dB) | model, records | 18.37 | 21.70 | 23.26 | 24.24 |
 | Small-signal gain at 1.8 / 2.5 GHz (dB) | transistors, smallsig at cfcde13 | 5.9 / 14.4 | 11.8 / 18.8 | 15.0 / 20.7 | 16.9 / 21.5 |
 | Small-signal gain at 1.8 / 2.5 GHz (dB) | model, records | 6.4 / 14.1 | 12.1 / 18.8 | 15.0 / 20.9 | 16.8 / 21.9 |
-| Output P1dB (dBm) | transistors, backoff and compress | 5.14 |  |  | 17.44 |
+| Output P1dB (dBm) | transistors, backoff and compress | 5.15 |  |  | 17.46 |
 | Output P1dB (dBm) | model, records | 2.99 | 8.67 | 15.06 | 17.47 |
-| Drain efficiency at P1dB (%) | transistors, backoff and compress | 16.6 |  |  | 30.3 |
+| Drain efficiency at P1dB (%) | transistors, backoff and compress | 16.6 |  |  | 30.4 |
 | Drain efficiency at P1dB (%) | model, records | 12.3 | 18.2 | 28.5 | 32.0 |
 | Drain efficiency in back-off, at the one-cell P1dB output (%) | transistors, backoff | 16.6 |  |  | 6.1 |
 | Output at -5 dBm (dBm) | transistors, model bench | 7.30 | 12.02 | 15.93 | 17.62 |
 | Output at -5 dBm (dBm) | model, model bench | 7.14 | 11.92 | 15.94 | 17.73 |
 | Drain efficiency at -5 dBm (%) | model, records | 19.7 | 25.8 | 31.7 | 33.1 |
-| Output at +6 dBm (dBm) | transistors, states | 7.71 | 12.56 | 16.63 | 18.41 |
-| Output at +6 dBm, 1.8 / 2.2 / 2.5 GHz (dBm) | transistors, band |  |  |  | 18.64 / 18.43 / 17.57 |
+| Output at +6 dBm (dBm) | transistors, states, settled | 7.73 | 12.58 | 16.65 | 18.43 |
+| Output at +6 dBm, 1.8 / 2.2 / 2.5 GHz (dBm) | transistors, band |  |  |  | 18.65 / 18.44 / 17.57 |
 | Output at +6 dBm, 1.8 / 2.2 / 2.5 GHz (dBm) | model, records | 6.71 / 7.73 / 7.23 | 11.71 / 12.70 / 12.18 | 15.96 / 16.76 / 16.26 | 17.99 / 18.52 / 18.11 |
 | Band deviation (dB) | transistors, band |  |  |  | 0.86 |
 | Band deviation (dB) | model, records | 1.02 | 0.99 | 0.80 | 0.53 |
@@ -73,16 +73,16 @@ The transistor benches measure P1dB with all cells on (compress) and with one (b
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| Output P1dB (dBm) | 17.44 | 16.26 | 17.56 | 17.40 | 17.65 | at least 16 |
-| Small-signal gain (dB) | 24.23 | 20.55 | 22.14 | 22.36 | 26.49 |  |
-| Drain efficiency at P1dB (%) | 30.3 | 26.2 | 32.7 | 28.3 | 30.9 | at least 20 |
+| Output P1dB (dBm) | 17.46 | 16.27 | 17.58 | 17.42 | 17.68 | at least 16 |
+| Small-signal gain (dB) | 24.24 | 20.58 | 22.16 | 22.36 | 26.47 |  |
+| Drain efficiency at P1dB (%) | 30.4 | 26.2 | 32.7 | 28.4 | 31.0 | at least 20 |
 | Drain minimum at P1dB (V) | 0.48 | 0.53 | 0.37 | 0.58 | 0.53 |  |
-| AM-PM at P1dB (deg) | 4.89 | 3.31 | 4.31 | 4.41 | 6.89 | at most 8 (stretch) |
-| Output drift of the top level, 10-19 to 31-40 ns (dB) | 0.015 | 0.022 | 0.016 | 0.017 | 0.013 | within 0.1 (plan) |
-| Largest sg13_lv drain-source, compress run (V) | 1.09 | 1.13 | 1.03 | 1.15 | 1.09 | at most 1.3 |
-| Largest sg13_hv drain-source, compress run (V) | 3.01 | 2.87 | 2.86 | 3.17 | 3.16 | at most 3.3 |
+| AM-PM at P1dB (deg) | 4.88 | 3.28 | 4.28 | 4.37 | 6.89 | at most 8 (stretch) |
+| Output drift of the top level, 10-19 to 31-40 ns (dB) | 0.016 | 0.022 | 0.016 | 0.017 | 0.013 | within 0.1 (plan) |
+| Largest sg13_lv drain-source, compress run (V) | 1.10 | 1.13 | 1.03 | 1.15 | 1.09 | at most 1.3 |
+| Largest sg13_hv drain-source, compress run (V) | 3.01 | 2.86 | 2.86 | 3.16 | 3.16 | at most 3.3 |
 
-The stretch goal of 19 dBm at tt is missed (17.44 dBm). The plan's design point of 16.5 dBm is met at every corner but ss_hot (16.26 dBm, listed in signoff/pending).
+The stretch goal of 19 dBm at tt is missed (17.46 dBm). The plan's design point of 16.5 dBm is met at every corner but ss_hot (16.27 dBm, listed in signoff/pending).
 
 ![Compression at tt, transistors](plots/compression_tt.png)
 
@@ -92,10 +92,10 @@ Saturated output at one fixed drive of +6 dBm available, about 10 dB past the in
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| Output at 1.8 GHz (dBm) | 18.64 | 17.35 | 18.33 | 18.52 | 19.29 |  |
-| Output at 2.2 GHz (dBm) | 18.43 | 17.36 | 18.07 | 18.47 | 18.88 |  |
-| Output at 2.5 GHz (dBm) | 17.57 | 16.37 | 17.20 | 17.53 | 17.97 |  |
-| Larger deviation from 2.2 GHz (dB) | 0.86 | 0.99 | 0.88 | 0.94 | 0.90 | at most 1 |
+| Output at 1.8 GHz (dBm) | 18.65 | 17.35 | 18.34 | 18.52 | 19.30 |  |
+| Output at 2.2 GHz (dBm) | 18.43 | 17.36 | 18.08 | 18.48 | 18.89 |  |
+| Output at 2.5 GHz (dBm) | 17.57 | 16.37 | 17.19 | 17.53 | 17.98 |  |
+| Larger deviation from 2.2 GHz (dB) | 0.86 | 0.99 | 0.89 | 0.95 | 0.91 | at most 1 |
 
 The model's sweep from 1.6 to 2.7 GHz (`make records` at tt) moves its 2.2 GHz figure by the ratio that the driver's small-signal sweep, the cell's own output admittance and a shared drain-voltage knee give. At tt it reads 17.99 / 18.52 / 18.11 dBm at 1.8, 2.2 and 2.5 GHz with all cells on, against 18.64 / 18.43 / 17.57 dBm from the band bench. It gives less than half of the drop at 2.5 GHz and reads 0.65 dB low at 1.8 GHz, where the transistors gain 0.21 dB, so its band figures are rough, within about 0.7 dB of the transistors with all cells on. Its figures for states 1 to 3 are in doc/model_records.md.
 
@@ -107,29 +107,31 @@ Small-signal gain |S21| at 2.2 GHz from the 100 ohm differential source into 50 
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| Gain, state 1 (dB) | 17.92 | 13.77 | 15.53 | 16.79 | 20.82 | at least 13 |
-| Gain, state 2 (dB) | 21.34 | 17.56 | 19.10 | 20.00 | 23.96 | at least 13 |
-| Gain, state 3 (dB) | 22.93 | 19.19 | 20.88 | 21.18 | 25.31 | at least 13 |
-| Gain, state 4 (dB) | 23.88 | 20.25 | 21.84 | 21.99 | 26.10 | at least 13 |
-| S11, state 1 (dB) | -16.1 | -16.5 | -18.0 | -13.2 | -13.0 |  |
-| S11, state 4 (dB) | -15.2 | -15.2 | -16.1 | -12.6 | -12.3 |  |
-| Rollett K, lowest | 15.46 | 19.10 | 13.96 | 21.31 | 6.80 | above 1 |
+| Gain, state 1 (dB) | 17.95 | 13.82 | 15.57 | 16.82 | 20.84 | at least 13 |
+| Gain, state 2 (dB) | 21.37 | 17.60 | 19.14 | 20.02 | 23.97 | at least 13 |
+| Gain, state 3 (dB) | 22.94 | 19.23 | 20.91 | 21.19 | 25.31 | at least 13 |
+| Gain, state 4 (dB) | 23.89 | 20.27 | 21.86 | 22.00 | 26.08 | at least 13 |
+| S11, state 1 (dB) | -16.1 | -16.4 | -17.9 | -13.1 | -12.9 |  |
+| S11, state 4 (dB) | -15.1 | -15.1 | -16.1 | -12.6 | -12.3 |  |
+| Rollett K, lowest | 15.35 | 19.11 | 13.98 | 21.21 | 6.82 | above 1 |
 | Rollett \|delta\|, highest | 0.9995 | 0.9994 | 0.9994 | 0.9996 | 0.9996 | below 1 |
-| Output, state 1 (dBm) | 7.71 | 6.88 | 7.09 | 8.11 | 7.87 |  |
-| Output, state 2 (dBm) | 12.56 | 11.90 | 11.41 | 12.87 | 12.27 |  |
-| Output, state 3 (dBm) | 16.63 | 14.47 | 14.15 | 16.75 | 17.11 |  |
-| Output, state 4 (dBm) | 18.41 | 17.38 | 17.83 | 18.45 | 18.84 |  |
-| Smallest step over the run (dB) | 1.76 | 1.52 | 1.37 | 1.70 | 1.69 | at least 1 |
-| Largest sg13_lv drain-source, states run (V) | 1.18 | 1.20 | 1.16 | 1.21 | 1.16 | at most 1.3 |
-| Largest sg13_hv drain-source, states run (V) | 3.10 | 2.95 | 2.95 | 3.25 | 3.26 | at most 3.3 |
-| Enable edge to output within 0.5 dB, slowest step up (ns) | 0 | 0 | 0 | 0 | 0 | at most 25 (project row) |
-| Enable edge to output within 0.5 dB, slowest step down (ns) | 0 | 0 | 0 | 0 | 0 | at most 25 (project row) |
+| Output, state 1 (dBm) | 7.73 | 6.89 | 7.11 | 8.12 | 7.89 |  |
+| Output, state 2 (dBm) | 12.58 | 11.92 | 12.05 | 12.90 | 12.30 |  |
+| Output, state 3 (dBm) | 16.65 | 15.60 | 16.27 | 16.75 | 17.11 |  |
+| Output, state 4 (dBm) | 18.43 | 17.39 | 18.08 | 18.46 | 18.85 |  |
+| Smallest step over the run (dB) | 1.77 | 1.65 | 1.72 | 1.71 | 1.70 | at least 1 |
+| Largest sg13_lv drain-source, states run (V) | 1.18 | 1.20 | 1.16 | 1.20 | 1.16 | at most 1.3 |
+| Largest sg13_hv drain-source, states run (V) | 3.10 | 2.94 | 3.01 | 3.25 | 3.27 | at most 3.3 |
+| Enable edge to output within 0.5 dB, slowest step up (ns) | 12.9 | 19.8 | 15.5 | 11.7 | 8.9 | at most 25 (project row) |
+| Enable edge to output within 0.5 dB, slowest step down (ns) | 14.1 | 19.3 | 18.6 | 11.1 | 8.9 | at most 25 (project row) |
 | Switch edges beyond the joining or leaving cell's own | 0 | 0 | 0 | 0 | 0 | none |
-| vcas against vcas_ref when a switch opens, largest (mV) | 38 | 12 | 36 | 45 | 17 | at most 50 (project row) |
+| vcas against vcas_ref when a switch opens, largest (mV) | 34 | 19 | 17 | 33 | 35 | at most 50 (project row) |
 | Low and high cascode-gate level (V) | 1.329 / 1.528 | 1.499 / 1.684 | 1.392 / 1.581 | 1.279 / 1.488 | 1.161 / 1.370 | |
-| On cells' vcas against the level of the state, largest (mV) | 15 | 19 | 17 | 20 | 15 | at most 30 (plan) |
-| Step down: the others at the low level, before the leaving switch closes, smallest lead (ns) | 7.3 | 14.2 | 12.3 | 5.6 | 3.2 | above 0 (plan) |
-| Step down: leaving switch closed, before its bias goes, smallest lead (ns) | 14.0 | 18.1 | 21.7 | 9.4 | 7.4 | above 0 (plan) |
+| On cells' vcas against the level of the state, largest (mV) | 16 | 20 | 14 | 22 | 17 | at most 30 (plan) |
+| Step down: the others at the low level, before the leaving switch closes, smallest lead (ns) | 5.5 | 10.6 | 10.3 | 3.5 | 3.2 | above 0 (plan) |
+| Step down: leaving switch closed, before its bias goes, smallest lead (ns) | 6.3 | 10.3 | 8.4 | 4.9 | 3.0 | above 0 (plan) |
+
+The slowest step is the one from state 2 to 3 at ss_hot, where the level also rises. From its enable edge the joining cell's vcas is within 50 mV of vcas_ref at 9.3 ns, the sense reads ready at 9.9 ns and the latch is set at 11.1 ns, the switch gate is under vdd at 13.0 ns and open is sensed at 13.8 ns, the level rises at 18.1 ns and the output is within 0.5 dB at 19.8 ns. The same step at tt takes 12.9 ns. On a step down the leaving switch closes after the enable's fall has passed an RC delay, so that the other cells' vcas reaches the low level first, and the output follows within about 1 ns.
 
 ![Small-signal gain per state at tt, transistors](plots/gain_tt.png)
 
@@ -141,8 +143,8 @@ One cell is driven to its own P1dB, and four cells are then driven to the same o
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| One-segment P1dB (dBm) | 5.14 | 3.92 | 5.60 | 5.28 | 4.09 |  |
-| One-segment efficiency there (%) | 16.6 | 12.7 | 17.9 | 15.8 | 14.6 |  |
+| One-segment P1dB (dBm) | 5.15 | 3.91 | 5.61 | 5.29 | 4.13 |  |
+| One-segment efficiency there (%) | 16.6 | 12.7 | 17.9 | 15.8 | 14.7 |  |
 | Four-segment efficiency at that output (%) | 6.1 | 5.3 | 8.2 | 5.5 | 5.1 |  |
 | Ratio | 2.74 | 2.38 | 2.18 | 2.85 | 2.87 | at least 1.5 |
 
@@ -152,26 +154,26 @@ The largest drain-source voltage of every device of each class, over the compres
 
 | Device class | Limit (V) | Compression run, worst (V) | Margin (V) | States run, worst (V) | Margin (V) |
 |---|---|---|---|---|---|
-| sg13_lv | 1.3 | 1.15 (ff_hot) | +0.15 | 1.21 (ff_hot) | +0.09 |
-| sg13_hv and the off switch | 3.3 | 3.17 (ff_hot) | +0.13 | 3.26 (ff_cold) | +0.045 |
+| sg13_lv | 1.3 | 1.15 (ff_hot) | +0.15 | 1.20 (ff_hot) | +0.10 |
+| sg13_hv and the off switch | 3.3 | 3.16 (ff_hot) | +0.14 | 3.27 (ff_cold, pa_select's shifter) | +0.029 |
 
 ## Supply, bias and start-up
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| vcas_ref (V) | 1.528 | 1.681 | 1.563 | 1.488 | 1.370 |  |
+| vcas_ref (V) | 1.528 | 1.681 | 1.561 | 1.488 | 1.370 |  |
 | Cell drain current per side, idle, state 4 (mA) | 3.78 | 3.69 | 2.40 | 4.08 | 3.68 | at most 4.16, 1.1 times tt (plan) |
-| Cell drain current per side, idle, state 1 (mA) | 3.82 | 3.78 | 2.39 | 4.28 | 3.71 | at most 4.16 (plan) |
+| Cell drain current per side, idle, state 1 (mA) | 3.82 | 3.78 | 2.39 | 4.28 | 3.72 | at most 4.16 (plan) |
 | Reference mirror Vds, smallest (V) | 1.05 | 0.95 | 0.88 | 1.26 | 1.16 | at least 0.15 (project row) |
 | Driver DC drop (V) | 0.593 | 0.569 | 0.551 | 0.627 | 0.599 |  |
-| Cell-gate swing at the driver's 1 dB compression, 2.2 GHz (V) | 0.400 | 0.349 | 0.410 | 0.437 | 0.394 | at least 0.45 (project row) |
+| Cell-gate swing at the driver's 1 dB compression, 2.2 GHz (V) | 0.447 | 0.384 | 0.477 | 0.473 | 0.538 | at least 0.45 (project row) |
 | vcas loop phase margin (deg) | 86 | 92 | 85 | 86 | 84 | at least 45 (project row) |
 | Driver reference loop phase margin (deg) | 89 | 90 | 88 | 89 | 88 | at least 45 (project row) |
-| vcas_ref settling after a 1 us ramp (ns) | 517 | 819 | 1082 | 232 | 254 | at most 2000 (project row) |
-| Bias references settling after a 1 us ramp, the later of the core and the cap (ns) | 192 | 332 | 519 | 143 | 89 | at most 2000 |
+| vcas_ref settling after a 1 us ramp (ns) | 522 | 824 | 1088 | 238 | 255 | at most 2000 (project row) |
+| Bias references settling after a 1 us ramp, the later of the core and the cap (ns) | 193 | 333 | 521 | 133 | 61 | at most 2000 |
 | Shorting-switch on resistance, off cell (ohm) | 5.67 | 9.25 | 5.97 | 5.94 | 3.56 | at most 10 (project row) |
 
-Quiescent power with all segments on at tt, from a transient from the supply ramp (bench quiescent): 95.6 mW, of which vdd 46.9 mW, vddpa 45.4 mW and vddh 3.39 mW (limit 100 mW). Each cell idles at 3.78 mA per side there, and cell 1 alone, at the low level with the reference boost, at 3.82 mA. The class-AB cap holds ss_hot and ff_hot at 3.69 and 4.08 mA (doc/bias.md).
+Quiescent power with all segments on at tt, from a transient from the supply ramp (bench quiescent): 95.7 mW, of which vdd 46.9 mW, vddpa 45.4 mW and vddh 3.39 mW (limit 100 mW). Each cell idles at 3.78 mA per side there, and cell 1 alone, at the low level with the reference boost, at 3.82 mA. The class-AB cap holds ss_hot and ff_hot at 3.69 and 4.08 mA (doc/bias.md).
 
 ## Model against transistors
 
@@ -179,14 +181,14 @@ Output power per state at -5 dBm, from the model and from the whole amplifier (b
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| State 4, model / transistors (dBm) | 17.73 / 17.62 | 15.40 / 15.62 | 17.38 / 17.44 | 16.95 / 16.98 | 18.30 / 18.35 |
-| State 3, model / transistors (dBm) | 15.94 / 15.93 | 13.63 / 13.90 | 15.79 / 15.65 | 15.42 / 15.48 | 16.69 / 16.74 |
-| State 2, model / transistors (dBm) | 11.92 / 12.02 | 10.47 / 10.76 | 11.52 / 11.57 | 11.77 / 11.91 | 11.84 / 11.94 |
-| State 1, model / transistors (dBm) | 7.14 / 7.30 | 5.54 / 5.84 | 6.55 / 6.70 | 7.23 / 7.43 | 7.48 / 7.61 |
-| Gate swing of state 4, model / transistors (V) | 0.843 / 0.843 | 0.673 / 0.672 | 0.876 / 0.878 | 0.756 / 0.755 | 0.986 / 0.987 |
-| Largest difference (dB), limit 1 | 0.154 | 0.302 | 0.143 | 0.196 | 0.129 |
-| Scaled loads against the Z-parameters (dB) | 0.133 | 0.154 | 0.145 | 0.128 | 0.120 |
-| Cascode-gate level of the cell curve, state 1 / state 4 (V) | 1.333 / 1.533 | 1.504 / 1.690 | 1.395 / 1.584 | 1.285 / 1.496 | 1.164 / 1.374 |
+| State 4, model / transistors (dBm) | 17.73 / 17.62 | 15.41 / 15.62 | 17.38 / 17.44 | 16.95 / 16.98 | 18.30 / 18.35 |
+| State 3, model / transistors (dBm) | 15.94 / 15.93 | 13.65 / 13.90 | 15.79 / 15.65 | 15.42 / 15.48 | 16.69 / 16.74 |
+| State 2, model / transistors (dBm) | 11.93 / 12.03 | 10.49 / 10.77 | 11.53 / 11.58 | 11.78 / 11.92 | 11.85 / 11.96 |
+| State 1, model / transistors (dBm) | 7.15 / 7.31 | 5.55 / 5.85 | 6.56 / 6.71 | 7.24 / 7.44 | 7.49 / 7.62 |
+| Gate swing of state 4, model / transistors (V) | 0.842 / 0.843 | 0.674 / 0.673 | 0.877 / 0.878 | 0.755 / 0.755 | 0.984 / 0.986 |
+| Largest difference (dB), limit 1 | 0.160 | 0.297 | 0.142 | 0.196 | 0.131 |
+| Scaled loads against the Z-parameters (dB) | 0.133 | 0.154 | 0.145 | 0.126 | 0.121 |
+| Cascode-gate level of the cell curve, state 1 / state 4 (V) | 1.334 / 1.534 | 1.505 / 1.692 | 1.396 / 1.585 | 1.287 / 1.497 | 1.165 / 1.375 |
 
 ## Noise floor
 
@@ -194,14 +196,14 @@ Output noise density at rf_out at 2.2 GHz into 50 ohm, from .noise of the whole 
 
 | State | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| 1 | -150.4 | -153.4 | -154.2 | -149.9 | -148.3 |
-| 2 | -147.3 | -150.1 | -151.0 | -147.0 | -145.5 |
-| 3 | -145.9 | -148.6 | -149.4 | -146.0 | -144.3 |
-| 4 | -145.0 | -147.6 | -148.5 | -145.3 | -143.6 |
+| 1 | -150.3 | -153.4 | -154.2 | -149.8 | -148.3 |
+| 2 | -147.3 | -150.0 | -151.0 | -147.0 | -145.5 |
+| 3 | -145.8 | -148.6 | -149.4 | -146.0 | -144.3 |
+| 4 | -144.9 | -147.6 | -148.5 | -145.3 | -143.6 |
 
 ## Matching
 
-Ten fixed-seed mismatch samples at tt, driven at the input that gives 17.5 dBm on the small-signal gain, near P1dB (bench mismatch). Over the ten samples, the largest DC current split between the two halves of a cell ranges from 1.5 to 3.5 %, and the second harmonic at the output from -67.4 to -58.1 dBc. The specification sets no limit on either. Each half of the common source and of the cascode is one device, so each takes its own mismatch draw.
+Ten fixed-seed mismatch samples at tt, driven at the input that gives 17.5 dBm on the small-signal gain, near P1dB (bench mismatch). Over the ten samples, the largest DC current split between the two halves of a cell ranges from 1.2 to 5.1 %, and the second harmonic at the output from -71.8 to -58.6 dBc. The specification sets no limit on either. Each half of the common source and of the cascode is one device, so each takes its own mismatch draw.
 
 ## Schematic and drawn cell
 
@@ -258,9 +260,9 @@ These stand in signoff/pending with their reasons and recorded attempts (doc/des
 
 | Item | Best figure | Limit |
 |---|---|---|
-| Cell-gate swing at the driver's 1 dB compression (project row), out of reach inside the quiescent budget | 0.349 V at ss_hot | at least 0.45 V |
-| P1dB, all on, design point | 16.26 dBm at ss_hot | at least 16.5 dBm (plan; 16 dBm, the specification's, is met) |
-| Small-signal gain in state 1 | 13.77 dB at ss_hot | at least 14 dB (plan; 13 dB, the specification's, is met) |
+| Cell-gate swing at the driver's 1 dB compression (project row), out of reach inside the quiescent budget | 0.384 V at ss_hot, 2.2 GHz (band edges in doc/driver_band.md) | at least 0.45 V |
+| P1dB, all on, design point | 16.27 dBm at ss_hot | at least 16.5 dBm (plan; 16 dBm, the specification's, is met) |
+| Small-signal gain in state 1 | 13.82 dB at ss_hot | at least 14 dB (plan; 13 dB, the specification's, is met) |
 | Idle current per side in state 1 | 4.28 mA at ff_hot, 1.13 times tt | at most 1.1 times tt (plan) |
 | Cascode-gate loop gain at ss_hot_bcs, outside CI (doc/crossings.md) | 1.9 dB, vcas up to 37 mV off its level | a working loop, 30 mV (plan) |
 | Largest sg13_lv drain-source voltage with vddh arriving late, outside CI at cab2546, before the cap's start-up got its cascode | 1.637 V | at most 1.3 V |

@@ -158,7 +158,7 @@ The constant-gm core raises the cells' idle current as mobility falls and as rpp
 
 **The cap reference's start-up sense had no cascode.** Until the reference runs, its start node sits at vdd, and the sg13_lv sense device XMs2 held 1.637 V in the run with vddh arriving late (doc/crossings.md). The core's start-up has an sg13_hv cascode for this reason, and the cap's now has one too (XMs4, gate on vdd). The compress and states runs start from an operating point with the reference running, so their stress scans did not see it.
 
-**The cascode left the sense node floating.** With XMs4 in, the node between XMs2 and XMs4 floats once both are off, and in the vddh-late run on the circuits of 345ce73 XMs2's long gate kicked it to 5.36 V at 138 ns, as qgate rose during the reference's start. 40 fF on the node (XCs) hold it at 0.99 V in the first 400 ns of the same run (a copy of the deck cut to 400 ns, outside CI). The larger node takes the cap reference's start-up from 70 to 359 ns at tt and from 133 to 293 ns at ff_hot (startup bench, before in the first clean-clone run of this revision and after in single runs), and the row, set by the core at ss_cold, reads 526 ns against 521 ns. That run now reads 1.364 V on the cap reference's sg13_lv diode XMq, whose gate and drain the mirror lifts as the reference overshoots at start, against 1.3 V. The whole 1.4 us run was not repeated with the fix.
+**The cascode left the sense node floating.** With XMs4 in, the node between XMs2 and XMs4 floats once both are off, and in the vddh-late run on the circuits of 345ce73 XMs2's long gate kicked it to 5.36 V at 138 ns, as qgate rose during the reference's start (`signoff sim crossings/crossings.toml vddh_late`, outside CI). 40 fF on the node held it at 0.99 V in the first 400 ns of the same run (a copy of the deck cut to 400 ns), but the clean-clone CI run with it in (3e95499) failed two rows: the startup bench at ss_hot found the operating point outside the wanted state, and vcas_ref at tt did not settle within the 3 us of the vcas_loop bench. The larger node also took the cap reference's own start-up from 70 to 359 ns at tt. The cap was taken out again, and the floating node stands in signoff/pending (crossing_vddh_late). The cut run with the cap also read 1.364 V on the cap reference's sg13_lv diode XMq, whose gate and drain the mirror lifts as the reference overshoots at start, against 1.3 V. A clamp that holds the node without slowing the start-up is the next attempt.
 
 ## Cascode-gate level without vddh
 
