@@ -392,7 +392,7 @@ Over the five corners the three cuts should save about 9 to 13 core-minutes when
 
 ## Enable steps
 
-In the third cut a joining cell's switch opened after an rhigh and cap_cmim delay from its enable. That delay followed the resistor corner and the logic, not the follower that charges vcas, so it was 9.3 ns at ff_hot and 25 ns at ss_cold while vcas took 8.3 to 12.8 ns. With the switch gate's fall and its sense after it, the level rose 37 ns after the enable at ss_hot, and the states run read state 3 before it had settled (14.74 dBm at ss_hot at the end of its dwell, 16.00 dBm after the step down). The switch now opens on a sensed condition, every step settles within 19.3 ns, and the dwells are 30 ns.
+In the third cut a joining cell's switch opened after an rhigh and cap_cmim delay from its enable. That delay followed the resistor corner and the logic, not the follower that charges vcas, so it was 9.3 ns at ff_hot and 25 ns at ss_cold while vcas took 8.3 to 12.8 ns. With the switch gate's fall and its sense after it, the level rose 37 ns after the enable at ss_hot, and the states run read state 3 before it had settled (14.74 dBm at ss_hot at the end of its dwell, 16.00 dBm after the step down). The switch now opens on a sensed condition, every step settles within 19.8 ns (clean-clone CI at 4a34587), and the dwells are 30 ns.
 
 **The ready sense.** XMrs is one finger of the follower on the same gate line and source, with its drain pulled up from vfd through XRrs. While vcas charges, the follower and XMrs run at several times their standing current and rdy stays near vcas. Once the follower's current falls to about three times its standing 0.2 mA, rdy rises to vfd, XMq turns off and ena's sink pulls rq down. The threshold is a ratio of two rppd currents and one device's Vgs, so it moves with the follower over the corners. It draws nothing in an idle cell, where vfd and vcas are both at 0 V.
 
@@ -402,7 +402,7 @@ Failures on the way, each in the steps deck (states 1, 2, 3, 2, 1 with 30 ns dwe
 
 1. The first sense tripped 90 mV before vcas settled at ss_hot, averaged over two periods, but the switch still opened only 7 mV away, because the latch, the shifter and the gate took 3.7 ns more. The averaged figure lags the follower's slew, so the bench judges vcas at the switch edge instead (vcas_gap_max_mv).
 2. XRshort and XCshort on the latch node itself slowed the opening edge (ready to go 2.3 ns at ss_hot), and the level shifter flipped late on the slow ramp of short on a step down (12 ns after it crossed vdd/2 at ss_hot). The RC moved ahead of the latch, onto the enable's falling edge.
-3. A weak pMOS pull-up as the closing delay gave 3 ns at ff_cold and 9 ns at ss_hot. An rhigh and cap_cmim RC spans about 1.6 to 1 over the corners, and 5 um of rhigh gives a closing edge of 8.0 ns at ff_cold, 3.7 ns after the other cells' vcas reached the low level, and 16.4 ns at ss_hot (states bench, extracted cell).
+3. A weak pMOS pull-up as the closing delay gave 3 ns at ff_cold and 9 ns at ss_hot. An rhigh and cap_cmim RC spans about 1.6 to 1 over the corners, and 4 um of rhigh gives a closing edge of 7.9 ns at ff_cold, 3.2 ns after the other cells' vcas reached the low level, and 15.8 ns at ss_hot (clean-clone CI at 4a34587, extracted cell).
 4. The pa_cell shifter's output was lsa, which rises through a 1 um pMOS into 80 um of driver gates. The driver now follows lsb, which falls through the nMOS as the switch opens, through one inverter (swx). In pa_select lsb only drives a small inverter, so XMl2p lifts it within a nanosecond on a step up as well. The level then rises 4.3 ns after open at ss_hot on the schematic instead of 6.5 ns.
 5. The drawn cell's wiring added 30 to 70 fF to each logic net, and the schematic's 9.3 ns from enable to the switch gate under vdd at ss_hot became 14.7 ns. The latch, the shifter, the swx inverter, the driver's pull-down and the open sense were widened about twice.
 6. XMq alone took 3.28 V across it at ff_cold once rq was pulled to vss. It has a pMOS cascode now. With that cascode's gate on vdd, the sink won against the pair as the cell woke up, and ready came 2.3 ns after the enable at tt, 122 mV from the level at ss_hot. The cascode's gate is on vss.
