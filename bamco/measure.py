@@ -163,9 +163,7 @@ def settled_after(t, y, final, band, t_start, t_end):
     last = outside[-1]
     if last == times.size - 1:
         raise MeasureError("y is outside the band at the end of the window")
-    edge = final + np.sign(values[last] - final) * band
-    fraction = (values[last] - edge) / (values[last] - values[last + 1])
-    return float(times[last] + fraction * (times[last + 1] - times[last]) - t_start)
+    return _band_entry(times, values, last, final, band) - t_start
 
 
 def crossing_time(t, y, level, after, falling):
@@ -207,10 +205,14 @@ def settle_time(t, y, final, tol_fraction, t_start):
     if last >= len(values) - 2:
         raise MeasureError("y never settles inside the record")
 
-    edge = final + np.sign(values[last] - final) * tolerance
+    return _band_entry(times, values, last, final, tolerance) - t_start
+
+
+def _band_entry(times, values, last, final, band):
+    """Time at which y, outside the band at sample last and inside at last + 1, crosses its edge."""
+    edge = final + np.sign(values[last] - final) * band
     fraction = (values[last] - edge) / (values[last] - values[last + 1])
-    entry = times[last] + fraction * (times[last + 1] - times[last])
-    return float(entry - t_start)
+    return float(times[last] + fraction * (times[last + 1] - times[last]))
 
 
 # Compression

@@ -396,10 +396,10 @@ VCAS_READY_BAND = 0.05
 
 def step_timing(plot, envelope, index, reading_dbm):
     """Time from the enable edge of step index until the output's envelope (time, dBm) stays near the
-    dwell's reading, and the times of the events
-    on the way (s): for a joining cell its vcas within VCAS_READY_BAND of vcas_ref, the sensed
-    ready, the latch set, its switch gate under vdd and the sensed open; for a leaving cell its switch gate past
-    vdd + SWITCH_CLOSED and open going low; and the level's step where the state changes it."""
+    dwell's reading, and the times of the events on the way (s): for a joining cell its vcas within
+    VCAS_READY_BAND of vcas_ref, the sensed ready, the latch set, its switch gate under vdd and the
+    sensed open; for a leaving cell its switch gate past vdd + SWITCH_CLOSED and open going low;
+    and the level's step where the state changes it."""
     time = plot["time"]
     before, after = STATE_SEQUENCE[index - 1], STATE_SEQUENCE[index]
     up = after > before
@@ -420,9 +420,8 @@ def step_timing(plot, envelope, index, reading_dbm):
 
     events = []
     if up:
-        span = VCAS_SPAN
-        gap = (measure.moving_average(time, plot[f"v(xdut.xcell{cell}.vcas)"], span)
-               - measure.moving_average(time, plot["v(xdut.vcas_ref)"], span))
+        gap = (measure.moving_average(time, plot[f"v(xdut.xcell{cell}.vcas)"], VCAS_SPAN)
+               - measure.moving_average(time, plot["v(xdut.vcas_ref)"], VCAS_SPAN))
         near = np.flatnonzero((time >= edge) & (np.abs(gap) <= VCAS_READY_BAND))
         if near.size == 0:
             raise BenchError(f"dwell {index + 1}: cell {cell} vcas never comes within "
