@@ -67,8 +67,8 @@ XMrp ready rq vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u 
 
 * enable delayed on its falling edge
 * On a step down the switch must stay open until the other cells' vcas has come down to the low
-* level, about 5 ns at ff_cold. enx rises through XRend into XCend and falls at once, so end follows
-* ena up within a nanosecond and down about 6 ns later at ff_cold and 10 ns at ss_hot. The RC is
+* level, about 5 ns at ff_cold. enx rises through XRend into XCend and falls at once, so the switch
+* closes 7.9 ns after the enable's fall at ff_cold and 15.8 ns at ss_hot (states bench). The RC is
 * kept off the latch's own nodes because the opening edge must not wait for it.
 XMe1n enx ena vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMe1p enxp ena vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -108,7 +108,7 @@ XMl2p lsb lsa vddh vddh sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68
 * lsb falls first as the switch opens, so the driver is taken from it through XMx1
 XMx1n swx lsb vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMx1p swx lsb vddh vddh sg13_hv_pmos w=24u l=0.45u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
-* 40 fF on lsa, which has no other load: the rising short kicked it below vss through XMl1n
+* 40 fF on lsa, which has no other gate load, as lsb had before (kicked 0.4 V below vss unloaded)
 XClsa lsa vss cap_cmim w=5.2u l=5.2u
 
 * switch-gate driver on vddh
