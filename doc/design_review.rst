@@ -232,4 +232,4 @@ The fourth review read the states run of the third cut at all five corners and c
    * - 44. Cutting the runs alone does not reach the CI budget, so the CPU per transient must come down first.
      - risks the CI aim
      - Where the CPU of one 40 ns transient goes was measured with rusage: 83% device load, 3.9 Newton iterations per point. Step limit, saved vectors, tolerances and method were tried (Design notes, CPU of a whole-amplifier transient). Only vntol = 1e-4 on the RF benches' option line held the figures within the rule, for 5.5% fewer iterations. Every cut in time points moved AM-PM by about 0.5 deg or the gain by more than 0.02 dB.
-     - The clean-clone run meets both CI figures (case 38). The plan's 25 s for one 40 ns transient alone is still missed, at about 42 s, and is recorded in the design notes rather than listed, because the CI time that it serves is met.
+     - The clean-clone run meets both CI figures (case 38). The plan's 25 s for one 40 ns transient alone is still missed, at about 42 s, and stands in signoff/pending (transient_cpu), although the CI time that it serves is met.
