@@ -41,12 +41,20 @@ probes: setup
 layout: setup
 	$(PYTHON) layout/pa_cell.py
 
-# Magic's netlist of the drawn cell with its fingers merged, which the whole-amplifier benches simulate
-extracted: layout
-	$(WITH_VENV) signoff extract signoff/pa_cell.toml pa_cell
-	$(PYTHON) -m bamco.extraction build/extracted/pa_cell.spice build/extracted/pa_cell_merged.spice
+# Magic's netlist of the drawn cell, and the same with its equal fingers as one instance each (m),
+# which the whole-amplifier benches simulate
+EXTRACTED := build/extracted/pa_cell.spice
+extracted: build/extracted/pa_cell_merged.spice
 
-test: setup
+$(EXTRACTED): layout/pa_cell.py circuits/pa_cell.sp signoff/pa_cell.toml | setup
+	$(PYTHON) layout/pa_cell.py
+	$(WITH_VENV) signoff extract signoff/pa_cell.toml pa_cell
+
+build/extracted/pa_cell_merged.spice: $(EXTRACTED) bamco/extraction.py | setup
+	$(PYTHON) -m bamco.extraction $< $@
+
+# the tests hold the benches' netlist of pa_cell to Magic's own, so they need the extraction
+test: setup $(EXTRACTED)
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup build

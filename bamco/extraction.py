@@ -1,4 +1,4 @@
-"""Merges the parallel MOS fingers of Magic's pa_cell netlist back into one device each."""
+"""Writes the parallel MOS fingers of Magic's pa_cell netlist as one instance each, with m."""
 
 import argparse
 import re
@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+GEOMETRY = ("w", "l", "ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -35,19 +35,23 @@ def parse_mos(line):
         if not equals:
             raise ExtractionError(f"cannot read the parameter {word!r} in {line!r}")
         parameters[key.lower()] = text
-    for key in SUMMED + ("l",):
+    for key in GEOMETRY:
         if key not in parameters:
             raise ExtractionError(f"the MOS line has no {key}: {line!r}")
     return words[0], words[1:5], words[5].lower(), parameters
 
 
 def merge(text):
-    """The netlist with parallel fingers merged, and the number of MOS lines before and after.
+    """The netlist with parallel fingers as one instance each, and the number of MOS lines before
+    and after.
 
-    Magic writes every finger as its own transistor, over 600 of them in pa_cell, which made a 40 ns
-    whole-amplifier transient ten times slower. Fingers that share nodes, model and length are
-    one device whose widths, junction areas and perimeters add. Parasitic capacitors and passive
-    devices are kept as they are.
+    Magic writes every finger as its own transistor, 689 of them in pa_cell, which made a 40 ns
+    whole-amplifier transient ten times slower. Fingers that share nodes, model and every geometry
+    parameter become one instance with m = their count, which ngspice simulates exactly as the
+    separate fingers. Summing them into one wide device with ng fingers is not the same: the kit's
+    PSP cards add their gate resistance rgo once per instance, so 128 fingers as one ng = 128
+    device carry 35 ohm of gate resistance, and as 128 instances 0.3 ohm.
+    Passive devices and parasitic capacitors are kept as they are.
     """
     kept, groups, order = [], {}, []
     fingers = 0
@@ -58,21 +62,20 @@ def merge(text):
             continue
         fingers += 1
         name, (drain, gate, source, bulk), model, parameters = parsed
-        swapped = source < drain
-        if swapped:
+        if source < drain:
             drain, source = source, drain
             parameters = dict(parameters, ad=parameters["as"], pd=parameters["ps"],
                               **{"as": parameters["ad"], "ps": parameters["pd"]})
-        key = (model, drain, gate, source, bulk, value(parameters["l"]),
-               tuple(sorted((k, v) for k, v in parameters.items() if k not in SUMMED + ("l", "ng"))))
+        count = value(parameters.pop("m", "1"))
+        if count != int(count) or count < 1:
+            raise ExtractionError(f"{name} has m = {count:g}")
+        geometry = tuple(value(parameters[key]) for key in GEOMETRY)
+        others = tuple(sorted((k, v) for k, v in parameters.items() if k not in GEOMETRY))
+        key = (model, drain, gate, source, bulk, geometry, others)
         if key not in groups:
-            groups[key] = {"name": name, "sums": dict.fromkeys(SUMMED, 0.0), "count": 0,
-                           "l": parameters["l"]}
+            groups[key] = {"name": name, "parameters": parameters, "count": 0}
             order.append(key)
-        group = groups[key]
-        for field in SUMMED:
-            group["sums"][field] += value(parameters[field])
-        group["count"] += int(value(parameters.get("ng", "1")))
+        groups[key]["count"] += int(count)
     if fingers == 0:
         raise ExtractionError("the netlist holds no MOS")
 
@@ -80,10 +83,7 @@ def merge(text):
     for key in order:
         model, drain, gate, source, bulk, _, others = key
         group = groups[key]
-        sums = group["sums"]
-        fields = [f"w={sums['w'] * 1e6:.6g}u", f"l={group['l']}", f"ng={group['count']}",
-                  f"ad={sums['ad'] * 1e12:.6g}p", f"as={sums['as'] * 1e12:.6g}p",
-                  f"pd={sums['pd'] * 1e6:.6g}u", f"ps={sums['ps'] * 1e6:.6g}u"]
+        fields = [f"{k}={group['parameters'][k]}" for k in GEOMETRY] + [f"m={group['count']}"]
         fields += [f"{k}={v}" for k, v in others]
         devices.append(" ".join([group["name"], drain, gate, source, bulk, model] + fields))
 
@@ -100,8 +100,9 @@ def main(argv=None):
     parser.add_argument("target", type=Path)
     args = parser.parse_args(argv)
     text, fingers, devices = merge(args.source.read_text())
-    args.target.write_text(f"* merged from {args.source.name} by `python3 -m bamco.extraction`\n" + text)
-    print(f"{fingers} MOS fingers merged into {devices} devices")
+    args.target.write_text(f"* fingers grouped with m from {args.source.name} by `python3 -m bamco.extraction`\n"
+                           + text)
+    print(f"{fingers} MOS fingers written as {devices} instances with m")
     return 0
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from bamco import measure, stress
+from bamco.model import DRIVE_DBM
 from bamco.rawfile import read_raw
 
 F0 = 2.2e9
@@ -146,12 +147,12 @@ def stress_figures(plots, text):
     return worst
 
 
-def emit_stress(plots, folder):
+def emit_stress(plots, folder, suffix="max"):
     """Largest drain-source voltage of each device class over the runs, with the device."""
     worst = stress_figures(plots, netlist(folder))
-    emit("vds_lv_max_v", worst["lv"][0])
-    emit("vds_hv_max_v", worst["hv"][0])
-    print(f"worst sg13_lv: {worst['lv'][1]}, worst sg13_hv: {worst['hv'][1]}")
+    emit(f"vds_lv_{suffix}_v", worst["lv"][0])
+    emit(f"vds_hv_{suffix}_v", worst["hv"][0])
+    print(f"worst sg13_lv ({suffix}): {worst['lv'][1]}, worst sg13_hv ({suffix}): {worst['hv'][1]}")
 
 
 # compress
@@ -277,6 +278,8 @@ def band():
     deviation, _ = measure.max_magnitude([power[1.8e9] - power[2.2e9], power[2.5e9] - power[2.2e9]])
     emit("deviation_db", deviation)
 
+    emit_stress(plots, folder)
+
 
 # states
 
@@ -370,7 +373,7 @@ def states():
         leaving = STATE_SEQUENCE[index - 1]
         print(f"step down to state {STATE_SEQUENCE[index]}: remaining vcas within 30 mV of the level "
               f"at {low * 1e9:.2f} ns, cell {leaving} switch gate past vdd + 1.2 V at {closed * 1e9:.2f} ns, "
-              f"its vcas under 1.0 V at {off * 1e9:.2f} ns")
+              f"its vcas under half the level at {off * 1e9:.2f} ns")
         leads_low.append(closed - low)
         leads_off.append(off - closed)
     emit("low_lead_min_ns", 1e9 * min(leads_low))
@@ -385,7 +388,8 @@ VCAS_SPAN = 2 / F0
 VCAS_SETTLE = 5e-9
 VCAS_BAND = 0.03
 SWITCH_CLOSED = 1.2
-BIAS_OFF = 1.0
+# a leaving cell's bias is off once its vcas is under this share of the new state's level
+BIAS_OFF = 0.5
 
 
 # A step has settled once the output's envelope over two periods of f0 stays within STEP_BAND_DB of
@@ -507,7 +511,7 @@ def switch_open_time(plot, cell, after):
 def step_down_order(plot, vcas, levels, index):
     """From the enable edge of a step down: when the remaining cells' vcas is within VCAS_BAND of the
     level of the new state, when the leaving switch gate passes vdd + SWITCH_CLOSED and when the
-    leaving vcas falls below BIAS_OFF (s)."""
+    leaving vcas falls below BIAS_OFF times that level (s)."""
     time = plot["time"]
     start, end = index * DWELL, (index + 1) * DWELL
     leaving = STATE_SEQUENCE[index - 1]
@@ -528,11 +532,12 @@ def step_down_order(plot, vcas, levels, index):
     closed = measure.crossing_time(time, plot[f"v(xdut.xcell{leaving}.swg)"], closed_level, start,
                                    falling=False) - start
     leaving_vcas = plot[f"v(xdut.xcell{leaving}.vcas)"]
-    if index == len(STATE_SEQUENCE) - 1 and np.all(leaving_vcas[time >= closed + start] > BIAS_OFF):
+    bias_off = BIAS_OFF * level
+    if index == len(STATE_SEQUENCE) - 1 and np.all(leaving_vcas[time >= closed + start] > bias_off):
         # the run ends one dwell after the last step, and at ss_cold the bias takes about as long
-        print(f"cell {leaving} vcas is still over {BIAS_OFF:g} V at the end of the run")
+        print(f"cell {leaving} vcas is still over {bias_off:.3g} V at the end of the run")
         return low, closed, float(time[-1]) - start
-    off = measure.crossing_time(time, leaving_vcas, BIAS_OFF, start, falling=True) - start
+    off = measure.crossing_time(time, leaving_vcas, bias_off, start, falling=True) - start
     return low, closed, off
 
 
@@ -554,18 +559,31 @@ def vcas_at_switch_open(plot, cell, enabled_at):
 # backoff
 
 BACKOFF_ONE_LEVELS = 6
+# one segment runs once more at the drive of the model's per-state check, for its stress
+DRIVE_TOLERANCE_DB = 0.05
 
 
 def backoff():
     folder = run_folder()
-    plots = load_plots(folder, "backoff.raw", count=BACKOFF_ONE_LEVELS + 2)
-    for plot in plots:
+    plots = load_plots(folder, "backoff.raw", count=BACKOFF_ONE_LEVELS + 3)
+    one, model_drive, four = plots[:BACKOFF_ONE_LEVELS], plots[BACKOFF_ONE_LEVELS], plots[BACKOFF_ONE_LEVELS + 1:]
+    for plot in one + four:
         settled_window(plot)
-    one, four = plots[:BACKOFF_ONE_LEVELS], plots[BACKOFF_ONE_LEVELS:]
     pin, pout, _, efficiency_one = drive_levels(one)
     result = measure.compression(pin, pout)
     target = result.pout_db
     efficiency_at_target = result.at_p1db(efficiency_one)
+
+    text = netlist(folder)
+    levels = [stress_figures([plot], text) for plot in one]
+    for label in ("lv", "hv"):
+        emit(f"vds_{label}_p1db_one_v", result.at_p1db([level[label][0] for level in levels]))
+    upper = levels[result.order[result.bracket[1]]]
+    print(f"worst sg13_lv at the level above P1dB: {upper['lv'][1]}, worst sg13_hv: {upper['hv'][1]}")
+    drive = source_tone(model_drive)[1]
+    if abs(drive - DRIVE_DBM) > DRIVE_TOLERANCE_DB:
+        raise BenchError(f"the run at the model's drive has {drive:.2f} dBm available, not {DRIVE_DBM:g}")
+    emit_stress([model_drive], folder, "state1")
 
     _, pout_four, _, efficiency_four = drive_levels(four)
     if not pout_four[0] <= target <= pout_four[1]:

@@ -1,4 +1,4 @@
-* BAMCO back-off: one segment to its P1dB, then four segments at the same output, 2.2 GHz
+* BAMCO back-off: one segment to its P1dB and at the model's drive, then four segments at the same output, 2.2 GHz
 .include $ROOT/benches/fixture.sp
 .option klu vntol=1e-4
 .param upper=0
@@ -17,11 +17,11 @@ set appendwrite
 option interp
 
 * one segment: levels -14 to +6 dB around the input that its small-signal gain predicts for
-* an output P1dB near 5 dBm
+* an output P1dB near 8 dBm
 ac lin 1 2.2g 2.2g
 let gain_ss = 20 * log10(abs(v(rf_out))) + 9.0309
 echo "gain_one_db = $&gain_ss"
-let pin_predicted = 5 + 1 - gain_ss
+let pin_predicted = 8 + 1 - gain_ss
 set pin_predicted = $&pin_predicted
 destroy all
 foreach offset -14 -7 -3 0 3 6
@@ -30,11 +30,19 @@ foreach offset -14 -7 -3 0 3 6
   alterparam amp = $&amplitude
   reset
   tran 10p 40n 0 10p
-  write backoff.raw v(src_p) v(src_n) v(rf_out) v(vddpa) i(vpa)
+  write backoff.raw all
   destroy all
 end
 
-* four segments: two levels, 5 dB below and 2 dB above the input that gives 5 dBm on the
+* one segment at -5 dBm, the drive of the model's per-state check, for the stress in state 1
+let amplitude = sqrt(800 * 10^((-5 - 30) / 10))
+alterparam amp = $&amplitude
+reset
+tran 10p 16n 0 10p
+write backoff.raw all
+destroy all
+
+* four segments: two levels, 5 dB below and 2 dB above the input that gives 8 dBm on the
 * four-segment small-signal gain. Only the one-segment levels must last 40 ns, and at this drive
 * the four segments settle from the RF onset well within their 20 ns.
 alterparam upper = 1
@@ -43,7 +51,7 @@ reset
 ac lin 1 2.2g 2.2g
 let gain_ss = 20 * log10(abs(v(rf_out))) + 9.0309
 echo "gain_four_db = $&gain_ss"
-let pin_predicted = 5 - gain_ss
+let pin_predicted = 8 - gain_ss
 set pin_predicted = $&pin_predicted
 foreach offset -5 2
   let pin = $pin_predicted + $offset

@@ -7,6 +7,7 @@ from bamco import driver_band, post
 from bamco.measure import MeasureError
 from bamco.post import BenchError
 from bamco.rawfile import Plot
+from bamco.stress import StressError
 
 F0 = post.F0
 VDD = 1.5
@@ -167,11 +168,12 @@ def test_settled_window_of_a_short_run_raises(freq, end):
 
 # Band
 
-def band_run(freq, pout, end=22e-9):
+def band_run(freq, pout, end=22e-9, mid=0.5):
     time = np.linspace(0.0, end, 8001)
     angle = 2 * np.pi * freq * time
     return plot({"time": time, "v(src_p)": 0.5 * np.cos(angle), "v(src_n)": -0.5 * np.cos(angle),
-                 "v(rf_out)": amplitude(pout, post.R_LOAD) * np.cos(angle - 1.0)})
+                 "v(rf_out)": amplitude(pout, post.R_LOAD) * np.cos(angle - 1.0),
+                 "v(xdut.mid)": mid * np.cos(angle + 2.0)})
 
 
 @pytest.mark.parametrize("low, high, deviation", [(18.6, 17.5, 1.0), (17.6, 18.8, 0.9)])
@@ -182,6 +184,25 @@ def test_band_deviation_is_the_largest_edge(folder, capsys, low, high, deviation
     assert found["pout_2p2ghz_dbm"] == pytest.approx(18.5, abs=0.01)
     assert found["pout_1p8ghz_dbm"] == pytest.approx(low, abs=0.01)
     assert found["deviation_db"] == pytest.approx(deviation, abs=0.01)
+
+
+@pytest.mark.parametrize("mids, lv", [((0.5, 1.2, 0.7), 1.2), ((0.5, 0.7, 1.2), 1.2), ((1.2, 0.5, 0.7), 1.2)])
+def test_band_stress_is_the_worst_frequency(folder, capsys, mids, lv):
+    runs = [band_run(freq, 18.5, mid=mid) for freq, mid in zip(post.BAND, mids)]
+    write_raw(folder / "band.raw", runs)
+    post.band()
+    found = figures(capsys.readouterr().out)
+    assert found["vds_lv_max_v"] == pytest.approx(lv, rel=1e-3)
+    # rf_out and the midpoint 3 rad apart: the top device holds nearly their sum
+    assert found["vds_hv_max_v"] > amplitude(18.5, post.R_LOAD) + 1.1
+
+
+def test_band_without_the_probes_raises(folder):
+    runs = [band_run(freq, 18.5) for freq in post.BAND]
+    del runs[1].vectors["v(xdut.mid)"]
+    write_raw(folder / "band.raw", runs)
+    with pytest.raises(StressError, match="no waveform"):
+        post.band()
 
 
 def test_band_short_run_raises(folder):
@@ -357,10 +378,10 @@ def test_states_levels_and_smallest_step(folder, capsys):
     assert found["vcas_dwell_max_mv"] == pytest.approx(25.0, abs=0.1)
     # At the step to state 2 cell 2 (10 mV over the level and 0.1 V of overshoot) comes within
     # 30 mV 1.6 ns after the step, plus half the averaging span. Cell 3's gate passes 2.7 V of
-    # 3.0 V 3.9 ns after it. Cell 4's vcas, 1.415 V, falls under 1.0 V 11.29 ns after its enable,
-    # 5.39 ns after its gate passed 2.7 V.
+    # 3.0 V 3.9 ns after it. Cell 4's vcas, 1.415 V, falls under half the 1.4 V level 11.51 ns
+    # after its enable, 5.61 ns after its gate passed 2.7 V.
     assert found["low_lead_min_ns"] == pytest.approx(3.9 - 1.6 - 1e9 * post.VCAS_SPAN / 2, abs=0.02)
-    assert found["bias_off_lead_min_ns"] == pytest.approx(11.2933 - 5.9, abs=0.02)
+    assert found["bias_off_lead_min_ns"] == pytest.approx(11.5053 - 5.9, abs=0.02)
     mid = run["v(xdut.mid)"]
     assert found["vds_lv_max_v"] == pytest.approx(np.max(np.abs(mid)), rel=1e-5)
     assert found["vds_hv_max_v"] == pytest.approx(np.max(np.abs(run["v(rf_out)"] - mid)), rel=1e-5)
@@ -389,10 +410,10 @@ def test_states_vcas_gap_is_the_largest_magnitude(folder, capsys, gaps, cell):
 
 
 @pytest.mark.parametrize("close, off, lead_low, lead_off", [
-    # both smallest leads at the step to state 3
-    ({2: 4e-9, 3: 5e-9, 4: 2e-9}, {2: 12e-9, 3: 12e-9, 4: 3e-9}, 2.9, 3.2933 - 2.9),
-    # the level's at the step to state 2, the bias's at the step to state 1
-    ({2: 4e-9, 3: 5e-9, 4: 6e-9}, {2: 5e-9, 3: 12e-9, 4: 12e-9}, 5.9 - 1.6 - 0.4545, 5.2908 - 4.9),
+    # both smallest leads at the step to state 3; cell 4's vcas falls from 1.415 V through 0.7 V
+    ({2: 4e-9, 3: 5e-9, 4: 2e-9}, {2: 12e-9, 3: 12e-9, 4: 3e-9}, 2.9, 3.5053 - 2.9),
+    # the level's at the step to state 2, the bias's at the step to state 1 (cell 2 from 1.41 V)
+    ({2: 4e-9, 3: 5e-9, 4: 6e-9}, {2: 5e-9, 3: 12e-9, 4: 12e-9}, 5.9 - 1.6 - 0.4545, 5.5035 - 4.9),
 ])
 def test_states_step_down_order_takes_the_worst(folder, capsys, close, off, lead_low, lead_off):
     write_states(folder, states_run(close=close, off=off))
@@ -447,10 +468,10 @@ def test_states_last_leaving_bias_past_the_run_counts_to_its_end(folder, capsys)
     write_states(folder, run)
     post.states()
     output = capsys.readouterr().out
-    assert "cell 2 vcas is still over 1 V at the end of the run\n" in output
+    assert "cell 2 vcas is still over 0.7 V at the end of the run\n" in output
     # cell 2's gate passes 2.7 V 4.9 ns after the last step, and the run ends 40 ns after it
-    assert figures(output)["bias_off_lead_min_ns"] == pytest.approx(11.2933 - 5.9, abs=0.02)
-    assert f"its vcas under 1.0 V at {1e9 * post.DWELL:.2f} ns" in output
+    assert figures(output)["bias_off_lead_min_ns"] == pytest.approx(11.5053 - 5.9, abs=0.02)
+    assert f"its vcas under half the level at {1e9 * post.DWELL:.2f} ns" in output
 
 
 @pytest.mark.parametrize("output_delay, up, down", [
@@ -534,7 +555,11 @@ EFFICIENCY_ONE = np.array([2.0, 8.0, 15.0, 22.0, 35.0, 45.0])
 SETTLED_PERIODS = 50
 
 
-def level_run(pin, pout, efficiency, periods=SETTLED_PERIODS):
+# the stand-in stack's midpoint peak (sg13_lv) at each one-segment level; its drain is rf_out
+MID_ONE = np.array([0.2, 0.4, 0.6, 0.8, 1.3, 1.1])
+
+
+def level_run(pin, pout, efficiency, periods=SETTLED_PERIODS, mid=0.0):
     time = tone_time(periods)
     angle = 2 * np.pi * F0 * time
     emf = amplitude(pin, 4 * post.R_SOURCE)
@@ -542,14 +567,18 @@ def level_run(pin, pout, efficiency, periods=SETTLED_PERIODS):
     return plot({"time": time, "v(src_p)": emf / 2 * np.cos(angle),
                  "v(src_n)": -emf / 2 * np.cos(angle),
                  "v(rf_out)": amplitude(pout, post.R_LOAD) * np.cos(angle - 2.0),
+                 "v(xdut.mid)": mid * np.cos(angle - 2.0),
                  "v(vddpa)": np.full_like(time, VDD), "i(vpa)": np.full_like(time, -pdc / VDD)})
 
 
-def backoff_runs(pout_four, efficiency_four=(12.0, 24.0), periods_four=SETTLED_PERIODS):
-    one = [level_run(*level) for level in zip(PIN_ONE, PIN_ONE + GAIN_ONE, EFFICIENCY_ONE)]
+def backoff_runs(pout_four, efficiency_four=(12.0, 24.0), periods_four=SETTLED_PERIODS, mid_one=MID_ONE,
+                 model_drive=-5.0, model_mid=1.25):
+    one = [level_run(*level, mid=mid) for *level, mid in zip(PIN_ONE, PIN_ONE + GAIN_ONE, EFFICIENCY_ONE, mid_one)]
+    # the run at the model's drive is 16 ns long, and only its stress is read
+    drive = [level_run(model_drive, 8.0, 20.0, periods=35, mid=model_mid)]
     four = [level_run(-10.0, pout, efficiency, periods_four)
             for pout, efficiency in zip(pout_four, efficiency_four)]
-    return one + four
+    return one + drive + four
 
 
 def test_backoff_known_ratio(folder, capsys):
@@ -561,6 +590,34 @@ def test_backoff_known_ratio(folder, capsys):
     assert found["efficiency_one_pct"] == pytest.approx(29.8, abs=0.05)
     assert found["efficiency_four_pct"] == pytest.approx(18.0, abs=0.05)
     assert found["efficiency_ratio"] == pytest.approx(29.8 / 18.0, rel=2e-3)
+    # midpoint 0.8 and 1.3 V at the two levels, so 1.1 V at P1dB; the top device holds rf_out less
+    # its midpoint, both in phase
+    assert found["vds_lv_p1db_one_v"] == pytest.approx(1.1, abs=1e-3)
+    top = [abs(amplitude(pout, post.R_LOAD) - mid) for pout, mid in zip(PIN_ONE + GAIN_ONE, MID_ONE)]
+    assert found["vds_hv_p1db_one_v"] == pytest.approx(top[3] + 0.6 * (top[4] - top[3]), rel=1e-3)
+    assert found["vds_lv_state1_v"] == pytest.approx(1.25, abs=1e-3)
+    assert found["vds_hv_state1_v"] == pytest.approx(abs(amplitude(8.0, post.R_LOAD) - 1.25), rel=1e-3)
+
+
+@pytest.mark.parametrize("mid_one, expected", [((0.2, 0.4, 0.6, 0.8, 1.3, 1.1), 1.1),
+                                                ((0.2, 0.4, 0.6, 1.3, 0.8, 1.1), 1.0)])
+def test_backoff_stress_is_read_at_the_p1db_level_in_either_order(folder, capsys, mid_one, expected):
+    write_raw(folder / "backoff.raw", backoff_runs([10.2, 12.2], mid_one=np.array(mid_one)))
+    post.backoff()
+    assert figures(capsys.readouterr().out)["vds_lv_p1db_one_v"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_backoff_run_at_another_drive_raises(folder):
+    write_raw(folder / "backoff.raw", backoff_runs([10.2, 12.2], model_drive=-2.0))
+    with pytest.raises(BenchError, match="model's drive"):
+        post.backoff()
+
+
+def test_backoff_without_the_run_at_the_model_drive_raises(folder):
+    runs = backoff_runs([10.2, 12.2])
+    write_raw(folder / "backoff.raw", runs[:6] + runs[7:])
+    with pytest.raises(BenchError, match="9 expected"):
+        post.backoff()
 
 
 @pytest.mark.parametrize("pout_four", [[11.5, 13.0], [9.0, 11.0]])
