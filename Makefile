@@ -89,7 +89,7 @@ driver_band: setup build
 # crossings of the ranges outside the locked corners, run outside CI (make -j crossings);
 # each run's figures land in build/crossings/CORNER-BENCH.log, recorded in doc/crossings.md
 CROSSING_CORNERS := ss_hot_bcs ff_cold_wcs ff_hot_low ss_cold_high ss_hot_vddh_high ff_cold_vddh_low
-CROSSING_BENCHES := startup smallsig cell quiescent vcas_loop compress states
+CROSSING_BENCHES := startup smallsig cell quiescent vcas_loop compress states band
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)-$(bench).log)) \
 	build/crossings/tt-vddh_late.log
 

@@ -9,9 +9,10 @@ set num_threads=1
 set appendwrite
 option interp
 
-* fixed drive of +6 dBm, 10.4 dB past the input P1dB of tt (-4.4 dBm), the same at every corner and
-* frequency; at +2 dBm the cells were not saturated at 2.5 GHz at ss_hot (1.14 dB)
-let amplitude = sqrt(800 * 10^((6 - 30) / 10))
+* fixed drive of +10 dBm, about 11 dB past the input P1dB of tt (-0.9 dBm), the same at every
+* corner and frequency; at +6 dBm the cells were not saturated at 2.5 GHz at ss_hot (their drains
+* stayed 0.58 V from ground at the bottom of the swing)
+let amplitude = sqrt(800 * 10^((10 - 30) / 10))
 set amplitude = $&amplitude
 
 * The post script reads the runs in this order. 22 ns is the shortest run whose last 20 periods

@@ -19,8 +19,8 @@ Ren4 en4s en4 200
 set num_threads=1
 option interp
 
-* the band bench's fixed drive of +6 dBm, 10.4 dB past the input P1dB of tt, at every corner
-let amplitude = sqrt(800 * 10^((6 - 30) / 10))
+* the band bench's fixed drive of +10 dBm, about 11 dB past the input P1dB of tt, at every corner
+let amplitude = sqrt(800 * 10^((10 - 30) / 10))
 alterparam amp = $&amplitude
 reset
 

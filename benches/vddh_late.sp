@@ -13,7 +13,7 @@ Ren4 en34 en4 200
 .control
 set num_threads=1
 option interp
-let amplitude = sqrt(800 * 10^((6 - 30) / 10))
+let amplitude = sqrt(800 * 10^((10 - 30) / 10))
 alterparam amp = $&amplitude
 reset
 tran 20p 1.4u 0 20p

@@ -71,11 +71,11 @@ XRp vptat vss vss rppd w=2u l=4.5u
 Xdriver vdd vss pgate vd iref_drv drv_sense drv_sense pa_bias_driver_ref
 
 * cascode-gate level
-* The loop's target falls by vddh / 15 while high_n is at vddh (states 0 to 2). The loop takes
+* The loop's target falls by vddh / 10 while high_n is at vddh (states 0 to 2). The loop takes
 * about 100 ns, so the gate line itself is stepped by the opposite edge through XCstep, which
-* against the line's 33 pF (four cells' bypass and followers, the replicas) gives vddh / 15 too.
+* against the line's 34 pF (four cells' bypass and followers, the replicas) gives vddh / 10 too.
 Xcascode vdd vddh vss ngate vpd vcas_gate vcas_ref high_n pa_bias_cascode_amp
-XCstep vcas_gate high_p cap_cmim w=39.6u l=39.6u
+XCstep vcas_gate high_p cap_cmim w=48.5u l=48.5u
 
 * replica follower, a quarter of a cell's at a quarter of its current
 XMvfp vrfd vss vddh vddh sg13_hv_pmos w=20u l=0.45u ng=2 ad=3.8p as=6.8p pd=21.36u ps=41.36u
@@ -174,16 +174,16 @@ XR7 n6 b vss rppd w=10u l=1.27u
 .subckt pa_bias_cascode_amp vdd vddh vss ngate vd gate sense step
 
 * feedback divider
-* The loop sets sense = 2.64 vd - 0.455 vx with step at 0 V (the high level), 1.68 V at ss_hot and
-* 1.37 V at ff_cold. R2 sets the gain on vd and R3 the offset from vx, so the two of them move the
-* window. The knee bounds it from below at ff_cold_wcs, the sg13_lv midpoints from above at ff_hot
-* and at ss_cold with vdd at 1.6 V. R4, 15 times R1, lowers sense by vddh / 15 with step at vddh
-* (the low level). That step still follows vddh, because the step capacitor's share of the gate
-* line does too.
+* The loop sets sense = 2.50 vd - 0.455 vx with step at 0 V (the high level). R2 sets the gain on
+* vd and R3 the offset from vx, so the two of them move the window. The knee bounds it from below,
+* and the open switch of a saturated cell from above: with the drawn cell's fingers the drains swing
+* further than the level once allowed. R4, 10 times R1, lowers sense by vddh / 10 with step at vddh
+* (the low level), which holds a lone cell's open switch under 3.3 V. That step still follows vddh,
+* because the step capacitor's share of the gate line does too.
 XR1 sense b vss rhigh w=1u l=73.5u
-XR2 b vss vss rhigh w=1u l=65.7u
+XR2 b vss vss rhigh w=1u l=77.45u
 XR3 vx b vss rhigh w=1u l=161.5u
-XR4 step b vss rhigh w=1u l=1102.5u
+XR4 step b vss rhigh w=1u l=735u
 
 * offset reference vx, two sg13_hv pMOS diodes on a copy of the core current
 * vx follows neither supply. It falls with temperature, so the level rises, which is the slope

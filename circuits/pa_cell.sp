@@ -13,8 +13,14 @@ XM1p midp gp vss vss sg13_lv_nmos w=800u l=0.13u ng=80 ad=152p as=155p pd=830.4u
 XM1n midn gn vss vss sg13_lv_nmos w=800u l=0.13u ng=80 ad=152p as=155p pd=830.4u ps=851u
 
 * cascode pair, first-cut width: a wider one loads the mid node and costs gain
-XM2p outp vcas midp vss sg13_hv_nmos w=1280u l=0.45u ng=128 ad=243.2p as=246.2p pd=1330.4u ps=1350.8u
-XM2n outn vcas midn vss sg13_hv_nmos w=1280u l=0.45u ng=128 ad=243.2p as=246.2p pd=1330.4u ps=1350.8u
+XM2p outp vcgp midp vss sg13_hv_nmos w=1280u l=0.45u ng=128 ad=243.2p as=246.2p pd=1330.4u ps=1350.8u
+XM2n outn vcgn midn vss sg13_hv_nmos w=1280u l=0.45u ng=128 ad=243.2p as=246.2p pd=1330.4u ps=1350.8u
+* 12.5 ohm from vcas to each half's cascode gates, which damps the drains
+* The drawn fingers have almost no gate resistance of their own. Without these, a lone cell far past
+* its P1dB swung its open switch to 3.9 V, and four cells ran 0.7 dB more output at 2.2 GHz than at
+* the band edges at ff_cold. 33 ohm took 2.5 GHz out of saturation at ss_hot.
+XRcgp vcgp vcas vss rppd w=16u l=0.5u
+XRcgn vcgn vcas vss rppd w=16u l=0.5u
 
 * stack replica, kept on in an idle cell
 * XMr1 is 1/16 of one side and alone sets vb. XMr2 sits in triode with its gate on the vcas

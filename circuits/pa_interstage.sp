@@ -8,10 +8,10 @@
 * caps step the drains up to the gates (1.22 with 6.7 pF) and raise the swing at 2.2 GHz, but the
 * narrower tank misses the band row, and tuned back inside it the swing at 1.8 GHz does not rise.
 * The off cells' gates fall from about 1.5 to 0.6 pF, so the tank moves up in state 1, the state
-* that sets the gain row. With 2.8 nH halves the transfer from the driver's gates to the cells'
-* gates peaks at 2.24 GHz in state 4 at ss_hot, -3 dB from 1.83 to 2.73 GHz; 2.85 nH gave 0.15 dB
-* more state-1 gain and missed the band row at ss_hot (1.003 dB).
-.param ist_l_half=2.80n ist_k=0.5 ist_r_half=5.81
+* that sets the gain row. The halves went from 2.8 to 2.7 nH with the cascode-gate resistors in
+* pa_cell, which cost the cells gain at 2.5 GHz: 2.8 nH left 2.5 GHz 1.06 dB under 2.2 GHz at
+* ss_hot, 2.7 nH 0.99 dB, for 0.2 dB of state-1 gain there.
+.param ist_l_half=2.70n ist_k=0.5 ist_r_half=5.81
 
 .subckt pa_interstage dp dn xp xn g1p g1n c1 g2p g2n c2 g3p g3n c3 g4p g4n c4 vss
 * series caps, 20 pF, and the fifth coil with its centre tap on vss
