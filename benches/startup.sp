@@ -15,7 +15,8 @@ set appendwrite
 * the wanted state, forced by the fixture's nodeset, gives the value the ramp must reach
 op
 write startup.raw all
-tran 2n 3u 0 5n
+* a 2 ns step limit: with 5 ns the ramp stopped on a timestep too small at 547 ns at tt and ff_hot
+tran 2n 3u 0 2n
 write startup.raw all
 .endc
 .end
