@@ -17,7 +17,7 @@ WHEELER_K2 = 2.75
 WIDTH = 10e-6
 SPACING = 2e-6
 KEEP_OUT = 20e-6
-PA_CELL_UM2 = 69554.0            # layout/pa_cell.py as drawn
+PA_CELL_UM2 = 70808.0            # layout/pa_cell.py as drawn
 
 
 def wheeler(side, turns, width=WIDTH, spacing=SPACING):

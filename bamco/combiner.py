@@ -28,6 +28,11 @@ TARGET_LOAD = 102.0             # differential, per cell, all on: near the low e
 SECONDARY_RESONANCE = (1.65e9, 1.75e9)
 PRIMARY_RESONANCE = (2.3e9, 2.8e9)
 BAND_EDGES = (1.8e9, 2.5e9)
+# c_out over the value that the search picks: the secondary loop 3% lower in frequency (1.69 GHz
+# at cap_typ, 1.79 GHz at cap_bcs instead of 1.81), which lifts 1.8 GHz against 2.2 GHz for a
+# saturated cell. The whole-amplifier band at ss_hot with bcs passives, where 1.8 GHz is the low
+# edge, went from 1.005 to 0.921 dB with 4% (band bench); 3% keeps the 77% of the plan.
+SECONDARY_TRIM = 1.03
 BAND_LIMIT_NOMINAL = 0.6        # dB, cap_typ
 BAND_LIMIT_CORNER = 0.75        # dB, every cap corner and either drive
 EFFICIENCY_MIN = 0.77           # all on, cap_typ
@@ -482,11 +487,22 @@ def size_combiner(template=None, target_load=TARGET_LOAD):
                 continue
             if best is None or typical["efficiency"] > best[0]:
                 best = (typical["efficiency"], sizing)
-    if best is None or best[0] < EFFICIENCY_MIN:
-        found = "nothing" if best is None else f"{100 * best[0]:.1f}%"
+    if best is None:
+        raise RuntimeError("no sizing meets the band goals")
+    sizing = trim_secondary(best[1])
+    efficiency = corner_figures(sizing, "cap_typ")["efficiency"]
+    if efficiency < EFFICIENCY_MIN:
         raise RuntimeError(f"no sizing meets the band goals at {100 * EFFICIENCY_MIN:.0f}% efficiency "
-                           f"(best: {found})")
-    return best[1]
+                           f"(best: {100 * efficiency:.1f}%)")
+    return sizing
+
+
+def trim_secondary(sizing, trim=SECONDARY_TRIM):
+    """The sizing with c_out scaled by `trim` and redrawn as a cap_cmim; the rest unchanged."""
+    _positive("trim", trim)
+    c_out_size = cmim_size(sizing.design.c_out * trim)
+    return replace(sizing, c_out_size=c_out_size,
+                   design=replace(sizing.design, c_out=c_out_size.capacitance()))
 
 
 def state_figures(design, cells_on, swing=DRAIN_SWING, current=None):

@@ -266,13 +266,29 @@ def smallsig():
 BAND = (2.2e9, 1.8e9, 2.5e9)
 
 
+# Each band run is read over its last BAND_WINDOW, and refused if it ends before BAND_RUN: at
+# ss_hot, runs of 22 ns read 2.5 GHz 0.21 dB under runs of 40 ns.
+BAND_RUN = 40e-9
+BAND_WINDOW = 10e-9
+
+
+def band_output(plot, freq):
+    """Output power (dBm) over the whole periods of freq in the last BAND_WINDOW of a band run."""
+    time = plot["time"]
+    end = float(time[-1])
+    if end < BAND_RUN * (1 - 1e-6):
+        raise BenchError(f"the band run at {freq / 1e9:g} GHz ends at {end * 1e9:.2f} ns, "
+                         f"before {BAND_RUN * 1e9:g} ns")
+    output = measure.fourier_between(time, plot["v(rf_out)"], freq, end - BAND_WINDOW, end)
+    return measure.dbm(abs(output), R_LOAD)
+
+
 def band():
     folder = run_folder()
     plots = load_plots(folder, "band.raw", count=len(BAND))
     power = {}
     for plot, freq in zip(plots, BAND):
-        settled_window(plot, freq)
-        _, pout, _ = tone(plot, freq)
+        pout = band_output(plot, freq)
         power[freq] = pout
         emit(f"pout_{ghz_label(freq)}_dbm", pout)
     deviation, _ = measure.max_magnitude([power[1.8e9] - power[2.2e9], power[2.5e9] - power[2.2e9]])

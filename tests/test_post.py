@@ -168,11 +168,14 @@ def test_settled_window_of_a_short_run_raises(freq, end):
 
 # Band
 
-def band_run(freq, pout, end=22e-9, mid=0.5):
-    time = np.linspace(0.0, end, 8001)
+def band_run(freq, pout, end=40e-9, mid=0.5, early=None, change=29.5e-9):
+    """A band run whose output is pout from `change` on, and `early` dBm (default pout) before."""
+    time = np.linspace(0.0, end, 16001)
     angle = 2 * np.pi * freq * time
+    level = np.where(time < change, amplitude(pout if early is None else early, post.R_LOAD),
+                     amplitude(pout, post.R_LOAD))
     return plot({"time": time, "v(src_p)": 0.5 * np.cos(angle), "v(src_n)": -0.5 * np.cos(angle),
-                 "v(rf_out)": amplitude(pout, post.R_LOAD) * np.cos(angle - 1.0),
+                 "v(rf_out)": level * np.cos(angle - 1.0),
                  "v(xdut.mid)": mid * np.cos(angle + 2.0)})
 
 
@@ -205,11 +208,21 @@ def test_band_without_the_probes_raises(folder):
         post.band()
 
 
+@pytest.mark.parametrize("early", [16.5, 20.5])
+def test_band_reads_the_last_10_ns(folder, capsys, early):
+    # the output settles 10.5 ns before the end; 20 periods of 1.8 GHz would reach 0.6 ns before it
+    runs = [band_run(2.2e9, 18.5), band_run(1.8e9, 18.0, early=early), band_run(2.5e9, 18.2)]
+    write_raw(folder / "band.raw", runs)
+    post.band()
+    found = figures(capsys.readouterr().out)
+    assert found["pout_1p8ghz_dbm"] == pytest.approx(18.0, abs=0.01)
+    assert found["deviation_db"] == pytest.approx(0.5, abs=0.01)
+
+
 def test_band_short_run_raises(folder):
-    # at 1.8 GHz the last 20 periods of a 21 ns run begin at 9.9 ns
-    write_raw(folder / "band.raw", [band_run(2.2e9, 18.5), band_run(1.8e9, 18.6, end=21e-9),
+    write_raw(folder / "band.raw", [band_run(2.2e9, 18.5), band_run(1.8e9, 18.6, end=39e-9),
                                     band_run(2.5e9, 17.5)])
-    with pytest.raises(BenchError, match="too short"):
+    with pytest.raises(BenchError, match="before 40 ns"):
         post.band()
 
 

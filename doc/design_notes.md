@@ -82,7 +82,7 @@ We ran the states bench at ff_cold with the new cell and a fixed cascode-gate le
 
 ### Drawn cell
 
-**Magic writes every finger as a device.** The extraction of pa_cell held 620 transistors where the schematic has 40, and a 40 ns whole-amplifier transient took about ten times as long, which would have put CI far past its budget. `python3 -m bamco.extraction` merges the fingers that share nodes, model and length back into one device each and keeps every parasitic capacitor. The compress bench at tt then took 163 s against 128 s for the schematic, and gave 17.37 dBm against 17.45 dBm.
+**Magic writes every finger as a device.** The extraction of pa_cell held 620 transistors where the schematic has 40, and a 40 ns whole-amplifier transient took about ten times as long, which would have put CI far past its budget. `python3 -m bamco.extraction` merges the fingers that share nodes, model and length back into one device each and keeps every parasitic capacitor. The compress bench at tt then took 163 s against 128 s for the schematic, and gave 17.37 dBm against 17.45 dBm. That merge gave the cascodes a gate resistance that the drawn fingers lack, and it has been replaced (The drawn cell's fingers).
 
 **The idle shifter's hia node was kicked above vddh.** In the extracted cell hia sat beside swg and lsb (11 and 20 fF), which jump by vddh when a switch closes, and it rose to 3.40 V at ff_cold, over the 3.3 V limit of its pull-down. The layout now stacks the shifter nets on a vss track with vss shields between them and the switch-gate nets, which took each coupling under 3 fF, and the states bench gives 3.24 V at ff_cold.
 
@@ -411,3 +411,40 @@ Failures on the way, each in the steps deck (states 1, 2, 3, 2, 1 with 30 ns dwe
 The follower's supply switch went from 40 to 80 um (and the replica's in pa_bias from 10 to 20 um), and the idle shifter's pull-down XMh2n from 12 to 24 um, so that vcas is within 50 mV of its level 9.0 ns after the enable at ss_hot (12.8 ns before).
 
 **The states dwells went from 40 to 30 ns.** The slowest step settles within 19.8 ns and the bench reads the last 16 periods (7.3 ns) of a dwell, so 30 ns leaves 2.9 ns of margin at ss_hot. Run on the same circuits at tt, 30 ns against 40 ns (`signoff sim` of the states bench and of a copy of it with 40 ns dwells, extracted cell) moved step_min_db from 1.7796 to 1.7713 dB, the state outputs by at most 0.008 dB, the sg13_lv figure by 0.6 mV, the sg13_hv figure not at all and every vcas figure by at most 0.5 mV. A 22-period reading window in place of the 16 periods moved step_min_db by 0.010 dB at tt on the 40 ns run. At ss_hot the step-down dwells still move at the end of a 30 ns dwell: the leaving cell's bias has gone under 1 V only at 26 ns, and its gates still load the interstage as they come down. Those dwells read 0.16 to 0.23 dB higher than with 40 ns (states 3, 2 and 1 after the steps down), within the 0.5 dB settling band, and step_min_db at ss_hot reads 1.65 dB against 1.79 dB. The outputs per state come from the dwells on the way up, which moved by at most 0.012 dB at ss_hot. Before the bias-off was sped up (the idle shifter's loads from 1 to 4 um, the enable NOR's pMOS and XMpd twice as wide) the bias went at 43 ns at ss_hot and the step-down dwells read up to 0.4 dB high at 30 ns.
+
+## The drawn cell's fingers
+
+Until this revision the whole-amplifier benches ran pa_cell from a netlist in which each group of Magic's parallel fingers was one device with its widths summed and ng set to the finger count. The kit's sg13_hv cards add their gate resistance rgo (35 ohm) once per instance, so that netlist put about 36 ohm in series with the gates of each cascode half, the switch and the followers, which the drawn cell does not have: its 128 fingers of 10 um, each its own device, give 0.6 ohm. The schematic is written with ng and carried the same resistance, which is why the merge had agreed with it (17.37 against 17.45 dBm). `python3 -m bamco.extraction` now writes each group of equal fingers as one instance with m and the finger's own geometry, and tests/test_extraction_netlist.py holds it to Magic's own netlist at tt: 0.001 dB of AC gain and 0.05% of compressed drain swing apart, where the ng form is 0.34 dB and 2.5 dB off. One cell across its drains at tt reads 599 fF and 3.2 kohm from the ng netlist and 538 fF and 48.9 kohm from the extraction.
+
+**What the undamped cell did.** On the extraction (signoff sim, one corner at a time) the cells gave 2 to 3 dB more saturated output, and three rows failed. In state 1 at +6 dBm the lone cell's drains swung from -0.03 to 3.98 V at ss_cold, so its open switch held 3.95 V (4.00 V at ff_cold) and the states run read 3.90 V at tt. Its differential fundamental was 3.66 V at vdd = 1.4 V, with 0.65 V of common mode at 2f0 lifting the bottom of each drain's swing. Four cells at +6 dBm put 3.25 V on the switch at ff_cold. The band read 1.02 dB at ss_hot to 1.47 dB at ss_hot_bcs, with 1.8 GHz low, and vcas at the switch edge was 58.8 mV from vcas_ref at tt. The model, fitted from the same netlist, agreed with the transistors to 0.18 dB at ff_cold.
+
+**Attempts**, each on a copy of the tree with the extraction edited to match (state 1 alone at the states drive, the band bench and the smallsig bench, one corner each):
+
+1. rppd from vcas to each half's cascode gates. 33 ohm held state 1 at 2.91 V at ss_cold, but it cost the cells their gain at 2.5 GHz: there the drains stayed 0.58 V from ground at ss_hot and the band read 1.80 dB. 17 ohm left state 1 at 3.55 V. The same 33 ohm on the switch, the followers, the replica and the supply switch as well changed nothing, so the ng netlist's damping had come from the cascodes.
+2. Damping that the differential mode does not see, one 33 to 270 ohm resistor between the shared cascode gates and their bypass, and 1.1 or 2.1 kohm across the drains. State 1 stayed at 3.71 to 3.88 V, because a lone cell saturates into its 270 to 570 ohm load whatever is put across it.
+3. A lower cascode-gate level. With the low level 0.4 V under the high one state 1 read 3.51 V at ss_cold and its gain 14.76 dB at ss_hot (15.50 dB before). Lowering the high level by 0.3 to 0.44 V as well took the band at ff_cold to 0.70 dB, but 2.5 GHz dropped out of saturation at ss_hot (1.04 dB there) and state-1 gain fell to 12.3 dB.
+4. For the band alone: interstage halves of 2.6 and 2.45 nH, primary tuning caps of 0.85 and 1.0 pF, and a combiner sized for a flatter band at 76.7% efficiency (python3 -m bamco.combiner with tighter goals). None moved the deviation by more than 0.15 dB. A tighter band than 0.59 dB at cap_bcs for a voltage-limited cell has no sizing above 73% combiner efficiency.
+5. The kept combination: 12.5 ohm a side (rppd 16 by 0.5 um, drawn), the high level about 0.1 V lower (XR2 from 65.7 to 77.45 um, vcas_ref = 2.50 vpd - 0.455 vx), the low level vddh / 10 under it (XR4 735 um, XCstep 48.5 um), and the band and states drive raised from +6 to +10 dBm. The drawn cell's input P1dB at tt is -0.9 dBm, so +6 dBm was only 5 dB past compression and did not saturate 2.5 GHz at ss_hot. In the whole run with 2.8 nH halves the band missed at ss_hot only (1.06 dB), and 2.7 nH halves then gave 0.99 dB there and 0.97 dB at ss_hot_bcs, for 0.2 dB of state-1 gain (13.52 dB at ss_hot).
+
+The driver's same-side neutralization, a planted fault, took Rollett K from 37 to 3.0 at ff_cold with the new cell, where it had taken it under 1. It now drops state-1 gain to 12.6 dB at ss_hot, and the gain row catches it.
+
+The states post took a leaving cell's bias as gone once its vcas was under 1.0 V, and with the low level now 0.95 V at ff_cold that threshold lay under the level. It is now half the level of the new state.
+
+## Band runs that settle, and the secondary loop
+
+**The band bench read short, unsettled runs.** It ran 22 ns with a 10 ps step limit and read the last 20 periods. On the circuits of b510f1c the clean-clone CI run at 6f3182e (same circuits but the start-up bench) gave 0.99 dB at ss_hot with 2.5 GHz at 18.21 dBm, and runs of 40 ns with a step limit of 1/128 of the period, read over their last 10 ns (`signoff sim`, one corner each), gave 18.42 dBm there and 0.857 dB. At ss_hot with bcs passives, the crossing whose 1.8 GHz edge is lowest, the same runs gave 1.005 dB against the limit of 1 dB (18.739, 19.744 and 19.137 dBm at 1.8, 2.2 and 2.5 GHz); a step limit of 1/256 gave 0.999 dB. The bench now runs 40 ns at 1/128 of the period and reads the last 10 ns, and the post refuses a shorter run. At tt it took 369 s of CPU against 127 s for the 22 ns runs (each beside other runs on the machine).
+
+The longer runs read, on the circuits of b510f1c, 0.605 dB at tt, 0.857 at ss_hot, 0.580 at ss_cold, 0.721 at ff_hot and 0.719 at ff_cold, and at the crossings 1.005 at ss_hot_bcs, 0.826 at ff_cold_wcs, 0.756 at ff_hot_low, 0.528 at ss_cold_high, 0.857 at ss_hot_vddh_high and 0.719 at ff_cold_vddh_low.
+
+**Cause.** With the cap_cmim corner at bcs the secondary loop resonates at 1.81 GHz instead of 1.72, and the output of a saturated cell at 1.8 GHz falls against 2.2 GHz: 0.74 dB at cap_bcs and 0.42 dB at cap_typ with the cells as voltage sources (`python3 -m bamco.combiner`). It is not drive: +13 dBm in place of +10 dBm at ss_hot_bcs moved the deviation to 0.977 dB only. The primary tank does not enter for a voltage-driven cell, so the tuning caps across the drains could not mend it (they moved the band by under 0.15 dB before, The drawn cell's fingers, attempt 4).
+
+**Mend: c_out over its efficiency optimum.** bamco/combiner.py now scales the c_out that its search picks by SECONDARY_TRIM, which lowers the secondary loop; the inductors and the tuning caps stay. Band bench, ss_hot_bcs, ss_hot and ff_cold_wcs in turn, with the combiner's efficiency with all cells on at cap_typ:
+
+| c_out | Efficiency | ss_hot_bcs (dB) | ss_hot (dB) | ff_cold_wcs (dB) |
+|---|---|---|---|---|
+| as searched, 31.48 um | 77.3% | 1.005 | 0.857 | 0.826 |
+| 1.03 times, 31.95 um (kept) | 77.0% | 0.940 | 0.828 | 0.797 |
+| 1.04 times, 32.10 um | 76.9% | 0.921 | 0.819 | 0.789 |
+| 1.07 times, 32.56 um | 76.7% | 0.865 | 0.791 | 0.764 |
+
+More c_out took the 2.2 GHz output down by 0.02 to 0.09 dB and moved 2.5 GHz by at most 0.03 dB, so every deviation fell. 1.03 keeps the plan's 77% of combiner efficiency; 1.04 and 1.07 would miss it. With 1.03 the band reads 0.561 dB at tt, 0.697 dB at ff_hot_low and 0.506 dB at ss_cold_high, halving the step limit to 1/256 moved the deviation at ss_hot_bcs by 0.0013 dB (0.9401 against 0.9388 dB), and the states bench at ff_cold gave 3.271 V on sg13_hv as before.
