@@ -216,7 +216,7 @@ The fourth review read the states run of the third cut at all five corners and c
    * - 38. CI took 46.8 minutes and 282 core-minutes at b996a1f.
      - risks every landing
      - The driver bench runs 2.2 GHz in CI and ``make driver_band`` the band edges. Band runs 22 ns, the four-cell backoff levels 20 ns, the model bench's runs 9, 6 and 16 ns and the states dwells 30 ns, each checked at one corner before and after (Design notes, shortened runs and enable steps). Mismatch keeps 40 ns, because its second harmonic moves by more than the rule in a shorter run.
-     - README's run time from the clean-clone run: 15.4 minutes of wall time and 96.9 core-minutes at 4a34587, alone on the machine. Fixed. The earlier clean-clone run of the same circuits without vntol took 26.8 minutes and 168.8 core-minutes while other runs shared the machine.
+     - README's run time from the clean-clone run: 15.4 minutes of wall time and 96.9 core-minutes at 4a34587, alone on the machine. Open again: at 8bf1ad0, with the fingers as extracted and 40 ns band runs, 29.5 minutes (within the specification's 30) and 192.0 core-minutes against the plan's 130 (signoff/pending, ci_time).
    * - 39. make setup fails where the distribution's python3 is an externally managed environment.
      - blocks a new user
      - make setup builds .venv, installing python3-venv where it is missing, and every target and every post script of signoff runs Python from it.
@@ -232,4 +232,12 @@ The fourth review read the states run of the third cut at all five corners and c
    * - 44. Cutting the runs alone does not reach the CI budget, so the CPU per transient must come down first.
      - risks the CI aim
      - Where the CPU of one 40 ns transient goes was measured with rusage: 83% device load, 3.9 Newton iterations per point. Step limit, saved vectors, tolerances and method were tried (Design notes, CPU of a whole-amplifier transient). Only vntol = 1e-4 on the RF benches' option line held the figures within the rule, for 5.5% fewer iterations. Every cut in time points moved AM-PM by about 0.5 deg or the gain by more than 0.02 dB.
-     - The clean-clone run meets both CI figures (case 38). The plan's 25 s for one 40 ns transient alone is still missed, at about 42 s, and stands in signoff/pending (transient_cpu), although the CI time that it serves is met.
+     - The plan's 25 s for one 40 ns transient alone is still missed, at about 60 s with the fingers as extracted, and stands in signoff/pending (transient_cpu). The CI wall time is met and its CPU is not (case 38).
+   * - Benches merged pa_cell's fingers into ng devices, whose 36 ohm gate resistance hid 3.9 V on the open switch and the band miss.
+     - blocks vds_hv_switching, band
+     - Fingers as m instances; drawn cascode-gate rppd; lower levels.
+     - New stress rows; tests/test_extraction_netlist.py.
+   * - Band runs of 22 ns read 2.5 GHz 0.21 dB low at ss_hot and hid 1.005 dB at ss_hot_bcs.
+     - blocks band at a crossing
+     - 40 ns runs at 1/128 of the period; c_out 3% larger.
+     - Band bench, crossing run at 8bf1ad0: 0.94 dB worst.

@@ -36,7 +36,7 @@ vcas must be high at the slow corners, where the replica needs headroom and the 
 
 The amplifier is an OTA on vddh with an sg13_lv input pair under sg13_hv cascodes, whose gates sit at 0.7 vddh. It compares vpd with a tap of a divider between vcas_ref, vss and vx, and it drives the gate line of the followers. The loop sets
 
-    vcas_ref = 2.64 vpd - 0.455 vx
+    vcas_ref = 2.50 vpd - 0.455 vx
 
 with high_n at 0 V, where XR2 sets the gain on vpd and XR3 the term in vx. The replica follower in pa_bias is a quarter of a cell's follower at a quarter of its current, so each enabled cell's vcas equals vcas_ref. With the cascode gates at vdd the pair went into triode at the slow corners and the level came out 0.2 V low. The OTA's 1 pF, the step capacitor and the cells' 5.6 pF each on the gate line set the dominant pole.
 
@@ -58,7 +58,7 @@ States 1 and 2 run at the low level, so the high level only has to suit states 3
 
 Above about 1.70 V the level no longer moves P1dB at ss_hot, because the drains are still 0.54 V from ground at P1dB there and the compression does not come from the cells' knee. At ss_hot with vddh at 2.85 V the OTA cannot lift the line much further anyway: its output then sits 0.17 V under vddh, and a level of about 1.72 V leaves almost no loop gain. At ff_hot the row on the states run's sg13_lv needs the level at or under about 1.50 V, and at ss_cold with vdd at 1.6 V under about 1.60 V. The last row stood in for the cap on the cells' idle current at 105 C before it was built: with it, ff_hot keeps its P1dB at the lower level.
 
-The final divider and XRp give the levels and figures below, with the class-AB cap and the interstage's series caps in. The locked corners are from the clean-clone CI run at cab2546, the crossings from the crossing run of the same circuits (Crossing runs), all with the schematics of pa_bias, pa_select and pa_driver and the extracted pa_cell. The figures before the change are those of the clean-clone CI run at cfcde13 at the locked corners and those of the second cut at the crossings, except ss_hot_vddh_high, which the fourth design review ran on the third cut. The levels before at the crossings are from operating points of the previous pa_bias.
+The divider of the previous revision (XR2 65.7 um, 2.64 vpd - 0.455 vx) and XRp gave the levels and figures below, with the class-AB cap and the interstage's series caps in. The locked corners are from the clean-clone CI run at cab2546, the crossings from the crossing run of the same circuits (Crossing runs), all with the schematics of pa_bias, pa_select and pa_driver and the extracted pa_cell. The figures before the change are those of the clean-clone CI run at cfcde13 at the locked corners and those of the second cut at the crossings, except ss_hot_vddh_high, which the fourth design review ran on the third cut. The levels before at the crossings are from operating points of the previous pa_bias.
 
 | Corner | vddh (V) | Level before (V) | Level now (V) | P1dB before (dBm) | P1dB now (dBm) | Drain minimum at P1dB (V) | sg13_lv, compress (V) | sg13_lv, states 3 and 4 (V) | sg13_lv, states 1 and 2 (V) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -78,13 +78,23 @@ P1dB reaches the plan's 16.5 dBm at tt, ss_cold, ff_hot, ff_cold and at every cr
 
 From vddh = 2.85 to 3.15 V the level moves by 4 mV at ss_hot, where the OTA's output sits 0.18 V under vddh, and by at most 1 mV at ss_cold, ff_hot and ff_cold. From vdd = 1.4 to 1.6 V at tt it moves by 8 mV (19 mV before). Over the five locked corners the loop keeps at least 84 degrees of phase margin, vcas_ref settles within 1080 ns of the ramp (ss_cold), the replica's mirror keeps at least 0.88 V of Vds, and the quiescent power at tt is 95.6 mW, of which vddh takes 3.39 mW (vcas_loop and quiescent benches, CI run at cab2546).
 
+With the drawn cell simulated as drawn (Design notes, the drawn cell's fingers) the cells compress far later, so the window's ceiling is now the open switch of four saturated cells at the band drive rather than P1dB at ss_hot, and XR2 went from 65.7 to 77.45 um. The clean-clone CI run at 8bf1ad0 gives these levels (states bench, operating points of states 4 and 1) and P1dB with all cells on (compress bench):
+
+| Corner | vddh (V) | High level (V) | Low level (V) | Step (mV) | vddh / 10 (mV) | P1dB (dBm) | Drain minimum at P1dB (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 3.00 | 1.412 | 1.113 | 299 | 300 | 19.73 | 0.25 |
+| ss_hot | 2.85 | 1.563 | 1.281 | 282 | 285 | 18.43 | 0.34 |
+| ss_cold | 2.85 | 1.460 | 1.176 | 284 | 285 | 19.48 | 0.21 |
+| ff_hot | 3.15 | 1.376 | 1.062 | 313 | 315 | 19.88 | 0.32 |
+| ff_cold | 3.15 | 1.262 | 0.948 | 314 | 315 | 20.58 | 0.20 |
+
 ## Level by state
 
-The level above is the high one, used with three or four cells on. With one or two on (and none) the cells run at a low level, vddh / 15 (0.19 to 0.21 V) under it, because a lone cell far past its own P1dB charges its sg13_lv midpoint to within 0.1 to 0.3 V of vcas. pa_select decides the level from the enables and the cells' sensed switches and drives high_n and high_p.
+The level above is the high one, used with three or four cells on. With one or two on (and none) the cells run at a low level, vddh / 10 (0.28 to 0.31 V) under it. A lone cell is far past its own P1dB at the states drive, and the low level sets its knee: with the drawn cell, a level only 0.2 V under the high one let its drains swing to 4 V and its open switch past 3.3 V (Design notes, the drawn cell's fingers). pa_select decides the level from the enables and the cells' sensed switches and drives high_n and high_p.
 
-Both levels come from the same loop. XR4, 15 times XR1, runs from the divider tap to high_n, so with high_n at vddh the loop's target falls by vddh / 15. The loop takes about 100 ns, so the gate line itself is stepped by high_p through XCstep (2.35 pF), which against the line's 33 pF (four cells' bypass and followers, the replicas, the OTA and XCstep itself) also gives vddh / 15. The two steps track each other over vddh and the capacitor corner, and the loop only trims what is left. We kept the step in proportion to vddh for that reason, when the high level stopped following vddh. A fixed step would differ from the capacitor's by up to 10 mV at the ends of the vddh range before any capacitor or process spread is counted, and vx, the only node here that holds with the supplies, spans 14% over the corners and crossings. So the low level moves by vddh / 15 (20 mV over the whole vddh range) and the high one does not.
+Both levels come from the same loop. XR4, 10 times XR1, runs from the divider tap to high_n, so with high_n at vddh the loop's target falls by vddh / 10. The loop takes about 100 ns, so the gate line itself is stepped by high_p through XCstep (3.5 pF), which against the line's 34 pF (four cells' bypass and followers, the replicas, the OTA and XCstep itself) also gives vddh / 10. The two steps track each other over vddh and the capacitor corner, and the loop only trims what is left. We kept the step in proportion to vddh for that reason, when the high level stopped following vddh. A fixed step would differ from the capacitor's by up to 10 mV at the ends of the vddh range before any capacitor or process spread is counted, and vx, the only node here that holds with the supplies, spans 14% over the corners and crossings. So the low level moves by vddh / 10 (30 mV over the whole vddh range) and the high one does not.
 
-In a run of the states sequence without RF (a copy of the states deck with the drive off, not committed), the loop's step was 185 to 209 mV over the five corners and the line's own step 175 to 211 mV, and cell 1's vcas came within 12 mV of the level of its new state 5 ns after each step. At ss_hot with vddh at 3.15 V the two steps were 209 and 195 mV and vcas came to 20 mV under the new level for about 10 ns after a step up, as it did with the previous level. Each cell's follower pulls vcas up with the line at once. On a step down pa_select's drop pulse turns on a sink in every cell for about a nanosecond, so that vcas follows the line down within 2 ns.
+With the previous step of vddh / 15, in a run of the states sequence without RF (a copy of the states deck with the drive off, not committed, not repeated for vddh / 10), the loop's step was 185 to 209 mV over the five corners and the line's own step 175 to 211 mV, and cell 1's vcas came within 12 mV of the level of its new state 5 ns after each step. At ss_hot with vddh at 3.15 V the two steps were 209 and 195 mV and vcas came to 20 mV under the new level for about 10 ns after a step up, as it did with the previous level. Each cell's follower pulls vcas up with the line at once. On a step down pa_select's drop pulse turns on a sink in every cell for about a nanosecond, so that vcas follows the line down within 2 ns.
 
 pa_select counts a cell as on while its enable is up and its switch gate is sensed low (the cell's `open` output), and it selects the high level with at least three on. So on a step up the level rises only once the joining cell's switch has opened. On a step down it falls with the leaving enable, and the leaving cell holds its own switch open about 4 ns longer (XRx and XCx in pa_cell), so that the other cells reach the low level first. Its bias goes only after its switch gate is sensed high, which is the third input of its enable NOR.
 

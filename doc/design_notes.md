@@ -424,9 +424,9 @@ Until this revision the whole-amplifier benches ran pa_cell from a netlist in wh
 2. Damping that the differential mode does not see, one 33 to 270 ohm resistor between the shared cascode gates and their bypass, and 1.1 or 2.1 kohm across the drains. State 1 stayed at 3.71 to 3.88 V, because a lone cell saturates into its 270 to 570 ohm load whatever is put across it.
 3. A lower cascode-gate level. With the low level 0.4 V under the high one state 1 read 3.51 V at ss_cold and its gain 14.76 dB at ss_hot (15.50 dB before). Lowering the high level by 0.3 to 0.44 V as well took the band at ff_cold to 0.70 dB, but 2.5 GHz dropped out of saturation at ss_hot (1.04 dB there) and state-1 gain fell to 12.3 dB.
 4. For the band alone: interstage halves of 2.6 and 2.45 nH, primary tuning caps of 0.85 and 1.0 pF, and a combiner sized for a flatter band at 76.7% efficiency (python3 -m bamco.combiner with tighter goals). None moved the deviation by more than 0.15 dB. A tighter band than 0.59 dB at cap_bcs for a voltage-limited cell has no sizing above 73% combiner efficiency.
-5. The kept combination: 12.5 ohm a side (rppd 16 by 0.5 um, drawn), the high level about 0.1 V lower (XR2 from 65.7 to 77.45 um, vcas_ref = 2.50 vpd - 0.455 vx), the low level vddh / 10 under it (XR4 735 um, XCstep 48.5 um), and the band and states drive raised from +6 to +10 dBm. The drawn cell's input P1dB at tt is -0.9 dBm, so +6 dBm was only 5 dB past compression and did not saturate 2.5 GHz at ss_hot. In the whole run with 2.8 nH halves the band missed at ss_hot only (1.06 dB), and 2.7 nH halves then gave 0.99 dB there and 0.97 dB at ss_hot_bcs, for 0.2 dB of state-1 gain (13.52 dB at ss_hot).
+5. The kept combination: 12.5 ohm a side (rppd 16 by 0.5 um, drawn), the high level about 0.1 V lower (XR2 from 65.7 to 77.45 um, vcas_ref = 2.50 vpd - 0.455 vx), the low level vddh / 10 under it (XR4 735 um, XCstep 48.5 um), and the band and states drive raised from +6 to +10 dBm. The drawn cell's input P1dB at tt is -0.9 dBm, so +6 dBm was only 5 dB past compression and did not saturate 2.5 GHz at ss_hot. In the whole run with 2.8 nH halves the band missed at ss_hot only (1.06 dB), and 2.7 nH halves then gave 0.99 dB there and 0.97 dB at ss_hot_bcs, for 0.2 dB of state-1 gain (13.52 dB at ss_hot), all with the 22 ns band runs of that time (Band runs that settle, below).
 
-The driver's same-side neutralization, a planted fault, took Rollett K from 37 to 3.0 at ff_cold with the new cell, where it had taken it under 1. It now drops state-1 gain to 12.6 dB at ss_hot, and the gain row catches it.
+The driver's same-side neutralization, a planted fault, took Rollett K from 37 to 3.0 at ff_cold with the new cell, where it had taken it under 1. It now drops state-1 gain to 12.70 dB at ss_hot (clean-clone CI run at 8bf1ad0), and the gain row catches it.
 
 The states post took a leaving cell's bias as gone once its vcas was under 1.0 V, and with the low level now 0.95 V at ff_cold that threshold lay under the level. It is now half the level of the new state.
 

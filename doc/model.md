@@ -28,9 +28,9 @@ The cell curve is Rapp's, fitted by least log error with its gain from the lowes
 
 ## Agreement
 
-In the CI run at eddd273 the largest per-state difference was 0.15 dB at tt, 0.11 dB at ss_hot, 0.34 dB at ss_cold, 0.16 dB at ff_hot and 0.10 dB at ff_cold, against the row's 1 dB (doc/datasheet.md gives each state). The model's gate swing was within 1% of the whole amplifier's at every corner. The whole-amplifier runs lasted 20 ns then, and the output was still rising slowly, because the cells' gate bias recovered from the driver's common-mode step over some 20 ns, so part of the difference was a transistor figure that had not quite settled. The interstage's series caps have since taken that step off the cell gates. Each transient is read over its last 8 periods of f0, and the runs are now 9 ns for the cells, 6 ns for the driver and 16 ns for the whole amplifier, which read within 0.02 dB of the longer runs at tt and ss_hot (Design notes, shortened runs). The bench refuses a run that stops short of its length, or a whole-amplifier window that begins before 10 ns, where the RF onset still shows.
+The block decks take pa_cell from the same netlist as the whole amplifier, the extraction with its equal fingers as m instances. In the clean-clone CI run at 8bf1ad0 the largest per-state difference was 0.27 dB at tt, 0.39 dB at ss_hot, 0.50 dB at ss_cold, 0.29 dB at ff_hot and 0.38 dB at ff_cold, against the row's 1 dB (doc/datasheet.md gives each state). Each transient is read over its last 8 periods of f0, and the runs are now 9 ns for the cells, 6 ns for the driver and 16 ns for the whole amplifier, which read within 0.02 dB of the longer runs at tt and ss_hot (Design notes, shortened runs). The bench refuses a run that stops short of its length, or a whole-amplifier window that begins before 10 ns, where the RF onset still shows.
 
-With the interstage coil planted ten times too small, the model at tt fitted a state-4 gate swing of 0.058 V and predicted -4.98 dBm at -5 dBm of drive, against 0.861 V and 17.73 dBm without the fault, and still agreed with the transistors to 0.13 dB.
+With the interstage coil planted ten times too small (a run of the previous revision, with the ng-merged cell), the model at tt fitted a state-4 gate swing of 0.058 V and predicted -4.98 dBm at -5 dBm of drive, against 0.861 V and 17.73 dBm without the fault, and still agreed with the transistors to 0.13 dB. It was not run again with the cell as drawn.
 
 ## Beyond 2.2 GHz
 
