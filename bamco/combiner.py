@@ -28,10 +28,11 @@ TARGET_LOAD = 102.0             # differential, per cell, all on: near the low e
 SECONDARY_RESONANCE = (1.65e9, 1.75e9)
 PRIMARY_RESONANCE = (2.3e9, 2.8e9)
 BAND_EDGES = (1.8e9, 2.5e9)
-# c_out over the value that the search picks: the secondary loop 3% lower in frequency (1.69 GHz
-# at cap_typ, 1.79 GHz at cap_bcs instead of 1.81), which lifts 1.8 GHz against 2.2 GHz for a
-# saturated cell. The whole-amplifier band at ss_hot with bcs passives, where 1.8 GHz is the low
-# edge, went from 1.005 to 0.921 dB with 4% (band bench); 3% keeps the 77% of the plan.
+# c_out over the value that the search picks: 3% more puts the secondary loop 1.5% lower (1.69
+# GHz at cap_typ, 1.79 GHz at cap_bcs, against 1.72 and 1.81), which lifts 1.8 GHz against
+# 2.2 GHz for a saturated cell. The whole-amplifier band at ss_hot with bcs passives, where
+# 1.8 GHz is the low edge, went from 1.005 to 0.940 dB with 3% and 0.921 dB with 4% (band
+# bench); 4% would miss the plan's 77% of combiner efficiency.
 SECONDARY_TRIM = 1.03
 BAND_LIMIT_NOMINAL = 0.6        # dB, cap_typ
 BAND_LIMIT_CORNER = 0.75        # dB, every cap corner and either drive

@@ -16,9 +16,9 @@ let amplitude = sqrt(800 * 10^((10 - 30) / 10))
 set amplitude = $&amplitude
 
 * The post script reads the runs in this order, each over its last 10 ns. At ss_hot the 22 ns runs
-* with a 10 ps limit of before read 2.5 GHz 0.21 dB under a 40 ns run. With a
-* step limit of 1/128 of the period, halving it moved the deviation by 0.0013 dB at ss_hot with bcs
-* passives, the worst crossing.
+* with a 10 ps limit of before read 2.5 GHz 0.21 dB under a 40 ns run. With a step limit of 1/128
+* of the period, halving it moved the deviation by 0.0013 dB at ss_hot with bcs passives, the
+* worst crossing.
 foreach freq 2.2e9 1.8e9 2.5e9
   alterparam amp = $amplitude
   alterparam fin = $freq
