@@ -216,7 +216,7 @@ The fourth review read the states run of the third cut at all five corners and c
    * - 38. CI took 46.8 minutes and 282 core-minutes at b996a1f.
      - risks every landing
      - The driver bench runs 2.2 GHz in CI and ``make driver_band`` the band edges. Band runs 22 ns, the four-cell backoff levels 20 ns, the model bench's runs 9, 6 and 16 ns and the states dwells 30 ns, each checked at one corner before and after (Design notes, shortened runs and enable steps). Mismatch keeps 40 ns, because its second harmonic moves by more than the rule in a shorter run.
-     - README's run time from the clean-clone run: 15.4 minutes of wall time and 96.9 core-minutes at 4a34587, alone on the machine. Open again: at 8bf1ad0, with the fingers as extracted and 40 ns band runs, 29.5 minutes (within the specification's 30) and 192.0 core-minutes against the plan's 130 (signoff/pending, ci_time).
+     - README's run time from the clean-clone run: 15.4 minutes of wall time and 96.9 core-minutes at 4a34587, alone on the machine. Open again: at 9be78bc (circuits of 8bf1ad0), with the fingers as extracted and 40 ns band runs, 25.3 minutes alone (within the specification's 30) and 168.2 core-minutes against the plan's 130 (signoff/pending, ci_time).
    * - 39. make setup fails where the distribution's python3 is an externally managed environment.
      - blocks a new user
      - make setup builds .venv, installing python3-venv where it is missing, and every target and every post script of signoff runs Python from it.

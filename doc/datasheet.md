@@ -240,6 +240,6 @@ These stand in signoff/pending with their reasons and recorded attempts (doc/des
 | On cells' vcas against the level of the state, in the dwells | 49 mV at ss_hot, 79 mV at ss_hot_bcs | at most 30 mV (plan) |
 | Largest drain-source voltage with vddh arriving late, outside CI on the circuits of 6f3182e | 5.36 V on an sg13_lv device, 4.22 V on an sg13_hv device | at most 1.3 V and 3.3 V |
 | CPU of one 40 ns whole-amplifier transient | about 60 s | at most 25 s (plan) |
-| Whole CI run, user CPU | 192.0 core-minutes (29.5 minutes of wall time, within the specification's 30) | at most 130 (plan) |
+| Whole CI run, user CPU | 168.2 core-minutes alone on the machine at 9be78bc (25.3 minutes of wall time, within the specification's 30) | at most 130 (plan) |
 | Band with pa_cell's schematic netlist, outside CI at 94a5eea | 1.21 dB at ss_hot | at most 1 dB |
 | AM-PM at P1dB, stretch goal, missed (stretch) | 9.27 deg at ff_cold | at most 8 deg |
