@@ -121,7 +121,7 @@ Four targets run outside CI. `make -j8 crossings` runs each block's shortest ben
 
 ## Run time
 
-`bash .ci/run` on a clean clone of commit 8bf1ad0, with an empty HOME and only the distribution's python3 on the PATH, took 29.5 minutes of wall time and 192.0 core-minutes (user CPU) on this 8-core machine, while a crossing run (`make crossings`, at nice 19) shared the machine with it. The clean-clone run of 9be78bc, whose circuits, benches and checks are those of 8bf1ad0 (documents only changed), took 25.3 minutes and 168.2 core-minutes alone on the machine, ended the same way and printed the same row figures. The wall time meets the specification's 30 minutes; the CPU misses the plan's 130 core-minutes and stands in signoff/pending (ci_time). Since the clean-clone run at 4a34587 (15.4 minutes, 96.9 core-minutes, alone), the benches simulate the drawn cell's fingers as extracted, which costs more per transient (transient_cpu), the band runs went from 22 to 40 ns with a step limit of 1/128 of the period (Design notes, band runs that settle), and the backoff bench runs once more for the stress of state 1.
+`bash .ci/run` on a clean clone of commit 8bf1ad0, with an empty HOME and only the distribution's python3 on the PATH, took 29.5 minutes of wall time and 192.0 core-minutes (user CPU) on this 8-core machine, while a crossing run (`make crossings`, at nice 19) shared the machine with it. The clean-clone run of 9be78bc, whose circuits, benches and checks are those of 8bf1ad0 (documents only changed), took 25.3 minutes and 168.2 core-minutes alone on the machine, and that of a55d859 (comments and documents changed since) 28.6 minutes and 192.1 core-minutes, also alone; both ended the same way and printed the same row figures. The wall time meets the specification's 30 minutes; the CPU misses the plan's 130 core-minutes and stands in signoff/pending (ci_time). Since the clean-clone run at 4a34587 (15.4 minutes, 96.9 core-minutes, alone), the benches simulate the drawn cell's fingers as extracted, which costs more per transient (transient_cpu), the band runs went from 22 to 40 ns with a step limit of 1/128 of the period (Design notes, band runs that settle), and the backoff bench runs once more for the stress of state 1.
 
 Wall time of each bench in that run, summed over its five corners, from the times of each run's files (the benches run eight at a time, so this is close to their CPU):
 
